@@ -20,6 +20,7 @@ signoff:
 	@echo "== signoff/pending (open items, printed on every run)"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/agolf_opamp.toml
 
 # The filter at typical: the tester's search, then cut-off, gain and rejection.
 demo:
@@ -28,7 +29,7 @@ demo:
 # The datasheet's plot of the response at typical (schematic).
 plots:
 	signoff sim $(CONFIG) response --corner tt
-	$(PYTHON) docs/plot_response.py
+	$(PYTHON) doc/plot_response.py
 
 # Every block bench at the four corners, outside CI: the datasheet's block figures.
 blocks:
@@ -47,7 +48,7 @@ lock:
 
 # The crossings the specification's ranges allow, outside CI: each block's
 # shortest bench at slow and cold, and at fast and hot at low supply. The
-# output is kept in docs/crossings.md with the date of the run.
+# output is kept in doc/crossings.md with the date of the run.
 crossings:
 	signoff sim $(CONFIG) blk_opamp --corner ss_cold
 	signoff sim $(CONFIG) blk_opamp --corner ff_cold --at temp=85 --at vdd=1.14

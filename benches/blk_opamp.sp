@@ -46,7 +46,7 @@ Ctsp atbp 0 10p
 Ctsn atbn 0 10p
 Rtsp atbp 0 1meg noisy=0
 Rtsn atbn 0 1meg noisy=0
-Xdut vdd 0 inp inn outp outn vcm ibias cms cms cmc agolf_opamp
+Xdut vdd 0 inp inn outp outn vcm ibias cms cms cmc lcs lcs agolf_opamp
 .control
 set noaskquit
 op
@@ -56,7 +56,7 @@ let vocm = (v(outp)+v(outn))/2
 let vicm = (v(inp)+v(inn))/2
 echo "vout_cm_v = $&vocm"
 echo "vin_cm_v = $&vicm"
-print v(xdut.x1p) v(xdut.x1n) v(xdut.xcm1) v(xdut.tail) v(cmc) v(cms) v(ibias)
+print v(xdut.x1p) v(xdut.x1n) v(lcs) v(xdut.tail) v(cmc) v(cms) v(ibias)
 
 * ---- input-referred noise of the op-amp: series source at INP (bench parts are noiseless);
 * points at 2k, 20k, 200k, 2M (indices 10, 20, 30, 40)

@@ -47,10 +47,10 @@ Vcp jc cms dc 0
 Vct bc jc dc 0 ac {cmv}
 Vci bc cmi dc 0
 Ict 0 jc dc 0 ac {cmia}
-Xdut vdd 0 inp inn outp outn vcm ibias cms cmi cmc agolf_opamp
+Xdut vdd 0 inp inn outp outn vcm ibias cms cmi cmc lcs lcs agolf_opamp
 * sign check: CMI at VDD (as if CMS were at VDD)
 Ibchk ibchk 0 dc 10u
-Xchk vdd 0 vcm vcm ochkp ochkn vcm ibchk cmschk vdd cmcchk agolf_opamp
+Xchk vdd 0 vcm vcm ochkp ochkn vcm ibchk cmschk vdd cmcchk lcschk lcschk agolf_opamp
 Rchkp ochkp vcm 5k noisy=0
 Rchkn ochkn vcm 5k noisy=0
 * input CM 0.38 V, open loop, outputs on A2's DC load (5 kohm per side); DM ac for the gain there
@@ -59,7 +59,7 @@ Vidm idm 0 dc 0 ac 1
 Eicp icp icm idm 0 0.5
 Eicn icn icm idm 0 -0.5
 Ibicm ibicm 0 dc 10u
-Xicm vdd 0 icp icn oicp oicn vcm ibicm cmsicm cmsicm cmcicm agolf_opamp
+Xicm vdd 0 icp icn oicp oicn vcm ibicm cmsicm cmsicm cmcicm lcsicm lcsicm agolf_opamp
 Ricp oicp vcm 5k noisy=0
 Ricn oicn vcm 5k noisy=0
 .control

@@ -1,7 +1,7 @@
 AGOLF response: main-path magnitude at codes 0, 14 and 31, for the datasheet's plot (no row)
 * Normal mode, R7 source, next stage as the load; .ac 10 kHz..20 MHz at 100
 * points a decade; writes response_code0.txt, response_code14.txt and
-* response_code31.txt (frequency, m = vdb(outp, outn)) for docs/plot_response.py.
+* response_code31.txt (frequency, m = vdb(outp, outn)) for doc/plot_response.py.
 .param code=14 testen=0 atbsel=0 tedge=0
 Vvdd vdd 0 dc {vdd}
 Vd vd 0 dc 0 ac 1

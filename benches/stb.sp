@@ -32,7 +32,7 @@ foreach c 0 31
     alterparam code = $c
     reset
     echo "case code $c mode $mode (0 normal, 1..4 test with ATB_SEL 0..3)"
-    foreach loop 1 2 3 4
+    foreach loop 1 2 3 4 5 6
       if $loop = 1
         set lname = int1
         set vp = v.xdut.xbq.vpd1n
@@ -62,6 +62,18 @@ foreach c 0 31
         set vp = v.xdut.xbq.vpc2
         set ip = i.xdut.xbq.ipc2
         set np = xdut.xbq.a2cmi
+      end
+      if $loop = 5
+        set lname = cmfb1
+        set vp = v.xdut.xbq.vpl1
+        set ip = i.xdut.xbq.ipl1
+        set np = xdut.xbq.a1lcg
+      end
+      if $loop = 6
+        set lname = cmfb2
+        set vp = v.xdut.xbq.vpl2
+        set ip = i.xdut.xbq.ipl2
+        set np = xdut.xbq.a2lcg
       end
       * run 1: voltage injection
       alter {$vp} acmag = 1

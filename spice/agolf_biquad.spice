@@ -14,6 +14,7 @@
 *   Vpd1n/Ipd1n, Vpd1p/Ipd1p: A1's differential loop, virtual ground to input pin
 *   Vpd2n/Ipd2n, Vpd2p/Ipd2p: A2's differential loop
 *   Vpc1/Ipc1, Vpc2/Ipc2:     each op-amp's CMFB loop, CMS to CMI
+*   Vpl1/Ipl1, Vpl2/Ipl2:     each op-amp's first-stage CM loop, LCS to LCG
 * Node names: vg1n/vg1p (A1's virtual grounds, at its INN/INP pins through the
 * probes), v1p/v1n (A1's outputs), vg2n/vg2p, and the ports OUTP/OUTN.
 * Ports: INP/INN filter input, OUTP/OUTN output, VCM the CMFB reference,
@@ -35,9 +36,11 @@ Vpd1n a1inn vg1n dc 0 ac 0                      ; probe: A1 differential loop, P
 Ipd1n 0 a1inn dc 0 ac 0
 Vpd1p a1inp vg1p dc 0 ac 0                      ; probe: A1 differential loop, N half
 Ipd1p 0 a1inp dc 0 ac 0
-XA1 VDD VSS a1inp a1inn v1p v1n VCM IB1 CMS1 a1cmi CMC1 agolf_opamp
+XA1 VDD VSS a1inp a1inn v1p v1n VCM IB1 CMS1 a1cmi CMC1 a1lcs a1lcg agolf_opamp
 Vpc1 a1cmi CMS1 dc 0 ac 0                       ; probe: A1 CMFB loop, CMS to CMI
 Ipc1 0 a1cmi dc 0 ac 0
+Vpl1 a1lcg a1lcs dc 0 ac 0                      ; probe: A1 first-stage CM loop, LCS to LCG
+Ipl1 0 a1lcg dc 0 ac 0
 
 * ---- integrator 2: lossless, Vout = -V1 / (s R2 C2) ------------------------
 XR2p  v1p vg2n VSS rppd w=2u l=77.12u b=0      ; R2 = 10.0 kohm
@@ -48,9 +51,11 @@ Vpd2n a2inn vg2n dc 0 ac 0                      ; probe: A2 differential loop, P
 Ipd2n 0 a2inn dc 0 ac 0
 Vpd2p a2inp vg2p dc 0 ac 0                      ; probe: A2 differential loop, N half
 Ipd2p 0 a2inp dc 0 ac 0
-XA2 VDD VSS a2inp a2inn OUTP OUTN VCM IB2 CMS2 a2cmi CMC2 agolf_opamp
+XA2 VDD VSS a2inp a2inn OUTP OUTN VCM IB2 CMS2 a2cmi CMC2 a2lcs a2lcg agolf_opamp
 Vpc2 a2cmi CMS2 dc 0 ac 0                       ; probe: A2 CMFB loop, CMS to CMI
 Ipc2 0 a2cmi dc 0 ac 0
+Vpl2 a2lcg a2lcs dc 0 ac 0                      ; probe: A2 first-stage CM loop, LCS to LCG
+Ipl2 0 a2lcg dc 0 ac 0
 
 * ---- estimated wire loads (schematic only; removed once drawn) -------------
 Xwvg1n vg1n VSS cparasitic c=30f               ; Rin, RQ, R3 and C1 meet here: ~150 um of Metal2

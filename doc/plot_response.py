@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots docs/response_tt.png, the main-path response at codes 0, 14 and 31.
+"""Plots doc/response_tt.png, the main-path response at codes 0, 14 and 31.
 
 Reads what `signoff sim signoff/agolf.toml response --corner tt` (the bench
 benches/response.sp, schematic) wrote; run by `make plots`.
@@ -35,7 +35,7 @@ def main():
     ax.legend(loc="lower left")
     ax.set_title("AGOLF main path, schematic, tt 1.2 V 27 C (bench response)")
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/response_tt.png")
+    fig.savefig(ROOT / "doc/response_tt.png")
 
 
 if __name__ == "__main__":

@@ -36,7 +36,7 @@ for the loop's sign. The cells, one a file in spice/:
 | agolf_atbmux | the analog test bus |
 | agolf_top | the IP: bias, biquad, test switches, test bus |
 
-Pins, tuning procedure and block figures: [docs/datasheet.md](docs/datasheet.md).
+Pins, tuning procedure and block figures: [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
@@ -76,8 +76,8 @@ row runs at each corner at -40 and 85 C.
 
 `make BENCH CORNER=ss_hot` runs one bench at one corner. `make blocks` runs
 every block bench at the four corners, and `make crossings` the corners'
-crossings; their figures are in docs/datasheet.md and docs/crossings.md.
-`make plots` redraws docs/response_tt.png.
+crossings; their figures are in doc/datasheet.md and doc/crossings.md.
+`make plots` redraws doc/response_tt.png.
 
 ## What the project needs
 
@@ -97,5 +97,5 @@ crossings; their figures are in docs/datasheet.md and docs/crossings.md.
   the tune command. meas/: the measurement code. tests/: its tests, with
   cases in tests/cases/.
 - signoff/: the configuration, the locked limits and the open items.
-- docs/: datasheet, design notes (each design failure: symptom, cause, fix),
-  the review table (docs/review.md), the crossings, the response plot.
+- doc/: datasheet, design notes (each design failure: symptom, cause, fix),
+  the review table (doc/review.md), the crossings, the response plot.

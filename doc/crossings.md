@@ -20,7 +20,7 @@ on the cells as committed with this file.
 
 At ff, 85 C and 1.14 V the op-amp keeps its output common mode (it lost it
 before the second-stage loads followed a replica of the driver:
-docs/design-notes.md). The DC gain is 1.6 dB under the plan's 60 dB, and the
+doc/design-notes.md). The DC gain is 1.6 dB under the plan's 60 dB, and the
 gain falls 4.3 dB at the swing edge. No row is judged there; the nearest
 judged points are ss_hot (iip3 16.7 dBV) and ff_cold at 85 C (startup).
 

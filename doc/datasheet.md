@@ -122,7 +122,7 @@ the tester. blk_opamp_cm breaks the CMFB loop at CMS-CMI.
 Not met against the plan: the DC gain at ss_hot is 59.1 dB against the plan's
 60 dB. No row reads DC gain. Its effect shows in the rows gain, cutoff and
 iip3 at ss_hot, which are met (README). The drivers' overdrive is above the
-plan's 0.05..0.06 V (R4; docs/review.md), and iip3 at ss_hot is met at
+plan's 0.05..0.06 V (R4; doc/review.md), and iip3 at ss_hot is met at
 16.7 dBV with the lowest output at 0.171 V.
 
 ### agolf_bias (blk_bias)
@@ -150,4 +150,4 @@ The plan's switch bound is 1.59 ns at ss_cold, 1% of the nominal RC.
 ## Crossings
 
 Outside the four corners, at the crossings the specification's ranges allow,
-see docs/crossings.md.
+see doc/crossings.md.
