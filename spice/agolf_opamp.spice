@@ -40,8 +40,10 @@ XMr2 PB2 LCS VSS VSS sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u 
 XMpr2 PB2 PB2 VDD VDD sg13_lv_pmos w=19.5u l=1u ng=2 as=4.97p ad=4.97p ps=30.27u pd=30.27u   ; load 1.28-1.56 x driver over corners
 
 * COMPENSATION
-XCcp ZP OUTP cap_cmim w=40.8u l=40.8u   ; 2.5 pF, GBW 75 MHz at ss_hot
-XCcn ZN OUTN cap_cmim w=40.8u l=40.8u
+XCcp1 ZP OUTP cap_cmim w=28.85u l=28.85u   ; 2.5 pF in two plates, GBW 75 MHz at ss_hot
+XCcp2 ZP OUTP cap_cmim w=28.85u l=28.85u
+XCcn1 ZN OUTN cap_cmim w=28.85u l=28.85u
+XCcn2 ZN OUTN cap_cmim w=28.85u l=28.85u
 XRzp X1P ZP VSS rppd w=2u l=9u b=0   ; 1.2 kohm, zero at 73 MHz, A2 PM 66 deg at ss_cold
 XRzn X1N ZN VSS rppd w=2u l=9u b=0
 
@@ -55,21 +57,4 @@ XMeai EAD CMI EAT EAT sg13_lv_pmos w=40u l=1u ng=4 as=8.5p ad=8.5p ps=51.7u pd=5
 XMear CMC VCM EAT EAT sg13_lv_pmos w=40u l=1u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
 XMead EAD EAD VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; L = 1 um keeps the CMC pole high
 XMeao CMC EAD VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-
-* WIRE LOADS
-XWx1p X1P VSS cparasitic c=5f   ; estimates until drawn
-XWx1n X1N VSS cparasitic c=5f
-XWlcs LCS VSS cparasitic c=3f
-XWlcg LCG VSS cparasitic c=3f
-XWpb2 PB2 VSS cparasitic c=5f
-XWtail TAIL VSS cparasitic c=5f
-XWzp ZP VSS cparasitic c=3f
-XWzn ZN VSS cparasitic c=3f
-XWcmc CMC VSS cparasitic c=5f
-XWead EAD VSS cparasitic c=3f
-XWeat EAT VSS cparasitic c=3f
-XWcms CMS VSS cparasitic c=5f
-XWibias IBIAS VSS cparasitic c=5f
-XWoutp OUTP VSS cparasitic c=30f
-XWoutn OUTN VSS cparasitic c=30f
 .ends agolf_opamp

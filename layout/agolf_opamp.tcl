@@ -1,0 +1,422 @@
+file mkdir build/layout
+cellname rename (UNNAMED) agolf_opamp
+load agolf_opamp
+units microns
+set ninst 0
+
+# DRAWING PRIMITIVES
+
+proc snap {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc r {layer x1 y1 x2 y2} {
+    set xa [snap [expr {min($x1, $x2)}]]; set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]; set yb [snap [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# horizontal and vertical wires, 0.4 um unless given
+proc hw {layer x1 x2 y {w 0.4}} { r $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
+proc vw {layer x y1 y2 {w 0.4}} { r $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
+
+# one cut of via N at (x, y); Via1 lands on the device's own Metal1
+proc via {n x y} {
+    r via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$n > 1} { r m$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+    r m[expr {$n + 1}] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# vias from Metal a up to Metal b at one point
+proc stack {a b x y} { for {set n $a} {$n < $b} {incr n} { via $n $x $y } }
+
+# TopVia1 with its Metal5 and TopMetal1 landing
+proc topvia {x y} {
+    r via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    r m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    r m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+}
+
+proc place {device cx cy hx hy args} {
+    global ninst
+    set x [snap [expr {$cx - $hx}]]; set y [snap [expr {$cy - $hy}]]
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$device i[incr ninst] {*}$args doports 0
+}
+
+# TRANSISTORS
+# A unit is one generated device of nf fingers, centred at (cx, cy). Its
+# source/drain stripes alternate drain, source, ... from the left; the gate is
+# strapped in Metal1 along the top and the bottom. The gate straps are widened
+# here to take a Via1.
+
+proc pitch {l} { return [expr {$l + 0.38}] }
+proc unitwidth {nf l} { return [expr {$nf * [pitch $l] + 0.3}] }
+
+proc stripes {nf l cx} {
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$cx + ($i - $nf / 2.0) * [pitch $l]}] }
+    return $xs
+}
+
+proc unit {type w l nf cx cy} {
+    set hx [expr {[unitwidth $nf $l] / 2.0 + ($type eq "pmos" ? 0.31 : 0)}]
+    place sg13_lv_$type $cx $cy $hx [expr {$w / 2.0 + 0.37}] \
+        w $w l $l nf $nf conn_gates 1 viasrc 0 viadrn 0 viagate 0
+    set xs [stripes $nf $l $cx]
+    if {$nf == 1} {
+        set xa [expr {$cx - $l / 2.0 + 0.02}]; set xb [expr {$cx + $l / 2.0 - 0.02}]
+    } else {
+        set xa [lindex $xs 0]; set xb [lindex $xs end]
+    }
+    foreach s {1 -1} {
+        r m1 $xa [expr {$cy + $s * ($w / 2.0 + 0.14)}] $xb [expr {$cy + $s * ($w / 2.0 + 0.36)}]
+    }
+    return $xs
+}
+
+# Via1 from every drain stripe to the strap at yd, from every source stripe to
+# ys, and from every finger's gate to the top (side 1) or bottom (side -1) strap.
+proc hook {xs w cy yd ys side} {
+    set i 0
+    foreach x $xs {
+        via 1 $x [expr {$i % 2 ? $ys : $yd}]
+        incr i
+    }
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        set xg [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
+        via 1 $xg [expr {$cy + $side * ($w / 2.0 + 0.25)}]
+    }
+}
+
+# A dummy: every stripe on the source strap, gate tied to the middle stripe.
+proc dummy {xs w cy ys} {
+    foreach x $xs { via 1 $x $ys }
+    set xm [lindex $xs 1]
+    r m1 [expr {$xm - 0.13}] $cy [expr {$xm + 0.13}] [expr {$cy + $w / 2.0 + 0.2}]
+}
+
+# A row of units centred on x = 0. codes: A, B or X (dummy); map: code ->
+# {drain offset, gate side}. Returns the stripe lists, unit by unit.
+proc row {type w l nf cy codes map {dummynf 2}} {
+    set total 0
+    foreach c $codes { set total [expr {$total + [unitwidth [expr {$c eq "X" ? $dummynf : $nf}] $l] + 0.6}] }
+    set x [expr {-($total - 0.6) / 2.0}]
+    set all {}
+    foreach c $codes {
+        set n [expr {$c eq "X" ? $dummynf : $nf}]
+        set uw [unitwidth $n $l]
+        set xs [unit $type $w $l $n [expr {$x + $uw / 2.0}] $cy]
+        if {$c eq "X"} {
+            dummy $xs $w $cy $cy
+        } else {
+            lassign [dict get $map $c] dy side
+            hook $xs $w $cy [expr {$cy + $dy}] $cy $side
+        }
+        lappend all $xs
+        set x [expr {$x + $uw + 0.6}]
+    }
+    return $all
+}
+
+# first and last stripe of a row, 0.2 um out
+proc left {rows} { return [expr {[lindex $rows 0 0] - 0.2}] }
+proc right {rows} { return [expr {[lindex $rows end end] + 0.2}] }
+
+# gate strap height of a unit row of finger width w
+proc gy {cy w s} { return [expr {$cy + $s * ($w / 2.0 + 0.25)}] }
+
+# taps: diffusion strip with contacts and Metal1, Via1 row onto a Metal2 strap
+proc tap {kind x1 x2 y} {
+    r ${kind}sd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    r ${kind}sc [expr {$x1 + 0.07}] [expr {$y - 0.23}] [expr {$x2 - 0.07}] [expr {$y + 0.23}]
+    r m1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.4} {set x [expr {$x + 1.0}]} { via 1 $x $y }
+    hw m2 $x1 $x2 $y
+}
+proc vtap {kind x y1 y2} {
+    r ${kind}sd [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    r ${kind}sc [expr {$x - 0.23}] [expr {$y1 + 0.07}] [expr {$x + 0.23}] [expr {$y2 - 0.07}]
+    r m1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+}
+
+# TRUNKS (Metal3, vertical)
+# The P half of every pair lies at x < 0, the N half mirrored at x > 0.
+set xt(OUTP) -2;   set xt(OUTN) 2
+set xt(X1P) -4;    set xt(X1N) 4
+set xt(INP) -6;    set xt(INN) 6
+set xt(TAIL) 13
+set xt(CMC) -12;   set xt(EAD) -16
+set xt(EAT) -21.12
+set xt(PB2) 25;    set xt(LCS) 27
+set xt(VDD) 40;    set xt(VSS) 34
+
+# SECOND-STAGE LOADS, two rows in a checkerboard (A = XMp2p, B = XMp2n)
+tap n -42.5 42.5 -0.7
+set map {A {2 1} B {-2 1}}
+foreach {name cy codes} {p2a -5.75 {A B A B A B A B A B A B A} p2b -15.65 {B A B A B A B A B A B A B}} {
+    set rows [row pmos 8 1 4 $cy $codes $map]
+    hw m2 [left $rows] [right $rows] [gy $cy 8 1]
+    hw m2 [left $rows] [right $rows] [expr {$cy + 2}]
+    hw m2 [left $rows] [right $rows] [expr {$cy - 2}]
+    hw m2 [left $rows] [right $rows] $cy
+    set p2($name) $cy
+}
+
+# BIAS ROW: XMeat, XMtail, XMpb, XMpr2, sources on one strap at the row centre
+set cy -26.45
+set xs [unit pmos 8 1 4 -21.12 $cy];   hook $xs 8 $cy [expr {$cy + 2}] $cy 1
+set eat $xs
+set xs [unit pmos 8 1 24 0 $cy];       hook $xs 8 $cy [expr {$cy + 2}] $cy 1
+set tail $xs
+set xs [unit pmos 8 1 2 19.74 $cy];    hook $xs 8 $cy [expr {$cy + 2}] $cy 1
+set pb $xs
+set xs [unit pmos 9.75 1 2 25 $cy];    hook $xs 9.75 $cy [expr {$cy + 2}] $cy 1
+set pr2 $xs
+hw m2 -40.2 40.2 $cy
+hw m2 [expr {[lindex $eat 0] - 0.2}] [expr {[lindex $pb end] + 0.2}] [gy $cy 8 1]
+foreach xs [list $eat $tail $pb $pr2] {
+    hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy + 2}]
+}
+hw m2 [expr {[lindex $pr2 0] - 0.2}] [expr {[lindex $pr2 end] + 0.2}] [gy $cy 9.75 1]
+vw m3 19.74 [expr {$cy + 2}] [gy $cy 8 1]
+via 2 19.74 [expr {$cy + 2}]
+via 2 19.74 [gy $cy 8 1]
+set sgl $cy
+tap n -42.5 42.5 -33.1
+r nwell -44 -34.0 44 0.2
+
+# INPUT PAIR (A = XMinp, B = XMinn), dummies at the row ends, an n ring (TAIL)
+# inside its well and a p ring (VSS) round it
+set map {A {2.5 1} B {-2.5 -1}}
+foreach {name cy codes} {ina -43.45 {X A B A B A B A B A B X} inb -55.35 {X B A B A B A B A B A X}} {
+    set rows [row pmos 10 0.5 4 $cy $codes $map]
+    foreach y [list [gy $cy 10 1] [gy $cy 10 -1] [expr {$cy + 2.5}] [expr {$cy - 2.5}] $cy] {
+        hw m2 [left $rows] [right $rows] $y
+    }
+    set in($name) $cy
+}
+set xr [expr {[right $rows] + 1.3}]
+tap n [expr {-$xr - 0.3}] [expr {$xr + 0.3}] -37.4
+tap n [expr {-$xr - 0.3}] [expr {$xr + 0.3}] -61.4
+vtap n [expr {-$xr}] -61.7 -37.1
+vtap n $xr -61.7 -37.1
+r nwell [expr {-$xr - 0.9}] -62.3 [expr {$xr + 0.9}] -36.5
+set xg [expr {$xr + 1.85}]
+tap p [expr {-$xg - 0.3}] [expr {$xg + 0.3}] -35.25
+tap p [expr {-$xg - 0.3}] [expr {$xg + 0.3}] -63.4
+vtap p [expr {-$xg}] -63.7 -34.95
+vtap p $xg -63.7 -34.95
+foreach y {-35.25 -63.4} {
+    hw m2 -$xt(VSS) [expr {-$xg - 0.3}] $y
+    hw m2 [expr {$xg + 0.3}] $xt(VSS) $y
+}
+
+# ERROR AMPLIFIER PAIR (A = XMeai, B = XMear) in its own well
+set cy -71.55
+set rows [row pmos 10 1 2 $cy {A B B A} {A {2.5 1} B {-2.5 -1}}]
+set xe [expr {[right $rows] + 1.0}]
+hw m2 [left $rows] [right $rows] [gy $cy 10 1]
+hw m2 [left $rows] [right $rows] [gy $cy 10 -1]
+hw m2 [expr {$xt(EAD) - 0.2}] [right $rows] [expr {$cy + 2.5}]
+hw m2 [expr {$xt(CMC) - 0.2}] [right $rows] [expr {$cy - 2.5}]
+hw m2 [expr {$xt(EAT) - 0.2}] [right $rows] $cy
+tap n [expr {-$xe}] $xe -65.4
+hw m2 [expr {$xt(EAT) - 0.2}] [expr {-$xe}] -65.4
+r nwell [expr {-$xe - 0.6}] -77.6 [expr {$xe + 0.6}] -64.5
+set ea $cy
+
+# FIRST-STAGE LOADS (A = XMl1p, B = XMl1n) between the cross-coupled pair
+set cy -86.15
+tap p -40 40 -80.1
+set rows [row nmos 10 4 1 $cy {A B B A A B B A A B B A} {A {2.5 1} B {-2.5 1}}]
+hw m2 [left $rows] [right $rows] [gy $cy 10 1]
+hw m2 [left $rows] [right $rows] [expr {$cy + 2.5}]
+hw m2 [left $rows] [right $rows] [expr {$cy - 2.5}]
+set xc [expr {[right $rows] + 1.5 + [unitwidth 1 4] / 2.0}]
+set xs [unit nmos 2.5 4 1 [expr {-$xc}] $cy]; hook $xs 2.5 $cy [expr {$cy + 0.8}] $cy 1
+hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {$xt(X1P) + 0.2}] [expr {$cy + 0.8}]
+hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {$xt(X1N) + 0.2}] [expr {$cy + 1.5}]
+set xs [unit nmos 2.5 4 1 $xc $cy];          hook $xs 2.5 $cy [expr {$cy - 0.8}] $cy -1
+hw m2 [expr {$xt(X1N) - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy - 0.8}]
+hw m2 [expr {$xt(X1P) - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy - 1.5}]
+hw m2 [expr {-$xc - 2.5}] [expr {$xc + 2.5}] $cy
+set ld $cy
+
+# DRIVERS (A = XMd2p, B = XMd2n)
+set cy -97.55
+set rows [row nmos 9 0.5 2 $cy {A B B A A B B A} {A {2 1} B {-2 -1}}]
+hw m2 [left $rows] [right $rows] [gy $cy 9 1]
+hw m2 [left $rows] [right $rows] [gy $cy 9 -1]
+hw m2 [left $rows] [right $rows] [expr {$cy + 2}]
+hw m2 [left $rows] [right $rows] [expr {$cy - 2}]
+hw m2 -34.2 34.2 $cy
+set drv $cy
+
+# CMFB DEVICES (A = XMc2p, B = XMc2n), XMead and XMeao, XMr2
+set cy -109.95
+set rows [row nmos 12 1 1 $cy {A B B A} {A {2.5 1} B {-2.5 1}}]
+hw m2 [expr {$xt(CMC) - 0.2}] [right $rows] [gy $cy 12 1]
+hw m2 [left $rows] [right $rows] [expr {$cy + 2.5}]
+hw m2 [left $rows] [right $rows] [expr {$cy - 2.5}]
+set xs [unit nmos 2.5 1 1 $xt(EAD) $cy];  hook $xs 2.5 $cy [expr {$cy + 0.8}] $cy 1
+set ead $xs
+hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy + 0.8}]
+set xs [unit nmos 2.5 1 1 $xt(CMC) $cy];  hook $xs 2.5 $cy [expr {$cy + 0.8}] $cy 1
+hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy + 0.8}]
+hw m2 [expr {[lindex $ead 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [gy $cy 2.5 1]
+set xs [unit nmos 4.5 0.5 1 $xt(PB2) $cy]; hook $xs 4.5 $cy [expr {$cy + 1.2}] $cy 1
+hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy + 1.2}]
+hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {$xt(LCS) + 0.2}] [gy $cy 4.5 1]
+hw m2 -34.2 34.2 $cy
+set c2 $cy
+tap p -40 40 -117.3
+
+# TRUNKS: each net's vertical Metal3 with a Via2 onto each of its straps
+proc trunk {x ys} {
+    vw m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    foreach y $ys { via 2 $x $y }
+}
+foreach {net side} {OUTP 1 OUTN -1} {
+    trunk $xt($net) [list [expr {$p2(p2a) + 2 * $side}] [expr {$p2(p2b) + 2 * $side}] \
+        [expr {$drv + 2 * $side}] [expr {$c2 + 2.5 * $side}] -121]
+}
+trunk $xt(X1P) [list [expr {$in(ina) + 2.5}] [expr {$in(inb) + 2.5}] [expr {$ld + 2.5}] \
+    [expr {$ld + 0.8}] [expr {$ld - 1.5}] [gy $drv 9 1] -120]
+trunk $xt(X1N) [list [expr {$in(ina) - 2.5}] [expr {$in(inb) - 2.5}] [expr {$ld - 2.5}] \
+    [expr {$ld - 0.8}] [expr {$ld + 1.5}] [gy $drv 9 -1] -120]
+trunk $xt(INP) [list [gy $in(ina) 10 1] [gy $in(inb) 10 1]]
+trunk $xt(INN) [list [gy $in(ina) 10 -1] [gy $in(inb) 10 -1]]
+foreach x [list -$xt(TAIL) $xt(TAIL)] {
+    trunk $x [list [expr {$sgl + 2}] -37.4 $in(ina) $in(inb) -61.4]
+}
+trunk $xt(EAT) [list [expr {$sgl + 2}] -65.4 $ea]
+trunk $xt(EAD) [list [expr {$ea + 2.5}] [expr {$c2 + 0.8}] [gy $c2 2.5 1]]
+trunk $xt(CMC) [list [expr {$ea - 2.5}] [gy $c2 12 1] [expr {$c2 + 0.8}]]
+trunk $xt(PB2) [list [gy $p2(p2a) 8 1] [gy $p2(p2b) 8 1] [expr {$sgl + 2}] [gy $sgl 9.75 1] [expr {$c2 + 1.2}]]
+trunk $xt(LCS) [list [gy $c2 4.5 1] -119 -101]
+foreach s {-1 1} {
+    trunk [expr {$s * $xt(VDD)}] [list -0.7 $p2(p2a) $p2(p2b) $sgl -33.1]
+    trunk [expr {$s * $xt(VSS)}] [list -35.25 -63.4 -80.1 $ld $drv $c2 -117.3]
+}
+
+# RESISTORS, bars hanging from y = -125, P half mirrored into the N half
+# Each bar's heads get widened Metal1; series links are Metal1 between heads.
+set ytop -125.0
+set extblock {}
+proc bars {nx l xc} {
+    global ytop extblock
+    set cy [expr {$ytop - $l / 2.0}]
+    set hx [expr {($nx - 1) * 0.49 + 0.25}]
+    place rppd $xc $cy $hx [expr {$l / 2.0 + 0.43}] w 0.5 l $l nx $nx guard 0 bar 0 vias 0
+    lappend extblock [expr {$xc - $hx - 0.18}] [expr {$cy - $l / 2.0 - 0.61}] \
+        [expr {$xc + $hx + 0.18}] [expr {$cy + $l / 2.0 + 0.61}]
+    set ybot [expr {$ytop - $l}]
+    set xs {}
+    for {set i 0} {$i < $nx} {incr i} {
+        set x [expr {$xc + ($i - ($nx - 1) / 2.0) * 0.98}]
+        lappend xs $x
+        r m1 [expr {$x - 0.23}] [expr {$ytop + 0.18}] [expr {$x + 0.23}] [expr {$ytop + 0.40}]
+        r m1 [expr {$x - 0.23}] [expr {$ybot - 0.18}] [expr {$x + 0.23}] [expr {$ybot - 0.40}]
+    }
+    for {set i 0} {$i < $nx - 1} {incr i} {
+        set y [expr {$i % 2 ? $ytop + 0.18 : $ybot - 0.40}]
+        r m1 [expr {[lindex $xs $i] - 0.23}] $y [expr {[lindex $xs [expr {$i + 1}]] + 0.23}] [expr {$y + 0.22}]
+    }
+    return $xs
+}
+set yhead [expr {$ytop + 0.29}]
+proc riser {x y} {
+    global yhead
+    stack 1 3 $x $yhead
+    trunk $x [list $yhead $y]
+}
+foreach s {-1 1} {
+    set rav [bars 4 48.5 [expr {$s * 3.72}]]
+    set rc1 [bars 20 48.6 [expr {$s * 17.0}]]
+    if {$s > 0} { set rav [lreverse $rav]; set rc1 [lreverse $rc1] }
+    set xo [lindex $rav 0];  riser $xo -121; hw m2 $xo [expr {$s * -$xt(OUTP)}] -121
+    set xx [lindex $rc1 0];  riser $xx -120; hw m2 $xx [expr {$s * -$xt(X1P)}] -120
+    riser [lindex $rc1 end] -119
+    set xcms [lindex $rav end]
+}
+r m1 -$xcms [expr {$ytop + 0.18}] $xcms [expr {$ytop + 0.40}]
+hw m2 [expr {-$xt(LCS) + 19.31}] $xt(LCS) -119
+stack 1 3 0 $yhead
+trunk 0 [list $yhead -77.7]
+via 3 0 -77.7
+
+# CAPACITORS in a column on each side
+proc cap {w cx cy} { place cap_cmim $cx $cy [expr {$w / 2.0 + 0.6}] [expr {$w / 2.0 + 0.6}] w $w l $w }
+foreach s {-1 1} {
+    set xc [expr {68 * $s}]
+    cap 28.85 $xc -15.025
+    cap 28.85 $xc -48.075
+    cap 22 $xc -77.7
+    cap 10 $xc -97.9
+
+    # Miller: bottom plates (output) on a Metal5 strap, top plates (Z) joined
+    r m5 [expr {$s * 52.975}] -16.025 [expr {$s * 50}] -14.025
+    r m5 [expr {$s * 52.975}] -49.075 [expr {$s * 50}] -47.075
+    r m5 [expr {$s * 51}] -14.025 [expr {$s * 50}] -73
+    r m6 [expr {$s * 60}] -34.35 [expr {$s * 76}] -28.75
+    stack 3 5 [expr {$s * 50.5}] -31.55
+    hw m4 [expr {$s * 50.5}] [expr {-$s * $xt(OUTP)}] -31.55
+    via 3 [expr {-$s * $xt(OUTP)}] -31.55
+
+    # nulling resistor: Z on top through TopVia1, X1 below
+    set xz [expr {$s * 47.5}]
+    place rppd $xz -41.79 1.0 4.93 w 2 l 9 guard 0 bar 0 vias 0
+    lappend extblock [expr {$xz - 1.18}] -46.9 [expr {$xz + 1.18}] -36.68
+    r m1 [expr {$xz - 0.98}] -37.11 [expr {$xz + 0.98}] -36.89
+    r m1 [expr {$xz - 0.98}] -46.69 [expr {$xz + 0.98}] -46.47
+    r m6 [expr {$s * 54.5}] -38 [expr {$s * 46.5}] -36
+    topvia $xz -37
+    stack 1 5 $xz -37
+    stack 1 4 $xz -46.58
+    hw m4 $xz [expr {-$s * $xt(X1P)}] -46.58
+    via 3 [expr {-$s * $xt(X1P)}] -46.58
+
+    # averaging: top plate (output) onto the Metal5 strap, bottom plate (CMS) to the bus
+    r m6 [expr {$s * 58}] -73 [expr {$s * 49.5}] -71
+    topvia [expr {$s * 50.5}] -72
+    r m5 [expr {$s * 57}] -78.7 [expr {$s * 53.5}] -76.7
+    via 4 [expr {$s * 54}] -77.7
+
+    # feed-forward: top plate (X1) to the X1 trunk, bottom plate (LCS) to the bus
+    r m6 [expr {$s * 64}] -96 [expr {$s * 46.5}] -94
+    topvia $xz -95
+    stack 3 5 $xz -95
+    hw m4 $xz [expr {-$s * $xt(X1P)}] -95
+    via 3 [expr {-$s * $xt(X1P)}] -95
+    r m5 [expr {$s * 63}] -102 [expr {$s * 53.5}] -100
+    via 4 [expr {$s * 54}] -101
+}
+hw m4 -54 54 -77.7
+hw m4 -54 54 -101
+via 3 $xt(LCS) -101
+
+# PORTS
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+pin VDD metal2 0 -0.7
+pin VSS metal2 0 -117.3
+pin INP metal3 $xt(INP) -44
+pin INN metal3 $xt(INN) -55
+pin OUTP metal3 $xt(OUTP) -10
+pin OUTN metal3 $xt(OUTN) -10
+pin VCM metal2 0 [gy $ea 10 -1]
+pin IBIAS metal2 -10 [gy $sgl 8 1]
+pin CMS metal4 -30 -77.7
+pin CMI metal2 0 [gy $ea 10 1]
+pin CMC metal3 $xt(CMC) -90
+pin LCS metal4 -30 -101
+pin LCG metal2 0 [gy $ld 10 1]
+
+# Magic writes rppd without EXTBlock (111/0): give it through the mask hint.
+select top cell
+property MASKHINTS_EXTBLOCK $extblock
+gds write build/layout/agolf_opamp.gds
+quit -noprompt
