@@ -1,17 +1,15 @@
-# AGOLF: make test is what CI runs; make demo simulates the filter at typical.
-# One target a bench, at one corner: make noise CORNER=ss_hot
 CONFIG  := signoff/agolf.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := tune iip3 noise stb startup idd main offset \
-           blk_opamp blk_opamp_cm blk_bias blk_capbank blk_tgate response
+           blk_opamp blk_opamp_cm blk_bias blk_capbank blk_tgate blk_atb response
 
-.PHONY: all test pytest signoff demo pending lock crossings plots blocks $(BENCHES)
+.PHONY: all test pytest signoff demo pending lock crossings plots blocks layout layout-plot $(BENCHES)
 
 all: test
 
-# Build everything from source, the measurement tests, then the whole sign-off.
-test: pytest signoff
+# CI
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -22,37 +20,57 @@ signoff:
 	signoff run $(CONFIG)
 	signoff run signoff/agolf_opamp.toml
 
-# The filter at typical: the tester's search, then cut-off, gain and rejection.
-demo:
-	signoff sim $(CONFIG) tune --corner tt
+# LAYOUT
+# Magic writes build/layout/agolf_opamp.gds; a script that stops on an error
+# leaves no GDS, which fails the target.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	rm -f build/layout/agolf_opamp.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/agolf_opamp.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/agolf_opamp.gds || (cat build/layout/magic.log; echo "layout: no GDS written"; exit 1)
+	klayout -zz -r layout/extblock.py
 
-# The datasheet's plot of the response at typical (schematic).
+layout-plot: layout
+	klayout -zz -r doc/plot_layout.py
+
+# TYPICAL RUNS
+demo:
+	signoff sim $(CONFIG) tune --corner tt --samples 0
+
 plots:
 	signoff sim $(CONFIG) response --corner tt
 	$(PYTHON) doc/plot_response.py
 
-# Every block bench at the four corners, outside CI: the datasheet's block figures.
-blocks:
+# OUTSIDE CI
+blocks: layout
 	for c in tt ss_hot ss_cold ff_cold; do \
-	  signoff sim $(CONFIG) blk_opamp blk_opamp_cm blk_bias blk_capbank blk_tgate --corner $$c || exit 1; \
+	  signoff sim $(CONFIG) blk_opamp blk_opamp_cm blk_bias blk_capbank blk_tgate blk_atb --corner $$c || exit 1; \
 	done
 
-$(BENCHES):
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
-
-pending:
-	@cat signoff/pending
-
-lock:
-	signoff lock
-
-# The crossings the specification's ranges allow, outside CI: each block's
-# shortest bench at slow and cold, and at fast and hot at low supply. The
-# output is kept in doc/crossings.md with the date of the run.
-crossings:
+# Figures recorded in doc/crossings.md. The passive crossings have their own
+# corners in benches/crossings.toml, kept out of signoff/ because CI runs every
+# configuration there.
+crossings: layout
 	signoff sim $(CONFIG) blk_opamp --corner ss_cold
 	signoff sim $(CONFIG) blk_opamp --corner ff_cold --at temp=85 --at vdd=1.14
 	signoff sim $(CONFIG) blk_bias --corner ss_cold
 	signoff sim $(CONFIG) blk_bias --corner ff_cold --at temp=85 --at vdd=1.14
 	signoff sim $(CONFIG) blk_capbank --corner ss_cold
 	signoff sim $(CONFIG) blk_tgate --corner ss_cold
+	signoff sim $(CONFIG) tune stb iip3 --corner ff_cold --at temp=85 --at vdd=1.14 --samples 0
+	for c in ss_bcs_cold ff_wcs_hot; do \
+	  signoff sim benches/crossings.toml tune stb iip3 blk_opamp blk_bias blk_capbank blk_tgate --corner $$c || exit 1; \
+	done
+
+# ONE BENCH AT ONE CORNER (make noise CORNER=ss_hot)
+# The mismatch rows' samples run only in CI.
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# HOUSEKEEPING
+pending:
+	@cat signoff/pending
+
+lock:
+	signoff lock

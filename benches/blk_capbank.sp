@@ -1,11 +1,13 @@
-AGOLF blk_capbank: capacitance A-B per code at 1 MHz (all 32 codes), largest step, rise with code, branch Ron*C
-* One agolf_capbank per code, all solved in one .ac point: A driven at {vcm} DC + 1 V AC,
-* B held at {vcm} (the virtual ground) by a source whose current gives Y(code) = I/V.
-* C(code) = Im(Y)/w. Branch k alone: Zb = 1/(Y(2^k) - Y(0)), Ron = Re(Zb), Cb = -1/(w Im(Zb)),
-* roncmax_ns = max over k of Ron*Cb. Code pins are static levels (0 or VDD); D0 is the LSB.
+AGOLF blk_capbank: capacitance from A to B at every code, largest step, rise with code, branch Ron C
+
+* SUPPLY AND LEVELS
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
+
+* ONE BANK A CODE
+* A is driven, B sits at VCM like the virtual ground, and the current in B's
+* source gives the bank's admittance. D0 is the LSB.
 Va a 0 dc {vcm} ac 1
 Vb0 b0 0 dc {vcm} ac 0
 Xcb0 a b0 lo lo lo lo lo vdd 0 agolf_capbank
@@ -71,44 +73,52 @@ Vb30 b30 0 dc {vcm} ac 0
 Xcb30 a b30 lo hi hi hi hi vdd 0 agolf_capbank
 Vb31 b31 0 dc {vcm} ac 0
 Xcb31 a b31 hi hi hi hi hi vdd 0 agolf_capbank
+
 .control
 ac lin 1 1meg 1meg
-let w = 2*pi*1e6
-let cprev = 0
-let stepmax = 0
+let omega = 2*pi*1e6
+
+* CAPACITANCE PER CODE
+let previous = 0
+let step_max = 0
 let rises = 1
-let ncodes = 0
+let count = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let y = i(vb$code)
-  let cc = abs(imag(y))/w
-  let c_$code = cc
-  if ncodes gt 0
-    let st = 100*(cc - cprev)/cprev
-    if st le 0
+  let admittance = i(vb$code)
+  let cap = abs(imag(admittance))/omega
+  let c_$code = cap
+  if count gt 0
+    let step_pct = 100*(cap - previous)/previous
+    if step_pct le 0
       let rises = 0
     end
-    if abs(st) gt stepmax
-      let stepmax = abs(st)
+    if abs(step_pct) gt step_max
+      let step_max = abs(step_pct)
     end
   end
-  let cprev = cc
-  let ncodes = ncodes + 1
+  let previous = cap
+  let count = count + 1
 end
-let y0 = i(vb0)
-let roncmax = 0
+
+* BRANCH SWITCHES
+* A branch alone is Y(2^k) - Y(0), read as Ron in series with its capacitance.
+let admittance_0 = i(vb0)
+let ron_c_max = 0
 foreach k 1 2 4 8 16
-  let zb = 1/(i(vb$k) - y0)
-  let ron = abs(real(zb))
-  let cb = 1/(w*abs(imag(zb)))
-  let tau = ron*cb*1e9
-  echo "branch $k: ron = $&ron ohm cb = $&cb F tau = $&tau ns"
-  if tau gt roncmax
-    let roncmax = tau
+  let branch = 1/(i(vb$k) - admittance_0)
+  let ron = abs(real(branch))
+  let branch_c = 1/(omega*abs(imag(branch)))
+  let tau = ron*branch_c*1e9
+  echo "branch $k: ron = $&ron ohm cb = $&branch_c F tau = $&tau ns"
+  if tau gt ron_c_max
+    let ron_c_max = tau
   end
 end
+
+* FIGURES
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let cpf = c_$code*1e12
-  echo "code $code: c = $&cpf pF"
+  let cap_pf = c_$code*1e12
+  echo "code $code: c = $&cap_pf pF"
 end
 let c0 = c_0*1e12
 let c1 = c_1*1e12
@@ -129,8 +139,8 @@ echo "c_code30_pf = $&c30"
 echo "c_code31_pf = $&c31"
 echo "c0_over_cnom = $&ratio0"
 echo "c31_over_cnom = $&ratio31"
-echo "step_max_pct = $&stepmax"
+echo "step_max_pct = $&step_max"
 echo "c_rises = $&rises"
-echo "roncmax_ns = $&roncmax"
+echo "roncmax_ns = $&ron_c_max"
 .endc
 .end

@@ -1,133 +1,142 @@
-AGOLF blk_opamp_cm: agolf_opamp CMFB loop PM (Tian, broken at CMS-CMI), CMS-at-VDD sign check, input CM 0.38 V headroom
-* Same lossy-integrator bench as blk_opamp (A2's loads, Cint 11.5/16/21.5 pF, tester in test mode);
-* the CMFB loop is broken between CMS and CMI by a bench-only Tian probe. Two more bench-only
-* copies of the cell: Xchk with CMI forced to VDD (the error amp's sign: CMC must go to its
-* pull-down extreme and pull the outputs down), Xicm with both inputs at 0.38 V (open loop).
-.param rf=100k cint=16p rtg=1e12 cmv=0 cmia=0
+AGOLF blk_opamp_cm: agolf_opamp output CM loop phase margin (broken at CMS-CMI), error-amp sign with CMS at VDD, headroom at 0.38 V input CM
+.param rf=100k cint=16p rtgate=1e12 drive_v=0 drive_i=0
+
+* SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Ibias ibias 0 dc 10u
-* differential source: one source, two bench-only controlled halves at vcm +- vd/2
+
+* DIFFERENTIAL SOURCE
 Vd vd 0 dc 0 ac 0
 Esp srcp vcm vd 0 0.5
 Esn srcn vcm vd 0 -0.5
 R2p srcp vgp 10k noisy=0
 R2n srcn vgn 10k noisy=0
-* integrating capacitor and lossy path: OUTN -> VGP, OUTP -> VGN (OUTP is in phase with INP)
+
+* INTEGRATOR
 Cip outn vgp {cint}
 Cin outp vgn {cint}
-Rfp outn vgp {rf} noisy=0
+Rfp outn vgp {rf} noisy=0   ; lossy, as in blk_opamp
 Rfn outp vgn {rf} noisy=0
 Cwgp vgp 0 50f
 Cwgn vgn 0 50f
-* the virtual grounds join the op-amp inputs (the DM probes of blk_opamp, here plain wires)
 Vap jp vgp dc 0
 Vtp bp jp dc 0
 Vbp bp inp dc 0
-
 Van jn vgn dc 0
 Vtn bn jn dc 0
 Vbn bn inn dc 0
 
-* loads: R3 to A1's virtual ground, next stage, tester through the test tgate
-R3p outp vcm 10k noisy=0
+* LOADS
+R3p outp vcm 10k noisy=0   ; R3 to A1's virtual ground
 R3n outn vcm 10k noisy=0
-Rnsp outp vcm 10k noisy=0
+Rnsp outp vcm 10k noisy=0  ; next stage
 Rnsn outn vcm 10k noisy=0
 Cnsp outp 0 1p
 Cnsn outn 0 1p
-Rtgp outp atbp {rtg} noisy=0
-Rtgn outn atbn {rtg} noisy=0
+Rtgp outp atbp {rtgate} noisy=0   ; test tgate, 1 kohm in test mode
+Rtgn outn atbn {rtgate} noisy=0
 Ctsp atbp 0 10p
 Ctsn atbn 0 10p
 Rtsp atbp 0 1meg noisy=0
 Rtsn atbn 0 1meg noisy=0
-* CMFB loop probe: CMS (averaging midpoint, return side) -> CMI (error-amp input, forward side)
+
+* CM LOOP PROBE
 Vcp jc cms dc 0
-Vct bc jc dc 0 ac {cmv}
+Vct bc jc dc 0 ac {drive_v}
 Vci bc cmi dc 0
-Ict 0 jc dc 0 ac {cmia}
+Ict 0 jc dc 0 ac {drive_i}
+
+* DEVICE UNDER TEST
 Xdut vdd 0 inp inn outp outn vcm ibias cms cmi cmc lcs lcs agolf_opamp
-* sign check: CMI at VDD (as if CMS were at VDD)
+
+* SIGN CHECK
+* CMI is tied to VDD, so CMC must go to its pull-down end and take the outputs low.
 Ibchk ibchk 0 dc 10u
 Xchk vdd 0 vcm vcm ochkp ochkn vcm ibchk cmschk vdd cmcchk lcschk lcschk agolf_opamp
 Rchkp ochkp vcm 5k noisy=0
 Rchkn ochkn vcm 5k noisy=0
-* input CM 0.38 V, open loop, outputs on A2's DC load (5 kohm per side); DM ac for the gain there
+
+* INPUT CM AT 0.38 V
 Vicm icm 0 0.38
 Vidm idm 0 dc 0 ac 1
 Eicp icp icm idm 0 0.5
 Eicn icn icm idm 0 -0.5
 Ibicm ibicm 0 dc 10u
 Xicm vdd 0 icp icn oicp oicn vcm ibicm cmsicm cmsicm cmcicm lcsicm lcsicm agolf_opamp
-Ricp oicp vcm 5k noisy=0
+Ricp oicp vcm 5k noisy=0   ; A2's DC load, open loop
 Ricn oicn vcm 5k noisy=0
+
 .control
 set noaskquit
-op
-let vx = v(cmcchk)
-let vo = (v(ochkp)+v(ochkn))/2
-echo "cmc_at_cms_vdd_v = $&vx"
-echo "vout_at_cms_vdd_v = $&vo"
-let vsd = v(vdd) - v(xicm.tail)
-let vocm = (v(oicp)+v(oicn))/2
-echo "tail_vsd_cm038_v = $&vsd"
-echo "vout_cm_cm038_v = $&vocm"
-let vocm = (v(outp)+v(outn))/2
-echo "vout_cm_v = $&vocm"
-ac dec 1 10 100
-let g = db((v(oicp)-v(oicn))/(v(icp)-v(icn)))
-let g0 = g[0]
-echo "dc_gain_cm038_db = $&g0"
 
-* ---- CMFB loop by Tian's method: Tv = -v(CMS side)/v(CMI side), Ti = i(into CMS side)/i(into CMI side)
-set pmmin = 1000
-set kcase = 0
-foreach rt 1e12 1e3
- foreach cc 11.5p 16p 21.5p
-  alterparam cint=$cc
-  alterparam rtg=$rt
-  alterparam cmv=1
-  alterparam cmia=0
+* OPERATING POINT
+op
+let cmc_check = v(cmcchk)
+let out_check = (v(ochkp)+v(ochkn))/2
+echo "cmc_at_cms_vdd_v = $&cmc_check"
+echo "vout_at_cms_vdd_v = $&out_check"
+let tail_vsd = v(vdd) - v(xicm.tail)
+let out_cm = (v(oicp)+v(oicn))/2
+echo "tail_vsd_cm038_v = $&tail_vsd"
+echo "vout_cm_cm038_v = $&out_cm"
+let out_cm = (v(outp)+v(outn))/2
+echo "vout_cm_v = $&out_cm"
+ac dec 1 10 100
+let gain_cm038 = db((v(oicp)-v(oicn))/(v(icp)-v(icn)))
+let gain_cm038_dc = gain_cm038[0]
+echo "dc_gain_cm038_db = $&gain_cm038_dc"
+
+* CM LOOP
+* Tian's method: Tv = -v(CMS side)/v(CMI side), Ti = i(into CMS side)/i(into CMI side),
+* T = (Tv Ti - 1)/(Tv + Ti + 2). Codes 0, 14 and 31, normal mode and test mode.
+set pm_min = 1000
+set case_index = 0
+foreach rgate 1e12 1e3
+ foreach cap 11.5p 16p 21.5p
+  alterparam cint=$cap
+  alterparam rtgate=$rgate
+  alterparam drive_v=1
+  alterparam drive_i=0
   reset
   ac dec 40 10 1g
-  let tv = -v(jc)/v(bc)
-  set pv = $curplot
-  alterparam cmv=0
-  alterparam cmia=1
+  let voltage_ratio = -v(jc)/v(bc)
+  set voltage_plot = $curplot
+  alterparam drive_v=0
+  alterparam drive_i=1
   reset
   ac dec 40 10 1g
-  let ti = i(vcp)/i(vci)
-  let tt = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
-  let tdb = db(tt)
-  let tph = 180/pi*cph(tt)
-  let t0 = tdb[0]
-  meas ac ugf when tdb=0
-  meas ac phu find tph at=ugf
-  meas ac f180 when tph=-180
-  meas ac t180 find tdb at=f180
-  let gmarg = -t180
-  let pm = 180 + phu
-  if pm > 180
-   let pm = pm - 360
+  let current_ratio = i(vcp)/i(vci)
+  let loop_gain = ({$voltage_plot}.voltage_ratio*current_ratio - 1)/({$voltage_plot}.voltage_ratio + current_ratio + 2)
+  let loop_db = db(loop_gain)
+  let loop_phase = 180/pi*cph(loop_gain)
+  let loop_low = loop_db[0]
+  meas ac unity_freq when loop_db=0
+  meas ac unity_phase find loop_phase at=unity_freq
+  meas ac freq_180 when loop_phase=-180
+  meas ac loop_180 find loop_db at=freq_180
+  let gain_margin = -loop_180
+  let margin = 180 + unity_phase
+  if margin > 180
+   let margin = margin - 360
   end
-  let ugfm = ugf/1e6
-  echo "case cint=$cc rtg=$rt: ugf_cm_mhz=$&ugfm pm_cm_deg=$&pm gm_db=$&gmarg t_dc_db=$&t0"
-  if pm < $pmmin
-   set pmmin = $&pm
+  let unity_meg = unity_freq/1e6
+  echo "case cint=$cap rtg=$rgate: ugf_cm_mhz=$&unity_meg pm_cm_deg=$&margin gm_db=$&gain_margin t_dc_db=$&loop_low"
+  if margin < $pm_min
+   set pm_min = $&margin
   end
-  if $kcase = 1
-   set pmnom = $&pm
-   set ugfnom = $&ugfm
-   set t0nom = $&t0
+  if $case_index = 1
+   set pm_nominal = $&margin
+   set unity_nominal = $&unity_meg
+   set loop_low_nominal = $&loop_low
   end
-  let kk = $kcase + 1
-  set kcase = $&kk
+  let next_case = $case_index + 1
+  set case_index = $&next_case
  end
 end
-echo "pm_cm_deg = $pmnom"
-echo "pm_cm_min_deg = $pmmin"
-echo "ugf_cm_mhz = $ugfnom"
-echo "loop_cm_dc_db = $t0nom"
+echo "pm_cm_deg = $pm_nominal"
+echo "pm_cm_min_deg = $pm_min"
+echo "ugf_cm_mhz = $unity_nominal"
+echo "loop_cm_dc_db = $loop_low_nominal"
 .endc
 .end

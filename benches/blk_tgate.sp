@@ -1,27 +1,22 @@
-AGOLF blk_tgate: tgate Ron at 0.30 V, ATB output path bandwidth into the tester, open-mux loading, CMS/CMC readout dividers
-* Xtg: one agolf_tgate, on, A at vcm + 1 mV, B at vcm - 1 mV: ron_ohm = 2 mV / I; then the same
-*      pair swept over 0..VDD for the worst Ron on the rail (ron_max_kohm).
-* The mux copies below are independent circuits (own sources, own tester loads), so one .ac
-* run serves all: each has one AC source.
-*   Xm1: EN0 = 1, OUTP driven (ideal, as the op-amp output), ATBP into 10 pF || 1 Mohm:
-*        atb_bw_mhz (-3 dB from the 10 kHz level), atb_loss_1m_pct (roll-off at 1 MHz
-*        against 100 kHz, which shifts the tuned fc by about the same fraction).
-*   Xm2: bus open (EN0..2 = 0), OUTP driven: c_outp_open_ff (from Im(Y) at 1 MHz) and the DC
-*        leakage i_outp_open_na that the open mux draws from OUTP (ATBP pulled to 0 by the tester).
-*   Xm3, Xm4: bus open, CMS1 / CMC1 driven: c_cms_open_ff, c_cmc_open_ff at 10 MHz (the
-*        isolation resistors' capacitance that the CMFB node always carries).
-*   Xm5, Xm6: EN1 = 1, CMS1 / CMC1 driven: DC dividers atb_cms_div, atb_cmc_div into the
-*        tester's 1 Mohm, and the node's load at 10 MHz as a capacitance c_cms_on_ff, c_cmc_on_ff.
-* The CMC nodes sit at 0.45 V (the NMOS second-stage gate level), CMS at vcm.
+AGOLF blk_tgate: tgate Ron at 0.30 V, test-bus bandwidth into the tester, open-bus loading, CMS and CMC readout dividers
 .include ../spice/agolf_atbmux.spice
+
+* SUPPLY AND ENABLE
 Vdd vdd 0 {vdd}
 Ven vhi 0 {vdd}
-* ---- tgate alone
+
+* TGATE ALONE
+* A at VCM + 1 mV and B at VCM - 1 mV, then swept over the rail.
 Vcr rc0 0 {vcm}
 Vra ra rc0 1m
 Vrb rc0 rb 1m
 Xtg ra rb vhi vdd 0 agolf_tgate
-* ---- Xm1: output path on
+
+* Each mux copy below has its own sources and tester loads and at most one AC
+* source, so one AC run serves them all. CMS sits at VCM and CMC at 0.45 V,
+* the level of the NMOS second-stage gates.
+
+* OUTPUT PATH ON
 Vo1p o1p 0 dc {vcm} ac 1
 Vo1n o1n 0 dc {vcm}
 Xm1 vdd 0 a1p a1n o1p o1n s1 c1 s1 c1 vhi 0 0 agolf_atbmux
@@ -31,7 +26,8 @@ Ct1p a1p 0 10p
 Rt1p a1p 0 1meg
 Ct1n a1n 0 10p
 Rt1n a1n 0 1meg
-* ---- Xm2: bus open, OUTP driven
+
+* BUS OPEN, OUTP DRIVEN
 Vo2p o2p 0 dc {vcm} ac 1
 Vo2n o2n 0 dc {vcm}
 Xm2 vdd 0 a2p a2n o2p o2n s2 c2 s2 c2 0 0 0 agolf_atbmux
@@ -41,7 +37,8 @@ Ct2p a2p 0 10p
 Rt2p a2p 0 1meg
 Ct2n a2n 0 10p
 Rt2n a2n 0 1meg
-* ---- Xm3: bus open, CMS1 driven
+
+* BUS OPEN, CMS1 DRIVEN
 Vs3 s3 0 dc {vcm} ac 1
 Vo3 o3 0 {vcm}
 Vc3 c3 0 0.45
@@ -50,7 +47,8 @@ Ct3p a3p 0 10p
 Rt3p a3p 0 1meg
 Ct3n a3n 0 10p
 Rt3n a3n 0 1meg
-* ---- Xm4: bus open, CMC1 driven
+
+* BUS OPEN, CMC1 DRIVEN
 Vc4 c4 0 dc 0.45 ac 1
 Vo4 o4 0 {vcm}
 Vc4b c4b 0 0.45
@@ -59,7 +57,8 @@ Ct4p a4p 0 10p
 Rt4p a4p 0 1meg
 Ct4n a4n 0 10p
 Rt4n a4n 0 1meg
-* ---- Xm5: EN1 on, CMS1 driven
+
+* EN1 ON, CMS1 DRIVEN
 Vs5 s5 0 dc {vcm} ac 1
 Vo5 o5 0 {vcm}
 Vc5 c5 0 0.45
@@ -68,7 +67,8 @@ Ct5p a5p 0 10p
 Rt5p a5p 0 1meg
 Ct5n a5n 0 10p
 Rt5n a5n 0 1meg
-* ---- Xm6: EN1 on, CMC1 driven
+
+* EN1 ON, CMC1 DRIVEN
 Vc6 c6 0 dc 0.45 ac 1
 Vo6 o6 0 {vcm}
 Vc6b c6b 0 0.45
@@ -77,63 +77,71 @@ Ct6p a6p 0 10p
 Rt6p a6p 0 1meg
 Ct6n a6n 0 10p
 Rt6n a6n 0 1meg
+
 .control
+
+* DC
 op
 let ron = 2m/abs(i(vra))
-let ileak = -i(vo2p)*1e9
-let div_s = v(a5p)/v(s5)
-let div_c = v(a6n)/v(c6)
-let icms_on = -i(vs5)*1e9
-let icmc_on = -i(vc6)*1e9
-let vsup = v(vdd)
-set vsupply = "$&vsup"
+let leakage = -i(vo2p)*1e9
+let cms_divider = v(a5p)/v(s5)
+let cmc_divider = v(a6n)/v(c6)
+let cms_current = -i(vs5)*1e9
+let cmc_current = -i(vc6)*1e9
+let supply = v(vdd)
+set supply_value = "$&supply"
 echo "ron_ohm = $&ron"
-echo "i_outp_open_na = $&ileak"
-echo "atb_cms_div = $&div_s"
-echo "atb_cmc_div = $&div_c"
-echo "i_cms_on_na = $&icms_on"
-echo "i_cmc_on_na = $&icmc_on"
-* AC: dec 50 from 10 kHz puts points exactly on 100 kHz (index 50), 1 MHz (100), 10 MHz (150), 50 MHz (185)
+echo "i_outp_open_na = $&leakage"
+echo "atb_cms_div = $&cms_divider"
+echo "atb_cmc_div = $&cmc_divider"
+echo "i_cms_on_na = $&cms_current"
+echo "i_cmc_on_na = $&cmc_current"
+
+* AC
+* dec 50 from 10 kHz puts 100 kHz, 1 MHz, 10 MHz and 50 MHz at indices 50, 100, 150 and 185.
 ac dec 50 10k 1g
-let h = mag(v(a1p))
-let hdb = db(h/h[0])
-meas ac atb_bw_hz when hdb=-3.0103 fall=1
+let response = mag(v(a1p))
+let response_db = db(response/response[0])
+meas ac atb_bw_hz when response_db=-3.0103 fall=1
 if atb_bw_hz gt 0
-  let bwm = atb_bw_hz/1e6
+  let bandwidth = atb_bw_hz/1e6
 else
-  let bwm = 0
+  let bandwidth = 0
 end
-echo "atb_bw_mhz = $&bwm"
-let loss = 100*(1 - h[100]/h[50])
+echo "atb_bw_mhz = $&bandwidth"
+let loss = 100*(1 - response[100]/response[50])
 echo "atb_loss_1m_pct = $&loss"
-let w = 2*pi*frequency
-let cop = imag(-i(vo2p))/w*1e15
-let cso = imag(-i(vs3))/w*1e15
-let cco = imag(-i(vc4))/w*1e15
-let cson = imag(-i(vs5))/w*1e15
-let ccon = imag(-i(vc6))/w*1e15
-let f1 = frequency[100]
-let f2 = frequency[150]
-let f3 = frequency[185]
-echo "frequencies at the points used: $&f1 $&f2 $&f3 Hz"
-let x = cop[100]
+
+* NODE LOADS AS CAPACITANCE
+let omega = 2*pi*frequency
+let outp_open = imag(-i(vo2p))/omega*1e15
+let cms_open = imag(-i(vs3))/omega*1e15
+let cmc_open = imag(-i(vc4))/omega*1e15
+let cms_on = imag(-i(vs5))/omega*1e15
+let cmc_on = imag(-i(vc6))/omega*1e15
+let freq_1m = frequency[100]
+let freq_10m = frequency[150]
+let freq_50m = frequency[185]
+echo "frequencies at the points used: $&freq_1m $&freq_10m $&freq_50m Hz"
+let x = outp_open[100]
 echo "c_outp_open_ff = $&x"
-let x = cso[150]
+let x = cms_open[150]
 echo "c_cms_open_ff = $&x"
-let x = cso[185]
+let x = cms_open[185]
 echo "c_cms_open_50m_ff = $&x"
-let x = cco[150]
+let x = cmc_open[150]
 echo "c_cmc_open_ff = $&x"
-let x = cco[185]
+let x = cmc_open[185]
 echo "c_cmc_open_50m_ff = $&x"
-let x = cson[150]
+let x = cms_on[150]
 echo "c_cms_on_ff = $&x"
-let x = ccon[150]
+let x = cmc_on[150]
 echo "c_cmc_on_ff = $&x"
-* Ron over the rail (tgate alone)
-dc vcr 0 $vsupply 0.01
-let rr = 2m/abs(i(vra))
-let rmax = vecmax(rr)/1e3
-echo "ron_max_kohm = $&rmax"
+
+* RON OVER THE RAIL
+dc vcr 0 $supply_value 0.01
+let ron_sweep = 2m/abs(i(vra))
+let ron_max = vecmax(ron_sweep)/1e3
+echo "ron_max_kohm = $&ron_max"
 .endc
 .end

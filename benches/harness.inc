@@ -1,29 +1,19 @@
-* AGOLF bench harness, shared by the filter's decks (bench-only elements).
-* Each deck that includes it defines: node vd (the differential stimulus, its
-* sources), the supply Vvdd, and the .params code (0..31), testen (0/1),
-* atbsel (0..3) and tedge (the rise time of the logic pins, s).
-* - R7 source: one differential EMF v(vd) into two bench-only controlled
-*   sources at {vcm} +- v(vd)/2, each through 50 ohm (100 ohm differential).
-* - Next stage: 10 kohm rppd to a VCM virtual ground and 1 pF, per side.
-* - Tester: TONE from a 50 ohm source at VCM with a 2 pF pad; ATBP/ATBN each
-*   into 10 pF and 1 Mohm.
-* - Logic pins (code, TEST_EN, ATB_EN) from sources at {vdd} levels that rise
-*   with real edges (tedge) from 0 at t = 0; their dc value is the level.
-*   tedge = 0 holds each pin at its level from t = 0: the op, ac and noise
-*   decks use it, so that ngspice's transient fallback for a hard operating
-*   point sees the same code and mode as the analysis (it takes the t = 0
-*   value, which with an edge would be code 0 in normal mode).
+* SOURCE
 Vvcmref vcmref 0 {vcm}
 Esp sp vcmref vd 0 0.5
 Esn sn vcmref vd 0 -0.5
 Rsp sp inp 50
 Rsn sn inn 50
-Vvcm vcm 0 {vcm}                          ; the IP's VCM pin, a bench reference
-Vvcmvg vcmvg 0 {vcm}                      ; the next stage's virtual ground
-XRlp outp vcmvg 0 rppd w=2u l=77.12u b=0  ; next stage input resistor, 10 kohm
+Vvcm vcm 0 {vcm}
+
+* NEXT STAGE
+Vvcmvg vcmvg 0 {vcm}
+XRlp outp vcmvg 0 rppd w=2u l=77.12u b=0   ; 10 kohm input resistor
 XRln outn vcmvg 0 rppd w=2u l=77.12u b=0
 Clp outp 0 1p
 Cln outn 0 1p
+
+* TESTER
 Vtone tonesrc 0 dc {vcm} ac 0
 Rtone tonesrc tone 50
 Ctpad tone 0 2p
@@ -31,6 +21,10 @@ Catbp atbp 0 10p
 Ratbp atbp 0 1meg
 Catbn atbn 0 10p
 Ratbn atbn 0 1meg
+
+* LOGIC PINS
+* With tedge = 0 every pin holds its level from t = 0, so that an operating point
+* solved by ngspice's transient fallback still sees the code and mode of the analysis.
 .param lb0 = {vdd*(floor(code/1)-2*floor(code/2))}
 .param lb1 = {vdd*(floor(code/2)-2*floor(code/4))}
 .param lb2 = {vdd*(floor(code/4)-2*floor(code/8))}
@@ -49,5 +43,17 @@ Vte test_en 0 dc {lte} pwl(0 {lte*(tedge > 0 ? 0 : 1)} {max(tedge, 1p)} {lte})
 Va0 atb_en0 0 dc {la0} pwl(0 {la0*(tedge > 0 ? 0 : 1)} {max(tedge, 1p)} {la0})
 Va1 atb_en1 0 dc {la1} pwl(0 {la1*(tedge > 0 ? 0 : 1)} {max(tedge, 1p)} {la1})
 Va2 atb_en2 0 dc {la2} pwl(0 {la2*(tedge > 0 ? 0 : 1)} {max(tedge, 1p)} {la2})
+
+* FILTER
 Xdut vdd 0 inp inn outp outn vcm tone test_en d0 d1 d2 d3 d4
 + atb_en0 atb_en1 atb_en2 atbp atbn agolf_top
+
+* OPERATING-POINT GUESS
+* Only cell ports and agolf_bias nodes are named, because the op-amp's inner nets
+* change names once it is drawn. Without the guess, ss_cold fell back to a transient op.
+.nodeset v(outp)={vcm} v(outn)={vcm} v(xdut.xbq.v1p)={vcm} v(xdut.xbq.v1n)={vcm}
+.nodeset v(xdut.xbq.a1inp)={vcm} v(xdut.xbq.a1inn)={vcm} v(xdut.xbq.a2inp)={vcm} v(xdut.xbq.a2inn)={vcm}
+.nodeset v(xdut.cms1)={vcm} v(xdut.cms2)={vcm} v(xdut.cmc1)=0.35 v(xdut.cmc2)=0.35
+.nodeset v(xdut.xbq.a1lcs)=0.33 v(xdut.xbq.a2lcs)=0.33 v(xdut.ib1)={vdd-0.47} v(xdut.ib2)={vdd-0.47}
+.nodeset v(xdut.xbias.nb)=0.34 v(xdut.xbias.pb)={vdd-0.59} v(xdut.xbias.nr)=0.07
+.nodeset v(xdut.xbias.ncas)=0.70 v(xdut.xbias.nx)=0 v(xdut.xbias.no1)=0.34 v(xdut.xbias.no2)=0.34

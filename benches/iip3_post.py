@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""AGOLF iip3, post step: in-band IIP3 and the lowest op-amp output voltage.
-
-Reads iip3.txt that benches/iip3.sp wrote in SIGNOFF_DIR. Window: two whole
-periods of 100 kHz, 20..40 us, rectangular.
-    IIP3 = Pin + (Pout(f) - Pout(IM3)) / 2, f the tone nearer the IM3 product,
-for IM3 at 2f1 - f2 (100 kHz) and 2f2 - f1 (700 kHz); the lower is printed.
-Pin = -26 dBV, the per-tone level of the R7 source's EMF.
-vout_min_v: the lowest voltage on OUTP, OUTN, V1P or V1N inside the window.
-Exits non-zero on a missing, garbled or truncated waveform.
-"""
+"""AGOLF iip3: in-band IIP3 and the lowest op-amp output voltage over 20..40 us."""
 import os
 import sys
 from pathlib import Path

@@ -1,14 +1,12 @@
-AGOLF response: main-path magnitude at codes 0, 14 and 31, for the datasheet's plot (no row)
-* Normal mode, R7 source, next stage as the load; .ac 10 kHz..20 MHz at 100
-* points a decade; writes response_code0.txt, response_code14.txt and
-* response_code31.txt (frequency, m = vdb(outp, outn)) for doc/plot_response.py.
+AGOLF response: main-path magnitude at codes 0, 14 and 31 for the datasheet's plot
 .param code=14 testen=0 atbsel=0 tedge=0
-Vvdd vdd 0 dc {vdd}
+Vvdd vdd 0 {vdd}
 Vd vd 0 dc 0 ac 1
 .include harness.inc
 .include ../spice/agolf_atbmux.spice
 .include ../spice/agolf_biquad.spice
 .include ../spice/agolf_top.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -18,11 +16,11 @@ foreach c 0 14 31
   ac dec 100 10k 20meg
   let m = vdb(outp, outn)
   wrdata response_code{$c}.txt m
-  meas ac g100k find m at=100e3
-  let g3 = g100k - 3.0103
-  meas ac fc when m=g3 fall=1
-  let fcm = fc/1e6
-  echo "code $c: gain at 100 kHz $&g100k dB, -3 dB at $&fcm MHz"
+  meas ac gain_100k find m at=100e3
+  let gain_3db = gain_100k - 3.0103
+  meas ac cutoff when m=gain_3db fall=1
+  let cutoff_mhz = cutoff/1e6
+  echo "code $c: gain at 100 kHz $&gain_100k dB, -3 dB at $&cutoff_mhz MHz"
 end
 .endc
 .end

@@ -1,83 +1,90 @@
-AGOLF startup: bias and both output common modes settle after four supply events (row startup, at -40 and 85 C)
-* Cases, each a .tran with uic from all nodes at 0 V:
-*   1 ramp10: supply 0 -> {vdd} in 10 us            (event ends at 10 us)
-*   2 ramp1:  supply 0 -> {vdd} in 1 us             (ends at 1 us)
-*   3 dip:    up in 1 us, at 20 us down to 0.8 V in 1 us, 2 us there, back in
-*             1 us                                   (ends at 24 us)
-*   4 forced: up in 1 us with OUTP and OUTN held at VDD by bench switches
-*             until 10 us                            (ends at 10 us)
-* Each case writes startup_CASE.txt: the core bias current ib (the voltage
-* across the beta multiplier's resistor, node nr of agolf_bias, over a
-* replica of that rppd biased here at the same corner) and the output common
-* modes of A1 (cm1) and A2 (cm2). benches/startup_post.py prints settle_us for
-* each case: the time from the end of the event until ib stays within 5% of
-* the live current and both common modes within 20 mV of VCM.
+AGOLF startup: core current, op-amp bias currents, supply current and output common modes after five supply events
 .param code=14 testen=0 atbsel=0
-.param t1=10u t2=100u t3=101u t4=102u t5=103u dipon=0 force=0 tforce=10u
-.param vdip={vdd - dipon*(vdd - 0.8)}
-.param tedge={t1}
-Vvdd vdd 0 dc {vdd} pwl(0 0 {t1} {vdd} {t2} {vdd} {t3} {vdip} {t4} {vdip} {t5} {vdd})
+.param up=0 t1=1u t2=100u t3=101u t4=102u t5=103u dip=0 force=0 tforce=5u held=0 tedge=1u
+.param vlow={vdd - dip*(vdd - 0.8)}
+
+* SUPPLY AND STIMULUS
+Vvdd vdd 0 dc {vdd} pwl(0 {up*vdd} {t1} {vdd} {t2} {vdd} {t3} {vlow} {t4} {vlow} {t5} {vdd})
 Vd vd 0 dc 0
 .include harness.inc
 .include ../spice/agolf_atbmux.spice
 .include ../spice/agolf_biquad.spice
 .include ../spice/agolf_top.spice
-* bench-only: outputs forced to VDD in case 4
-Vfctl fctl 0 dc 0 pwl(0 {force} {tforce} {force} {tforce+10n} 0)
-Sfp outp vdd fctl 0 swforce
-Sfn outn vdd fctl 0 swforce
-.model swforce sw vt=0.5 vh=0.1 ron=10 roff=1e12
-* replica of agolf_bias's XRb (w = 1 um, l = 30 um), to turn V(nr) into current
-Vrref nrref 0 dc 0.08
-XRref nrref 0 0 rppd w=1u l=30u b=0
+
+* OUTPUTS FORCED TO VDD
+Vforce force 0 dc 0 pwl(0 {force} {tforce} {force} {tforce+10n} 0)
+Sforcep outp vdd force 0 forcing
+Sforcen outn vdd force 0 forcing
+.model forcing sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+* ZERO-CURRENT STATE
+* Without uic the .ic holds the bias core, its start-up node and both op-amp bias
+* pins at zero current through the operating point and releases them at t = 0,
+* with the supply up and every other node at rest, so no ramp or coupling helps
+* the core out of that state.
+.ic v(xdut.xbias.pb)={held*vdd} v(xdut.xbias.nb)=0 v(xdut.xbias.ncas)=0 v(xdut.xbias.nr)=0
+.ic v(xdut.xbias.nx)={held*vdd} v(xdut.ib1)={held*vdd} v(xdut.ib2)={held*vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(xdut.xbias.nr) v(outp) v(outn) v(xdut.xbq.v1p) v(xdut.xbq.v1n) vrref#branch
-foreach case 1 2 3 4
-  if $case = 1
-    set cname = ramp10
+
+foreach event ramp10 ramp1 dip forced zero
+  alterparam up = 0
+  alterparam t1 = 1u
+  alterparam tedge = 1u
+  alterparam t2 = 100u
+  alterparam t3 = 101u
+  alterparam t4 = 102u
+  alterparam t5 = 103u
+  alterparam dip = 0
+  alterparam force = 0
+  alterparam held = 0
+  set tstop = 21u
+  strcmp ramp10 $event ramp10
+  strcmp dip $event dip
+  strcmp forced $event forced
+  strcmp zero $event zero
+  if $ramp10 = 0
     alterparam t1 = 10u
-    alterparam dipon = 0
-    alterparam force = 0
-    set tstop = 40u
-  end
-  if $case = 2
-    set cname = ramp1
-    alterparam t1 = 1u
-    alterparam dipon = 0
-    alterparam force = 0
+    alterparam tedge = 10u
     set tstop = 30u
   end
-  if $case = 3
-    set cname = dip
-    alterparam t1 = 1u
-    alterparam t2 = 20u
-    alterparam t3 = 21u
-    alterparam t4 = 23u
-    alterparam t5 = 24u
-    alterparam dipon = 1
-    alterparam force = 0
-    set tstop = 50u
+  if $dip = 0
+    alterparam t2 = 5u
+    alterparam t3 = 6u
+    alterparam t4 = 8u
+    alterparam t5 = 9u
+    alterparam dip = 1
+    set tstop = 29u
   end
-  if $case = 4
-    set cname = forced
-    alterparam t1 = 1u
-    alterparam t2 = 100u
-    alterparam t3 = 101u
-    alterparam t4 = 102u
-    alterparam t5 = 103u
-    alterparam dipon = 0
+  if $forced = 0
     alterparam force = 1
-    set tstop = 40u
+    set tstop = 25u
+  end
+  if $zero = 0
+    alterparam up = 1
+    alterparam tedge = 0
+    alterparam held = 1
+    set tstop = 20u
   end
   reset
-  tran 10n $tstop 0 20n uic
-  let ib = v(xdut.xbias.nr)*(-vrref#branch)/0.08
+  save vvdd#branch v(outp) v(outn) v(xdut.xbq.v1p) v(xdut.xbq.v1n)
+  save @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
+  save @n.xdut.xbias.xmoc1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmoc2.nsg13_lv_nmos[ids]
+  if $zero = 0
+    tran 10n $tstop 0 20n
+  else
+    tran 10n $tstop 0 20n uic
+  end
+
+  let core = @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
+  let opamp1 = @n.xdut.xbias.xmoc1.nsg13_lv_nmos[ids]
+  let opamp2 = @n.xdut.xbias.xmoc2.nsg13_lv_nmos[ids]
+  let supply = -vvdd#branch
   let cm1 = (v(xdut.xbq.v1p) + v(xdut.xbq.v1n))/2
   let cm2 = (v(outp) + v(outn))/2
-  wrdata startup_{$cname}.txt v(vdd) ib cm1 cm2
-  echo "case $cname written"
+  wrdata startup_{$event}.txt core opamp1 opamp2 supply cm1 cm2
 end
 .endc
 .end

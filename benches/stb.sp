@@ -1,16 +1,4 @@
-AGOLF stb: phase margin of each integrator loop and each CMFB loop by Tian's method (rows pm_int1, pm_int2, pm_cmfb1, pm_cmfb2)
-* The loops close inside agolf_biquad, at its probes (a 0 V source in series,
-* + terminal at the amplifier's input side, and a 0 A source into that node).
-* Tian's method, two AC runs per loop: voltage injection (Vp ac 1), then
-* current injection (Ip ac 1); with v = v(amplifier side), i = i(Vp):
-*   T = -1 / (1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2))
-* T > 0 at low frequency for negative feedback; PM = 180 + phase(T) at the
-* last frequency where |T| falls through 1. Differential loops are driven in
-* antiphase on both halves and read as half-differences; each CMFB loop is
-* broken between CMS and CMI. Cases: codes 0 and 31; normal mode, and
-* TEST_EN = 1 with ATB_SEL 0..3 (tester loads on ATB, TONE pad on INP).
-* Each case prints pm_int1_deg, pm_int2_deg, pm_cmfb1_deg, pm_cmfb2_deg; the
-* rows judge all of them. A loop with no unity crossing prints -1 (a fail).
+AGOLF stb: phase margin of each integrator loop and of each op-amp's common-mode loops by Tian's method, codes 0 and 31, normal and test modes
 .param code=0 testen=0 atbsel=0 tedge=0
 Vvdd vdd 0 {vdd}
 Vd vd 0 dc 0 ac 0
@@ -18,23 +6,62 @@ Vd vd 0 dc 0 ac 0
 .include ../spice/agolf_atbmux.spice
 .include ../spice/agolf_biquad.spice
 .include ../spice/agolf_top.spice
+
 .control
 foreach c 0 31
   foreach mode 0 1 2 3 4
+
+    * CODE AND MODE
+    * Mode 0 is normal use, modes 1 to 4 are test mode with ATB_SEL 0 to 3.
     if $mode = 0
       alterparam testen = 0
       alterparam atbsel = 0
     else
       alterparam testen = 1
-      let asel = $mode - 1
-      alterparam atbsel = $&asel
+      let select = $mode - 1
+      alterparam atbsel = $&select
     end
     alterparam code = $c
     reset
-    echo "case code $c mode $mode (0 normal, 1..4 test with ATB_SEL 0..3)"
+    echo "case code $c mode $mode"
+
+    * LIVE STATE
+    op
+    let core_ua = @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]*1e6
+    let opamp1_ua = @n.xdut.xbias.xmoc1.nsg13_lv_nmos[ids]*1e6
+    let opamp2_ua = @n.xdut.xbias.xmoc2.nsg13_lv_nmos[ids]*1e6
+    let cm1_v = (v(xdut.xbq.v1p) + v(xdut.xbq.v1n))/2
+    let cm2_v = (v(outp) + v(outn))/2
+    echo "core_ua = $&core_ua"
+    echo "opamp1_ua = $&opamp1_ua"
+    echo "opamp2_ua = $&opamp2_ua"
+    echo "cm1_v = $&cm1_v"
+    echo "cm2_v = $&cm2_v"
+    set live = 1
+    if core_ua lt 5
+      set live = 0
+    end
+    if opamp1_ua lt 5
+      set live = 0
+    end
+    if opamp2_ua lt 5
+      set live = 0
+    end
+    if abs(cm1_v - v(vcm)) gt 0.02
+      set live = 0
+    end
+    if abs(cm2_v - v(vcm)) gt 0.02
+      set live = 0
+    end
+
     foreach loop 1 2 3 4 5 6
+
+      * PROBES
+      * Loops 1 and 2 are differential and driven in antiphase on both halves. Loops 3
+      * and 4 are the output common-mode loops (CMS to CMI), 5 and 6 the first-stage
+      * ones (LCS to LCG).
       if $loop = 1
-        set lname = int1
+        set label = int1
         set vp = v.xdut.xbq.vpd1n
         set vn = v.xdut.xbq.vpd1p
         set ip = i.xdut.xbq.ipd1n
@@ -43,7 +70,7 @@ foreach c 0 31
         set nn = xdut.xbq.a1inp
       end
       if $loop = 2
-        set lname = int2
+        set label = int2
         set vp = v.xdut.xbq.vpd2n
         set vn = v.xdut.xbq.vpd2p
         set ip = i.xdut.xbq.ipd2n
@@ -52,30 +79,31 @@ foreach c 0 31
         set nn = xdut.xbq.a2inp
       end
       if $loop = 3
-        set lname = cmfb1
+        set label = cmfb1
         set vp = v.xdut.xbq.vpc1
         set ip = i.xdut.xbq.ipc1
         set np = xdut.xbq.a1cmi
       end
       if $loop = 4
-        set lname = cmfb2
+        set label = cmfb2
         set vp = v.xdut.xbq.vpc2
         set ip = i.xdut.xbq.ipc2
         set np = xdut.xbq.a2cmi
       end
       if $loop = 5
-        set lname = cmfb1
+        set label = cmfb1
         set vp = v.xdut.xbq.vpl1
         set ip = i.xdut.xbq.ipl1
         set np = xdut.xbq.a1lcg
       end
       if $loop = 6
-        set lname = cmfb2
+        set label = cmfb2
         set vp = v.xdut.xbq.vpl2
         set ip = i.xdut.xbq.ipl2
         set np = xdut.xbq.a2lcg
       end
-      * run 1: voltage injection
+
+      * VOLTAGE INJECTION
       alter {$vp} acmag = 1
       alter {$ip} acmag = 0
       if $loop lt 3
@@ -85,14 +113,15 @@ foreach c 0 31
       end
       ac dec 20 10k 2g
       if $loop lt 3
-        let vv1 = (v({$np}) - v({$nn}))/2
-        let ii1 = (i({$vp}) - i({$vn}))/2
+        let probe_v1 = (v({$np}) - v({$nn}))/2
+        let probe_i1 = (i({$vp}) - i({$vn}))/2
       else
-        let vv1 = v({$np})
-        let ii1 = i({$vp})
+        let probe_v1 = v({$np})
+        let probe_i1 = i({$vp})
       end
-      set p1 = $curplot
-      * run 2: current injection
+      set first = $curplot
+
+      * CURRENT INJECTION
       alter {$vp} acmag = 0
       alter {$ip} acmag = 1
       if $loop lt 3
@@ -102,34 +131,44 @@ foreach c 0 31
       end
       ac dec 20 10k 2g
       if $loop lt 3
-        let vv2 = (v({$np}) - v({$nn}))/2
-        let ii2 = (i({$vp}) - i({$vn}))/2
+        let probe_v2 = (v({$np}) - v({$nn}))/2
+        let probe_i2 = (i({$vp}) - i({$vn}))/2
       else
-        let vv2 = v({$np})
-        let ii2 = i({$vp})
+        let probe_v2 = v({$np})
+        let probe_i2 = i({$vp})
       end
-      let tt = -1/(1 - 1/(2*({$p1}.ii1*vv2 - {$p1}.vv1*ii2) + {$p1}.vv1 + ii2))
-      let tmag = mag(tt)
-      let tph = 180/pi*cph(tt)
-      let fu = -1
-      let pmu = -1
-      meas ac fu when tmag=1 fall=last
-      meas ac pmu find tph when tmag=1 fall=last
-      if fu gt 0
-        let pm = 180 + pmu
-        let fum = fu/1e6
-        let tlow = tmag[0]
-        echo "  $lname: unity at $&fum MHz, T at 10 kHz $&tlow"
+
+      * LOOP GAIN AND MARGIN
+      let loop_gain = -1/(1 - 1/(2*({$first}.probe_i1*probe_v2 - {$first}.probe_v1*probe_i2) + {$first}.probe_v1 + probe_i2))
+      let loop_mag = mag(loop_gain)
+      let loop_phase = 180/pi*cph(loop_gain)
+      let unity_hz = -1
+      let unity_phase = -1
+      meas ac unity_hz when loop_mag=1 fall=last
+      meas ac unity_phase find loop_phase when loop_mag=1 fall=last
+      let margin = -1
+      if unity_hz gt 0
+        let margin = 180 + unity_phase
+        let unity_mhz = unity_hz/1e6
+        let low_gain = loop_mag[0]
+        echo "$label: unity at $&unity_mhz MHz, loop gain $&low_gain at 10 kHz"
       else
-        let pm = -1
-        echo "  $lname: no unity crossing of T found, printed as -1"
+        echo "$label: no unity crossing, printed as -1"
       end
-      echo "pm_{$lname}_deg = $&pm"
-      * leave the probes at ac 0 for the next loop
+      if $live = 0
+        let margin = -1
+        echo "$label: operating point is not the live one, printed as -1"
+      end
+      echo "pm_{$label}_deg = $&margin"
+
+      * PROBES BACK TO WIRES
+      * Each .ac plot of the extracted op-amp holds every node, so the plots are
+      * dropped here to keep the run's memory flat.
       alter {$ip} acmag = 0
       if $loop lt 3
         alter {$in} acmag = 0
       end
+      destroy all
     end
   end
 end

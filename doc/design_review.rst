@@ -1,25 +1,223 @@
-# AGOLF review table
+AGOLF design review
+===================
 
-Each finding of the plan's design review (R1 to R12) and of the second review
-of the plan (S1 to S3), with the run or test that shows it closed, or pending
-with its reason. "signoff run" is `signoff run signoff/agolf.toml`, whose
-figures are from the schematic (no block is drawn yet); a bench named alone is
-that bench in that run, at every corner unless a corner is named.
+The plan was reviewed before any circuit existed (R1 to R12), read again for
+three more cases (S1 to S3), and the first working filter was reviewed on its
+netlists and benches (V1 to V7). Each finding had a concrete failing case.
+The table gives that case, its severity, what we changed, and the run or test
+that covers it. A finding still open is marked pending, with its reason.
 
-| # | finding, in short | what was built | shown by | state |
-|---|---|---|---|---|
-| R1 | A probe at OUTP/OUTN never opens the CMFB loop, nor the differential loops that close inside agolf_biquad | agolf_opamp splits its CMFB at CMS (out) and CMI (in); agolf_biquad, and only it, holds a 0 V + 0 A probe at each virtual ground and between each CMS and CMI | stb: pm_int1/2 from the probes at the op-amps' inputs, pm_cmfb1/2 from the CMS-CMI breaks, Tian's method (formula checked on an ideal loop of known gain) | built; the planted broken compensation that must move pm_cmfb is pending (signoff/pending: fault_circuit_cmfb) |
-| R2 | The test bus's 10 pF and 1 Mohm on CMS/CMC put a pole inside the CMFB loop | agolf_atbmux: CMS through 234 kohm and CMC through 1.144 Mohm of series rppd (209 k and 1.02 M at ff_cold), OUTP/OUTN through 0.5 kohm rppd and their tgates | stb at codes 0 and 31, normal mode and TEST_EN = 1 with ATB_SEL 0..3, tester loads in benches/harness.inc: pm_cmfb1 >= 74.9 deg, pm_cmfb2 >= 65.7 deg over every case and corner (signoff run, schematic) | closed on the schematic |
-| R3 | A stable state with outputs near VDD and the PMOS pairs cut off | CMC drives NMOS beside each second-stage driver, so the CMFB alone pulls the outputs down; error amp's sign checked with CMI at VDD | blk_opamp_cm (cmc_at_cms_vdd_v: CMC at VDD, outputs at 0.02..0.04 V, every corner); startup, four cases at -40 and 85 C at every corner, one of them from outputs forced to VDD | closed on the schematic: settle_us <= 0.72 us over every case, corner and temperature (signoff run); the second-stage loads follow a replica of the driver, so the CMFB device keeps 22..36% of the load current at every corner (doc/design-notes.md) |
-| R4 | The NMOS second stage leaves saturation at the two-tone troughs at ss_hot | iip3 prints vout_min_v (lowest of the four op-amp outputs in the window) | iip3 at ss_hot: vout_min_v and iip3_dbv | the drivers' overdrive is above the 0.05..0.06 V of the plan (blk_opamp); iip3 itself is met with margin at ss_hot |
-| R5 | A serial port that commits at the 8th SCLK edge accepts bad frames | (controller) | logic bench | pending: the controller is not built (signoff/pending: controller) |
-| R6 | ATB_EN decoded from ATB_SEL alone leaves outputs on the pads in normal use | (controller) | logic bench | pending: the controller is not built |
-| R7 | The differential source was undefined | benches/harness.inc: one EMF v(vd) into two bench-only controlled sources at {vcm} +- v(vd)/2, 50 ohm each; `.noise v(outp,outn) vd`; every filter bench includes it | tests/test_meas_tones.py (+-6.02 dB cases with their sign, the -26 dBV = 35.4 mV per side level); noise and iip3 decks | closed |
-| R8 | Inverted drivers give C = Cfix + (31 - code) Cu | agolf_capbank: two inverters a bit, branch k conducts when Dk = 1 | row cutoff at every corner (the search walks up in C with the code; a falling C sends it the wrong way); blk_capbank prints c_rises = 1 at every corner (`make blocks`, figures in doc/datasheet.md) | closed |
-| R9 | A static cubic before the op-amp's pole overstates IM3 | (model) | model_agreement | pending: the model is not built (signoff/pending: model) |
-| R10 | The PMOS pair's 1/f noise was missing | input pair W L >= 200 um2 a device, NMOS loads >= 100 um2, gm_n/gm_p = 0.46 | noise at every corner, codes 0, 14 and 31 | closed: see the noise row in the README's table |
-| R11 | The noise budget was set at typical, the row binds at the worst corner | budget held at ss_hot | noise at ss_hot | closed: see the noise row in the README's table |
-| R12 | Tuning through the ATB tgate into 10 pF errs fc by 2..9% | tgate Ron 385 ohm at ss_cold behind 0.5 kohm of rppd (ATB path 17 MHz into 10 pF, 0.17% roll-off at 1 MHz at ss_cold, blk_tgate); tune runs the tester's search through the test path and measures the main path | tune at every corner: fc 0.9968..0.9985 MHz (signoff run); stb with ATB_SEL = 1: pm_int2 >= 71.6 deg at ss_cold | closed on the schematic |
-| S1 | SEN's falling edge both commits the word and clears the count that enables the commit: a race that RTL simulation, d_cosim and default STA all pass | (controller) | to be shown by the logic bench and the flow | not built yet: the rule (no asynchronous clear of the count from SEN; SEN's fall toggles a flag that the SCLK side compares) is in the controller's pending row |
-| S2 | The start-up row could pass with the bias dead: 5% of a dead final current, and outputs that rest at VCM through the resistors | benches/startup_post.py takes the 5% about the live current of the gentlest case, which must end above 5 uA; a case whose own final current is under 5 uA never settles (meas.settle), so it fails the row | tests/test_meas_settle.py (a dead bias with both common modes at VCM fails; 5% and 20 mV bounds from both sides); startup at every corner, -40 and 85 C | fixed |
-| S3 | The model's cubic outside the Miller loop: its IIP3 about 10 dB low against a 3 dB bound | (model) | model_agreement | not built yet: the rule (two stages, the cubic inside the second with the Miller capacitor around it, coefficients from block runs at the same corner) is in the model's pending row |
+Severity is high where the filter can fail in use or a row of the
+specification fails, medium where a figure can be wrong or unshown while the
+circuit may be sound, and low for records and form.
+
+Runs are named as follows. "signoff run" is ``signoff run signoff/agolf.toml``,
+whose worst figures are in the README. A bench named alone is that bench in
+that run, at every corner. Every figure here is from the schematic with
+estimated wire loads, from runs made before the op-amp was drawn, unless a
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 31 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - A probe at OUTP/OUTN never opens the output CM loop inside the
+       op-amp, nor the differential loops inside agolf_biquad, so the phase
+       margins read NaN or the wrong loop.
+     - high
+     - agolf_opamp splits its output CM loop at CMS (out) and CMI (in).
+       agolf_biquad holds a 0 V and 0 A probe at each virtual ground and
+       between each CMS and CMI, and these are wires until stb drives them.
+     - stb: pm_int1/2 from the input probes and pm_cmfb1/2 from the CMS-CMI
+       breaks, every corner (signoff run, schematic). The op-amp is now drawn
+       and these rows run on its extracted netlist. Their figures come with
+       the next signoff run. Planned: the planted fault
+       tests/faults/cmfb_lead_caps.patch removes the output CM loop's lead
+       capacitors and must fail pm_cmfb2. Pending until it lands
+       (signoff/pending: fault_circuit_cmfb).
+   * - R2
+     - The tester's 10 pF and 1 Mohm on CMS and CMC put a pole inside the
+       output CM loop, about 0 to 15 deg of margin with ATB_SEL = 2 or 3.
+     - high
+     - agolf_atbmux reaches CMS through 234 kohm and CMC through 1.14 Mohm of
+       series rppd (209 kohm and 1.02 Mohm at ff_cold), and OUTP/OUTN through
+       0.5 kohm and a tgate.
+     - stb at codes 0 and 31, normal mode and TEST_EN = 1 with ATB_SEL 0 to 3:
+       pm_cmfb1 >= 74.9 deg, pm_cmfb2 >= 65.7 deg (signoff run). Closed on the
+       schematic.
+   * - R3
+     - A stable state with every output near VDD and the PMOS pairs cut off
+       leaves the filter dead while the bias looks fine.
+     - high
+     - CMC drives NMOS devices beside the second-stage drivers, so the output
+       CM loop alone pulls the outputs down. The second-stage loads follow a
+       replica of the driver, so that device keeps 22 to 36% of the load
+       current at every corner.
+     - blk_opamp_cm (outputs at 0.015 to 0.042 V with CMS at VDD, every
+       corner, ``make blocks``) and startup, four cases at -40 and 85 C, one from
+       outputs forced to VDD, settle_us <= 0.72 us (signoff run). Closed on
+       the schematic.
+   * - R4
+     - The NMOS second stage leaves saturation at the two-tone troughs at
+       ss_hot, and iip3 fails there.
+     - high
+     - Driver L = 0.5 um with Vov 0.085 V at ss_hot. iip3 prints the lowest
+       output voltage (vout_min_v). Typical Vov is 0.072 V, above the
+       0.05 to 0.06 V first planned, and the row holds.
+     - iip3 at ss_hot: 16.70 dBV with the lowest output at 0.171 V (signoff
+       run). Closed on the schematic.
+   * - R5
+     - A serial port that commits on the 8th SCLK edge accepts 9-bit,
+       glitched and 24-bit frames, and a reset synchroniser eats the first
+       frame.
+     - high
+     - Planned in the controller: count only while SEN is active, saturating,
+       commit at SEN's trailing edge after exactly 8 bits, RSTN asynchronous.
+     - Pending: the controller is not built (signoff/pending: controller).
+   * - R6
+     - ATB_EN decoded from ATB_SEL alone leaves the outputs, or CMC, on the
+       pads in normal use.
+     - high
+     - Planned: ATB_EN = TEST_EN ? onehot(ATB_SEL) : 0.
+     - Pending: the controller is not built.
+   * - R7
+     - With the differential source undefined, .noise read half the gain and
+       the two-tone level was 6 dB off.
+     - medium
+     - benches/harness.inc drives one EMF into two bench-only controlled
+       sources at VCM +- vd/2, 50 ohm each, and every filter bench uses it.
+     - tests/test_meas_tones.py (the +-6.02 dB cases with their sign, -26 dBV
+       as 35.4 mV a side). Closed.
+   * - R8
+     - Inverting switch drivers give C = Cfix + (31 - code) Cu, so the search
+       walks the wrong way.
+     - high
+     - Two inverters a bit in agolf_capbank, so branch k conducts when
+       Dk = 1.
+     - blk_capbank c_rises = 1 at every corner (``make blocks``) and at both
+       passive crossings (``make crossings``), and the cutoff row (signoff run).
+       Closed.
+   * - R9
+     - A static cubic before the op-amp's pole overstates IM3 by about 40 dB
+       at 500 kHz, so the model disagrees with the transistors.
+     - medium
+     - Replaced by S3.
+     - Pending: the model is not built (signoff/pending: model).
+   * - R10
+     - Without the PMOS pair's 1/f noise the op-amps alone exceed the noise
+       budget.
+     - high
+     - Input pair 200 um2 a device, NMOS loads 240 um2, gm_n/gm_p = 0.46.
+     - noise at every corner, codes 0, 14 and 31: 34.79 nV/rtHz at worst,
+       ss_hot, code 31 (signoff run). Closed on the schematic.
+   * - R11
+     - A noise budget set at typical leaves 2% margin at ss_hot.
+     - medium
+     - The budget is held at ss_hot.
+     - noise at ss_hot, as for R10. Closed on the schematic.
+   * - R12
+     - Tuning through the test tgate into the tester's 10 pF errs fc by 2 to
+       9%, and a tune bench on the main path never sees it.
+     - high
+     - 0.5 kohm of rppd and a 385 ohm tgate (ss_cold) into 10 pF give a
+       17 MHz pole, 0.17% roll-off at 1 MHz. The tune bench runs the tester's
+       search through the test path and then measures the main path.
+     - tune at every corner, fc 0.9968 to 0.9985 MHz (signoff run), and stb with
+       ATB_SEL = 1, pm_int2 >= 71.6 deg at ss_cold. Closed on the schematic.
+   * - S1
+     - SEN's fall both commits the word and asynchronously clears the count
+       that enables the commit, so a good frame can be lost or half loaded.
+     - high
+     - Planned: no asynchronous clear from SEN. SEN's fall sets a flag that
+       the first SCLK edge compares, restarting the count at 1.
+     - Pending: the controller is not built.
+   * - S2
+     - startup could pass with the bias dead, because 5% of a dead current
+       and outputs resting at VCM both look settled.
+     - medium
+     - The 5% band is taken about the live current of the gentlest case,
+       which must end above 5 uA. A case whose own final current is under
+       5 uA never settles.
+     - tests/test_meas_settle.py and startup at every corner. Closed. V1 extends
+       it to each op-amp.
+   * - S3
+     - A cubic after the op-amp's dominant pole puts the model's IIP3 about
+       10 dB low against a 3 dB agreement.
+     - medium
+     - Planned: each op-amp modelled as a transconductor and a second stage
+       that holds the cubic with the Miller capacitor around it.
+     - Pending: the model is not built (signoff/pending: model).
+   * - V1
+     - startup cannot see dead op-amps. With both op-amp bias inputs open,
+       three cases printed settle_us = 0 at tt, and no case needed the
+       start-up circuit.
+     - medium
+     - Planned: startup judges each op-amp's own current within 5% of its
+       live value, and a fifth case starts from the bias's zero-current state
+       held by .ic.
+     - Planned: startup at every corner, -40 and 85 C, and two planted
+       faults that must fail it (start-up kick device removed, A1's bias
+       input open). Pending until they land.
+   * - V2
+     - stb at ss_cold fell back to ngspice's transient operating point, and
+       tune at ss_hot needed gmin stepping, so an analysis could linearise a
+       dead or wrong state.
+     - medium
+     - Planned: no transient fallback in any case or corner. Each
+       small-signal case prints its core current and both output CMs and
+       prints -1 when the state is not the live one.
+     - Planned: stb, noise and tune at every corner, and no transient-fallback
+       note from signoff. Pending until they land.
+   * - V3
+     - Each op-amp's first-stage CM loop had no stability figure.
+     - medium
+     - agolf_opamp splits that loop at LCS (sense midpoint, out) and LCG
+       (load gates, in), joined in agolf_biquad through a probe. stb breaks
+       it as loops 5 and 6 and prints them under pm_cmfb1_deg and
+       pm_cmfb2_deg.
+     - stb at tt (schematic): 93.4 to 94.2 deg for the first-stage CM loops. The other
+       corners come with the next signoff run.
+   * - V4
+     - With ATB_SEL = 2 the tester's 1 Mohm draws DC from CMS1 through
+       234 kohm, so A1's output CM rises 12.7 mV at tt while the bus reads a
+       healthy CMS1.
+     - low
+     - No change to the circuit. The isolation is kept for the loop's
+       stability, and the datasheet states the shift and that the readout is
+       the loaded node.
+     - blk_atb at the four corners with the extracted op-amp: 11.6 to 13.9 mV
+       for either op-amp (doc/datasheet.md). Closed.
+   * - V5
+     - The review table was not where the specification names it.
+     - low
+     - This file, doc/design_review.rst, in the one documents folder doc/.
+     - The file. Closed.
+   * - V6
+     - The crossings left out passives against transistors, where the code
+       range must still reach 1 MHz.
+     - medium
+     - ``make crossings`` adds ss MOS with bcs R and C at 1.14 V and -40 C, and
+       ff MOS with wcs R and C at 1.32 V and 85 C (benches/crossings.toml). It
+       runs tune, stb, iip3 and each block's shortest bench there and at ff,
+       85 C, 1.14 V.
+     - doc/crossings.md, with the extracted op-amp: cutoff, gain, rejection
+       and the four phase margins met at every crossing, codes 26 and 5 at
+       the passive crossings, pm_int2 61.3 deg at ss_bcs_cold. iip3 at
+       ss_bcs_cold gives no figure (ngspice stops, timestep too small), a
+       listed miss. Two planned op-amp figures are missed at fast and hot
+       (DC gain 58.5 dB, gain drop at the swing edge 5.0 dB), and neither is
+       a row.
+   * - V7
+     - Headers of up to 36 lines, device comments that differ only in
+       digits, no capital section labels, review numbers in circuit comments.
+     - low
+     - Cells, block benches, measurement code, its tests and the documents
+       rewritten in the team's style. The filter benches are rewritten
+       separately.
+     - The files. Pending for the filter benches.

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Plots doc/response_tt.png, the main-path response at codes 0, 14 and 31.
-
-Reads what `signoff sim signoff/agolf.toml response --corner tt` (the bench
-benches/response.sp, schematic) wrote; run by `make plots`.
-"""
+"""Draws doc/response_tt.png from the response bench's run at tt (schematic)."""
 import sys
 from pathlib import Path
 

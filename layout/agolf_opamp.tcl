@@ -302,14 +302,11 @@ foreach s {-1 1} {
 # RESISTORS, bars hanging from y = -125, P half mirrored into the N half
 # Each bar's heads get widened Metal1; series links are Metal1 between heads.
 set ytop -125.0
-set extblock {}
 proc bars {nx l xc} {
-    global ytop extblock
+    global ytop
     set cy [expr {$ytop - $l / 2.0}]
     set hx [expr {($nx - 1) * 0.49 + 0.25}]
     place rppd $xc $cy $hx [expr {$l / 2.0 + 0.43}] w 0.5 l $l nx $nx guard 0 bar 0 vias 0
-    lappend extblock [expr {$xc - $hx - 0.18}] [expr {$cy - $l / 2.0 - 0.61}] \
-        [expr {$xc + $hx + 0.18}] [expr {$cy + $l / 2.0 + 0.61}]
     set ybot [expr {$ytop - $l}]
     set xs {}
     for {set i 0} {$i < $nx} {incr i} {
@@ -366,7 +363,6 @@ foreach s {-1 1} {
     # nulling resistor: Z on top through TopVia1, X1 below
     set xz [expr {$s * 47.5}]
     place rppd $xz -41.79 1.0 4.93 w 2 l 9 guard 0 bar 0 vias 0
-    lappend extblock [expr {$xz - 1.18}] -46.9 [expr {$xz + 1.18}] -36.68
     r m1 [expr {$xz - 0.98}] -37.11 [expr {$xz + 0.98}] -36.89
     r m1 [expr {$xz - 0.98}] -46.69 [expr {$xz + 0.98}] -46.47
     r m6 [expr {$s * 54.5}] -38 [expr {$s * 46.5}] -36
@@ -415,8 +411,5 @@ pin CMC metal3 $xt(CMC) -90
 pin LCS metal4 -30 -101
 pin LCG metal2 0 [gy $ld 10 1]
 
-# Magic writes rppd without EXTBlock (111/0): give it through the mask hint.
-select top cell
-property MASKHINTS_EXTBLOCK $extblock
 gds write build/layout/agolf_opamp.gds
 quit -noprompt

@@ -1,13 +1,8 @@
-"""AGOLF measurement code: read ngspice wrdata files, coherent tone amplitudes,
-two-tone IIP3, cut-off by interpolation and the production tester's code search.
-
-Every function checks its input and raises MeasError rather than return a number
-from data that cannot give one (missing, garbled, truncated or non-coherent).
-"""
+"""AGOLF measurement code; each function raises MeasError rather than return a number from bad data."""
 
 
 class MeasError(ValueError):
-    """A measurement that cannot be made from the data it was given."""
+    """A measurement the data cannot give."""
 
 
 from .wave import read_wrdata  # noqa: E402  (needs MeasError above)

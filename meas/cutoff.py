@@ -1,13 +1,4 @@
-"""Gain and cut-off from an .ac magnitude response, by interpolation in log f.
-
-Between two neighbouring points (f_a, g_a) and (f_b, g_b) the response is read
-as the straight line
-
-    g(f) = g_a + (g_b - g_a) * (log f - log f_a) / (log f_b - log f_a)
-
-and the cut-off is where that line meets g(ref_freq) - drop_db, on the first
-segment above ref_freq that reaches it.
-"""
+"""Gain and cut-off of an .ac magnitude response, straight lines in log f between points."""
 
 import math
 
@@ -33,7 +24,7 @@ def _check_response(freq, mag_db):
 
 
 def gain_db_at(freq, mag_db, f):
-    """mag_db at f by linear interpolation in log f; MeasError if f is outside the data."""
+    """mag_db at f, interpolated in log f; f must lie inside the data."""
     freq, mag_db = _check_response(freq, mag_db)
     if not (freq[0] <= f <= freq[-1]):
         raise MeasError(f"{f!r} Hz is outside the data, {freq[0]!r}..{freq[-1]!r} Hz")
@@ -41,11 +32,7 @@ def gain_db_at(freq, mag_db, f):
 
 
 def cutoff_hz(freq, mag_db, ref_freq=100e3, drop_db=3.0103):
-    """First frequency above ref_freq where mag_db is drop_db below its value at ref_freq.
-
-    Interpolated in log f between the two points that bracket the crossing.
-    MeasError if the data start above ref_freq, are not increasing, or never fall that far.
-    """
+    """First frequency above ref_freq where mag_db has fallen drop_db below its value there."""
     freq, mag_db = _check_response(freq, mag_db)
     if not drop_db > 0:
         raise MeasError(f"drop_db must be positive, got {drop_db!r}")
@@ -54,7 +41,7 @@ def cutoff_hz(freq, mag_db, ref_freq=100e3, drop_db=3.0103):
     ref = gain_db_at(freq, mag_db, ref_freq)
     target = ref - drop_db
     above = freq > ref_freq
-    f = np.concatenate(([ref_freq], freq[above]))     # the reference point, then the data above it
+    f = np.concatenate(([ref_freq], freq[above]))
     g = np.concatenate(([ref], mag_db[above]))
     fallen = np.nonzero(g <= target)[0]
     if fallen.size == 0:
@@ -62,5 +49,5 @@ def cutoff_hz(freq, mag_db, ref_freq=100e3, drop_db=3.0103):
                         f"(up to {freq[-1]!r} Hz)")
     b = int(fallen[0])
     a = b - 1
-    x = (target - g[a]) / (g[b] - g[a])               # 0..1 along the bracketing segment
+    x = (target - g[a]) / (g[b] - g[a])
     return float(math.exp(math.log(f[a]) + x * (math.log(f[b]) - math.log(f[a]))))

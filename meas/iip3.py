@@ -1,22 +1,4 @@
-"""In-band IIP3 from a two-tone transient.
-
-With tones at fl < fh, the third-order products sit at 2fl - fh (below fl, nearer
-fl) and 2fh - fl (above fh, nearer fh). For each product, referred to its nearer
-tone f:
-
-    IIP3 = Pin + (Pout(f) - Pout(IM3)) / 2        [dBV]
-
-Pin is the per-tone input level (differential rms); Pout are the output levels
-of the tone and the product, from coherent DFT bins (tones.tone). The lower
-of the two is the figure reported. A tone below 1e-6 of the waveform's swing
-(-120 dB) is refused rather than turned into a meaningless IIP3: there the
-straight lines between the simulator's points (about -130 dB for a few
-hundred points a period) and its tolerances make the number. A product below
-that floor has no level, only a bound: its IIP3 is at least
-Pin + (Pout(f) - Pfloor)/2. The lower IIP3 is still known when the other
-product is measured and its IIP3 lies under that bound; otherwise (both
-products under the floor, or the bound below the other) the call fails.
-"""
+"""In-band IIP3 from a two-tone transient, each IM3 product referred to its nearer tone."""
 
 import math
 
@@ -25,18 +7,13 @@ import numpy as np
 from . import MeasError
 from .tones import tone, dbv
 
-FLOOR = 1e-6   # below this fraction of the waveform's swing (-120 dB) interpolation error rules
+# Under 1e-6 of the swing (-120 dB) the straight lines between the simulator's
+# points and its tolerances make the level, so a product there is only a bound.
+FLOOR = 1e-6
 
 
 def iip3_dbv(t, vout, f1, f2, pin_dbv, t0, fbase, periods):
-    """IIP3 in dBV from output vout(t) for two tones f1, f2 of pin_dbv each (any order).
-
-    Returns {iip3_dbv (the lower), iip3_low_dbv, iip3_high_dbv, tone_low_dbv,
-    tone_high_dbv, im3_low_dbv, im3_high_dbv, f_low_hz, f_high_hz,
-    f_im3_low_hz, f_im3_high_hz, im3_low_measured, im3_high_measured (1.0, or
-    0.0 where the product lay under the floor and its figures are the floor and
-    a bound)}. Levels are dBV rms at the output.
-    """
+    """Dict of IIP3 figures in dBV for tones f1 and f2 of pin_dbv each; iip3_dbv is the lower."""
     if not math.isfinite(pin_dbv):
         raise MeasError(f"input level must be finite, got {pin_dbv!r}")
     fl, fh = sorted((float(f1), float(f2)))
@@ -65,14 +42,14 @@ def iip3_dbv(t, vout, f1, f2, pin_dbv, t0, fbase, periods):
     floor_dbv = dbv(floor)
 
     def product(f, tone_dbv):
-        """(IM3 level, IIP3, measured?): under the floor, the floor and a lower bound."""
+        """(IM3 level, IIP3, measured); under the floor, the floor and a lower bound."""
         a = tone(t, vout, f, t0, fbase, periods)
         if abs(a) > floor:
             return dbv(a), pin_dbv + (tone_dbv - dbv(a)) / 2, True
         return floor_dbv, pin_dbv + (tone_dbv - floor_dbv) / 2, False
 
-    im3_low, iip3_low, seen_low = product(f_im3_low, tone_low)     # 2fl-fh referred to fl
-    im3_high, iip3_high, seen_high = product(f_im3_high, tone_high)  # 2fh-fl referred to fh
+    im3_low, iip3_low, seen_low = product(f_im3_low, tone_low)
+    im3_high, iip3_high, seen_high = product(f_im3_high, tone_high)
     if not (seen_low or seen_high):
         raise MeasError(f"both IM3 products lie under the numerical floor ({FLOOR:g} of the "
                         f"{swing:.3g} V swing): nothing there to measure")

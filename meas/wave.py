@@ -1,19 +1,4 @@
-"""Read an ngspice `wrdata` file written with `set wr_singlescale` and `set wr_vecnames`.
-
-What ngspice 45 writes (seen on this machine with small RC decks):
-
-- line 1, the names: each field is ' ' + name left-justified in numdgt + 7
-  characters (15 by default), so a name may hold spaces ('v(out) - v(in)'); a
-  longer name overruns its field and the next field follows it after one space;
-- then one row per scale point: each value as '% .{numdgt}e ' (sign or space,
-  mantissa, exponent, one trailing space);
-- column 1 is the scale ('time' for .tran, 'frequency' for .ac);
-- a real vector is one column; a complex vector (.ac) is two adjacent columns
-  under the same name, real part then imaginary part.
-
-read_wrdata returns {name: array} with the scale under its own name and each
-complex pair joined into one complex array.
-"""
+"""Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
 
 import math
 import os
@@ -25,7 +10,12 @@ from . import MeasError
 
 _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 _NONFINITE = re.compile(r"[+-]?(nan|inf|infinity)", re.IGNORECASE)
-_COMPLEX_SCALES = ("frequency",)   # only an .ac-type plot holds complex vectors
+_COMPLEX_SCALES = ("frequency",)   # only an .ac plot holds complex vectors
+
+# ngspice 45 writes each name as ' %-Ns' with N = numdgt + 7 (a longer name
+# overruns its field and the next follows after one space), then a row per
+# scale point of '% .{numdgt}e ' values. A complex vector is two columns under
+# one name, real part first.
 
 
 def _value(token, where):
@@ -41,7 +31,7 @@ def _value(token, where):
 
 
 def _field_width(token):
-    """numdgt + 7, the width ngspice gives each name, from one value '1.00000000e+03'."""
+    """The width of a name's field, numdgt + 7, from one value such as '1.00000000e+03'."""
     mantissa = token.lstrip("+-").split("e")[0].split("E")[0]
     if "." not in mantissa:
         return None
@@ -49,7 +39,7 @@ def _field_width(token):
 
 
 def _names_fixed(header, width):
-    """Split the names line by ngspice's fields ' %-{width}s' (a long name overruns)."""
+    """The names line split by ngspice's fixed fields; None when it does not fit them."""
     line = header.rstrip("\r\n")
     names, pos = [], 0
     while line[pos:].strip():
@@ -65,7 +55,7 @@ def _names_fixed(header, width):
 
 
 def _column_names(header, ncol, first_token):
-    """The names of the ncol columns: ngspice's fixed fields first, else plain words."""
+    """The names of the ncol columns, by fixed fields first and then by plain words."""
     width = _field_width(first_token)
     if width is not None:
         names = _names_fixed(header, width)
@@ -79,7 +69,7 @@ def _column_names(header, ncol, first_token):
 
 
 def _join_columns(names, columns, scale_name):
-    """{name: array}; adjacent equal names in an .ac plot are (real, imaginary)."""
+    """{name: array}, joining adjacent equal names of an .ac plot into one complex array."""
     out, i = {}, 0
     complex_ok = scale_name.lower() in _COMPLEX_SCALES
     while i < len(names):
@@ -100,13 +90,7 @@ def _join_columns(names, columns, scale_name):
 
 
 def read_wrdata(path):
-    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into {name: np.ndarray}.
-
-    Leading lines that start with '#' are notes and are passed over.
-    Raises MeasError for a missing or empty file, a names line without data or
-    without names, a garbled or non-numeric token, a ragged row, NaN or inf, a
-    scale that does not strictly increase, or a file written without wr_singlescale.
-    """
+    """{name: array} from a wrdata file, the scale under its own name; MeasError on anything malformed."""
     path = os.fspath(path)
     if not os.path.isfile(path):
         raise MeasError(f"{path}: no such file (did the simulation run and write it?)")
@@ -117,7 +101,7 @@ def read_wrdata(path):
         raise MeasError(f"{path}: garbled file, not ASCII text") from None
     lines = [(n, line) for n, line in enumerate(text.splitlines(), 1) if line.strip()]
     while lines and lines[0][1].lstrip().startswith("#"):
-        lines.pop(0)        # a leading note, as a committed case carries; ngspice writes none
+        lines.pop(0)        # a note in a committed case; ngspice writes none
     if not lines:
         raise MeasError(f"{path}: empty file")
     header_no, header = lines[0]

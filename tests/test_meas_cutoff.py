@@ -40,15 +40,14 @@ def test_butterworth_2mhz_is_told_apart():
 
 @pytest.mark.parametrize("per_decade, rel", [(20, 0.004), (100, 0.0005)])
 def test_crossing_off_the_grid_points_is_interpolated(per_decade, rel):
-    """Straight lines in log f between points 12% apart (20 a decade) err up to 0.34% near fc,
-    at 100 a decade 0.02%; the nearest grid point alone would be up to 6% off."""
+    """Lines in log f err up to 0.34% at 20 points a decade and 0.02% at 100, a grid point alone 6%."""
     f = log_grid(per_decade=per_decade)
     for fc in (0.93e6, 0.9716e6, 1.031e6, 1.17e6):
         assert cutoff_hz(f, butterworth2_db(f, fc)) == pytest.approx(fc, rel=rel)
 
 
 def test_interpolation_is_in_log_f():
-    """A straight line in log f is read exactly between points a decade apart; linear-in-f would be off."""
+    """A straight line in log f is read exactly between points a decade apart."""
     f = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
     g = -20 * np.log10(f / 1e3)
     assert gain_db_at(f, g, 3.162e5) == pytest.approx(-20 * math.log10(316.2), abs=1e-9)
@@ -56,7 +55,7 @@ def test_interpolation_is_in_log_f():
 
 
 def test_reference_is_the_gain_at_ref_freq_not_dc():
-    """A shelf below ref_freq does not move the cut-off: the drop is from the gain at ref_freq."""
+    """A shelf below ref_freq does not move the cut-off."""
     f = log_grid()
     g = butterworth2_db(f, 1e6) + np.where(f < 50e3, 10.0, 0.0)
     assert cutoff_hz(f, g) == pytest.approx(1e6, rel=0.002)

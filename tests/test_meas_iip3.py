@@ -124,8 +124,7 @@ def tone_only_on_one_side(t, side, im3_dbc):
 
 @pytest.mark.parametrize("side,other", [("low", "high"), ("high", "low")])
 def test_product_under_the_floor_is_a_bound_that_the_other_clears(side, other):
-    # one product measured at -60 dBc (IIP3 +4 dBV); the other under the floor,
-    # whose bound, about +38 dBV, clears it: the lower is known exactly
+    # one product at -60 dBc (IIP3 +4 dBV), the other's bound about +38 dBV
     t = time_points()
     r = iip3_dbv(t, tone_only_on_one_side(t, side, -60.0), F1, F2, PIN, T0, FBASE, PERIODS)
     assert r["iip3_dbv"] == pytest.approx(4.0, abs=0.05)
@@ -136,10 +135,8 @@ def test_product_under_the_floor_is_a_bound_that_the_other_clears(side, other):
 
 @pytest.mark.parametrize("side", ["low", "high"])
 def test_product_under_the_floor_whose_bound_does_not_clear_fails(side):
-    # the measured side: tone -20 dBV, IM3 at -100 dBc (IIP3 +24 dBV); the
-    # other side: tone -40 dBV, no IM3, so its bound is only about
-    # -26 + (-40 + 131)/2 = +19.5 dBV (floor: 1e-6 of the 0.16 V swing, about
-    # -131 dBV), under +24: the lower IIP3 is not known and the call fails
+    # One side measures +24 dBV. The other, a -40 dBV tone with no IM3 over a
+    # floor near -131 dBV, is bounded only at +19.5 dBV, so the lower is unknown.
     t = time_points()
     other = "high" if side == "low" else "low"
     lv = {side: -20.0, other: -40.0}

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-import meas.search as search  # noqa: E402  (module import: pytest would collect a bare tester_search)
+import meas.search as search  # noqa: E402  (pytest would collect a bare tester_search)
 from meas import MeasError  # noqa: E402
 
 TARGET = -3.0103
@@ -78,8 +78,7 @@ def test_other_widths(bits):
 
 
 def test_both_neighbours_are_needed():
-    """Across the sweep the best code is sometimes the binary search's result (ratio above the
-    target) and sometimes the code after it (ratio below): the neighbour check is exercised."""
+    """The best code is sometimes the binary search's result and sometimes the next one."""
     above = below = 0
     for fc0 in np.linspace(0.75e6, 1.30e6, 111):
         code, r = search.tester_search(Counter(fc0))

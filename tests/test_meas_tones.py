@@ -67,7 +67,7 @@ def test_dbv_scale():
     assert dbv(0) == float("-inf")
 
 
-def test_differential_level_r7():
+def test_differential_level():
     """-26 dBV differential = 35.4 mV peak per side in antiphase about VCM."""
     t = nonuniform_time()
     side = 0.0354 * np.cos(2 * math.pi * 300e3 * t)

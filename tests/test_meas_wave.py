@@ -53,7 +53,7 @@ def test_rc_ac_corner_complex_and_names():
 
 @pytest.mark.parametrize("numdgt", [None, 15])
 def test_reads_what_ngspice_writes_now(tmp_path, numdgt):
-    """Runs this machine's ngspice on the case decks; fails (not skips) if ngspice is missing."""
+    """This machine's ngspice on the case decks; fails, never skips, without ngspice."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice not on PATH: the reader cannot be checked against it"
     for deck in ("rc_tran.sp", "rc_ac.sp"):
@@ -87,7 +87,7 @@ def test_bad_files_fail(case, message):
 
 
 def test_broken_copies_differ_from_good_only_where_meant():
-    """Each broken copy is the good file's head, so a failure above is the planted fault."""
+    """Each broken copy differs from the good file's head in one line only."""
     good = (CASES / "rc_tran.dat").read_text().splitlines()
     for case in ("garbled.dat", "ragged.dat", "nan.dat"):
         bad = (CASES / case).read_text().splitlines()
@@ -125,7 +125,7 @@ def test_binary_and_repeated_names_fail(tmp_path):
 
 
 def test_repeated_scale_point_fails(tmp_path):
-    """Two rows at one time (e.g. too few printed digits) are refused, not read as a step."""
+    """Two rows at one time (too few printed digits) are refused, not read as a step."""
     path = tmp_path / "repeat.dat"
     path.write_text(" time            v(out)         \n"
                     " 0.00000000e+00  0.00000000e+00 \n"

@@ -1,16 +1,22 @@
 # AGOLF datasheet
 
-Tunable channel-select filter for a zero-IF receiver: a fully differential
-Tow-Thomas biquad, second-order Butterworth low-pass, 1.00 MHz after tuning,
-+6 dB, on IHP SG13G2 1.2 V devices.
+AGOLF is the channel-select filter of a zero-IF receiver. It is a fully
+differential Tow-Thomas biquad, a second-order Butterworth low-pass with
++6 dB of gain, tuned to 1.00 MHz by a 5-bit code that switches binary
+cap_cmim banks in both integrators. It runs on the IHP SG13G2 1.2 V devices
+from 1.14 to 1.32 V and -40 to 85 C. A test mode lets the production tester
+put a tone on the input and read the output, or either op-amp's common-mode
+nodes, on an analog test bus.
 
-Where the figures come from. The rows of the specification are judged by
-`signoff run signoff/agolf.toml` (`make test`); the README gives their worst
-figures. The block figures below come from `make blocks`, which runs
-`signoff sim signoff/agolf.toml blk_opamp blk_opamp_cm blk_bias blk_capbank
-blk_tgate --corner C` at each corner. Every figure here is from the
-**schematic** with estimated wire loads: no block is drawn yet. The corners
-are the specification's:
+The op-amp is drawn, and every figure with an op-amp in it comes from its
+extracted netlist (layout/agolf_opamp.tcl, built by `make layout`) unless it
+is marked schematic. The other blocks are schematic with estimated wire
+loads. The rows of the specification are judged by
+`signoff run signoff/agolf.toml` (`make test`), and the README gives their
+worst figures. The block figures come from `make blocks` (run of
+2026-12-22), which runs
+`signoff sim signoff/agolf.toml blk_opamp blk_opamp_cm blk_bias blk_capbank blk_tgate blk_atb --corner C`
+at each corner:
 
 | corner | process | VDD | temperature | R and C |
 |---|---|---|---|---|
@@ -19,40 +25,49 @@ are the specification's:
 | ss_cold | ss | 1.14 V | -40 C | wcs |
 | ff_cold | ff | 1.32 V | -40 C | bcs |
 
-## Pins (agolf_top)
+## Pins
 
-| pin | dir | what |
+| pin | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 1.14..1.32 V |
-| INP, INN | in | differential input, common mode 0.30 V; 5 kohm (Rin) to A1's virtual ground |
-| OUTP, OUTN | out | differential output, common mode 0.30 V; drives the next stage (10 kohm to its virtual ground, 1 pF) |
-| VCM | in | 0.30 V reference: gate of each CMFB error amp, and the N input's level in test mode |
-| D0..D4 | in | the tuning code, VDD logic; C = 11.46 pF + code x 0.3235 pF at typical; larger code, lower cut-off |
-| TEST_EN | in | 1: TONE drives INP through a tgate, INN is held at VCM through another |
+| VDD, VSS | supply | 1.14 to 1.32 V |
+| INP, INN | in | differential input at 0.30 V common mode, 5 kohm (Rin) to A1's virtual ground |
+| OUTP, OUTN | out | differential output at 0.30 V common mode, for a next stage of 10 kohm to its virtual ground and 1 pF |
+| VCM | in | 0.30 V reference for both common-mode loops, and INN's level in test mode |
+| D0..D4 | in | tuning code at VDD levels with D0 the LSB, C = 11.46 pF + code x 0.3235 pF at typical (a larger code gives a lower cut-off) |
+| TEST_EN | in | 1 connects TONE to INP and VCM to INN through a tgate each |
 | TONE | in | the tester's tone, on a pad (2 pF) |
-| ATB_EN0..2 | in | one-hot test-bus select: 0 OUTP/OUTN, 1 CMS1/CMC1, 2 CMS2/CMC2; all 0 in normal use |
+| ATB_EN0..2 | in | one-hot test-bus select, all 0 in normal use (table below) |
 | ATBP, ATBN | out | the analog test bus, on pads, read by the tester into 10 pF and 1 Mohm |
 
+| ATB_SEL | enable | ATBP | ATBN |
+|---|---|---|---|
+| 0 | none | open | open |
+| 1 | ATB_EN0 | OUTP through 0.5 kohm | OUTN through 0.5 kohm |
+| 2 | ATB_EN1 | A1's CMS through 234 kohm | A1's CMC through 1.14 Mohm |
+| 3 | ATB_EN2 | A2's CMS through 234 kohm | A2's CMC through 1.14 Mohm |
+
 The controller that drives D0..D4, TEST_EN and ATB_EN from a three-wire port
-is not built yet (signoff/pending: controller). The benches drive these pins
-from sources at VDD levels.
+is not built yet (signoff/pending: controller), so the benches drive these
+pins from sources at VDD levels.
 
-## Tuning procedure
+## Tuning
 
-The benches run this procedure; `make demo` runs it at typical.
+The tester tunes each part once. The tune bench runs the same procedure, and
+`make demo` runs it at typical.
 
-1. TEST_EN = 1, ATB_EN0 = 1 (ATB_SEL = 1): TONE reaches INP, INN rests at VCM,
-   OUTP/OUTN reach ATBP/ATBN through 0.5 kohm of rppd and a tgate each.
+1. Set TEST_EN = 1 and ATB_SEL = 1. TONE then reaches INP, INN rests at VCM,
+   and OUTP/OUTN reach ATBP/ATBN.
 2. For each code tried, measure |ATB(1 MHz)| / |ATB(100 kHz)| with a tone at
-   each frequency. Successive approximation, MSB first, finds the largest
-   code whose ratio is still above -3.01 dB. Then that code and its two
-   neighbours are compared, and the one nearest -3.01 dB is kept: at most 8
-   measurements (meas/search.py).
-3. Write the code with TEST_EN = 0 and ATB_SEL = 0, so the bus opens and the
-   input tgates open.
+   each frequency. A successive approximation, MSB first, finds the largest
+   code whose ratio is still above -3.01 dB. That code and its two
+   neighbours are compared and the one nearest -3.01 dB is kept, at most 8
+   measurements in all.
+3. Write the chosen code with TEST_EN = 0 and ATB_SEL = 0, which opens the
+   bus and the input tgates.
 
-Codes chosen on the schematic (tune bench; the main path measured at that
-code):
+Codes chosen by the tune bench in the signoff run of the README, made on the
+schematic before the op-amp was drawn, with the main path measured at that
+code in normal mode:
 
 | corner | code | fc | gain at 100 kHz | rejection at 10 MHz |
 |---|---|---|---|---|
@@ -61,27 +76,20 @@ code):
 | ss_cold | 6 | 0.99767 MHz | 5.937 dB | 38.91 dB |
 | ff_cold | 26 | 0.99853 MHz | 5.913 dB | 39.93 dB |
 
-The test path's own roll-off at 1 MHz is 0.07..0.17% (blk_tgate below), under
-the plan's 0.3% share of the cut-off budget. The rppd drift over temperature
-after a trim at 27 C (about +-1.1% over -40..85 C, the plan's estimate) is
-not a row and is not simulated here.
+The test path's own roll-off at 1 MHz is 0.07 to 0.17% (blk_tgate below),
+inside the 0.3% share of the cut-off budget. The rppd drift over temperature
+after a trim at 27 C (about 1.1% either way over -40 to 85 C, estimated) is
+not a row and is not simulated.
 
-Response at typical, codes 0, 14 and 31 (bench response, schematic, `make
-plots`): ![response](response_tt.png)
+Response at typical for codes 0, 14 and 31 (bench response, schematic,
+`make plots`):
 
-## Test-bus readouts
+![response](response_tt.png)
 
-With ATB_SEL = 2 or 3 the tester reads a CMFB's nodes at DC through the
-series rppd into its 1 Mohm (blk_tgate, schematic):
+## Test bus
 
-| corner | ATBP / CMS | ATBN / CMC | Ron of a tgate at 0.30 V |
-|---|---|---|---|
-| tt | 0.810 | 0.466 | 252 ohm |
-| ss_hot | 0.793 | 0.440 | 373 ohm |
-| ss_cold | 0.797 | 0.445 | 385 ohm |
-| ff_cold | 0.827 | 0.495 | 164 ohm |
-
-Output path, ATB_SEL = 1, into the tester's 10 pF and 1 Mohm:
+With ATB_SEL = 1 the output reaches the pads through 0.5 kohm of rppd and a
+tgate into the tester's 10 pF and 1 Mohm (blk_tgate):
 
 | corner | -3 dB bandwidth | roll-off at 1 MHz against 100 kHz |
 |---|---|---|
@@ -90,42 +98,82 @@ Output path, ATB_SEL = 1, into the tester's 10 pF and 1 Mohm:
 | ss_cold | 17.0 MHz | 0.17% |
 | ff_cold | 25.7 MHz | 0.07% |
 
+With ATB_SEL = 2 or 3 the tester reads an op-amp's CMS and CMC at DC through
+the series rppd into its 1 Mohm. The pad voltage is the node's voltage times
+the divider below (blk_tgate):
+
+| corner | ATBP / CMS | ATBN / CMC | tgate Ron at 0.30 V |
+|---|---|---|---|
+| tt | 0.810 | 0.466 | 252 ohm |
+| ss_hot | 0.793 | 0.440 | 373 ohm |
+| ss_cold | 0.797 | 0.445 | 385 ohm |
+| ff_cold | 0.827 | 0.495 | 164 ohm |
+
+We keep the series resistance, so that the tester's 10 pF never sits on a
+node inside a common-mode loop. The tester's 1 Mohm still draws about
+0.24 uA from CMS, and that current flows from the outputs through the two
+100 kohm averaging resistors. While CMS is read, the loop holds CMS itself
+within 0.9 mV of its open-bus value and the op-amp's output common mode
+rises by 11.6 to 13.9 mV. The readout is therefore the loaded CMS, which looks
+healthy, and not the outputs. The other op-amp moves by less than 0.04 mV.
+The table compares TEST_EN = 1 at code 14 with the bus open and with the
+op-amp on the bus, with the extracted op-amp
+(`signoff sim signoff/agolf.toml blk_atb --corner C`, run
+of 2026-12-22):
+
+| corner | A1 output CM, bus open | A1 output CM, ATB_SEL = 2 | A1 shift | A2 shift, ATB_SEL = 3 | loaded CMS1 | ATBP |
+|---|---|---|---|---|---|---|
+| tt | 0.2987 V | 0.3115 V | 12.8 mV | 12.8 mV | 0.2995 V | 0.2426 V |
+| ss_hot | 0.2981 V | 0.3120 V | 13.9 mV | 13.9 mV | 0.2990 V | 0.2372 V |
+| ss_cold | 0.2970 V | 0.3106 V | 13.5 mV | 13.4 mV | 0.2978 V | 0.2372 V |
+| ff_cold | 0.2992 V | 0.3108 V | 11.7 mV | 11.6 mV | 0.2999 V | 0.2481 V |
+
+With the schematic op-amp and its estimated wire loads the same bench gave
+12.7 mV at tt, 13.9 mV at ss_hot, 13.5 mV at ss_cold and 11.6 mV at ff_cold
+for A1.
+
 ## Supply current
 
-1.467 mA at typical (idd bench: transient from power-up, code 14; limit
-2.0 mA). Each op-amp draws 718 uA at tt in blk_opamp (706 ss_hot, 405
-ss_cold, 722 ff_cold); the bias block 41 uA.
+The IP draws 1.467 mA at typical (idd bench in the signoff run of the
+README, schematic, a transient from power-up at code 14, limit 2.0 mA). Each
+op-amp draws 718 uA at tt in blk_opamp (706 uA at ss_hot, 405 uA at ss_cold,
+722 uA at ff_cold), and the bias block 40.5 uA.
 
 ## Blocks
 
-### agolf_opamp (blk_opamp, blk_opamp_cm)
+### Op-amp (blk_opamp, blk_opamp_cm)
 
-In blk_opamp the op-amp is an integrator with A2's loads: 10 kohm input
-resistors, a 16 pF integrating capacitor (11.5 and 21.5 pF for codes 0 and
-31), and a 100 kohm DC path. It drives R3, the next stage and, in test mode,
-the tester. blk_opamp_cm breaks the CMFB loop at CMS-CMI.
+In blk_opamp the op-amp is an integrator with A2's loads. It has 10 kohm
+input resistors, a 16 pF integrating capacitor (11.5 and 21.5 pF for codes 0
+and 31) and a 100 kohm DC path, and it drives R3, the next stage and, in test
+mode, the tester. blk_opamp_cm breaks the output CM loop at CMS-CMI, and its
+first-stage CM loop is closed at LCS-LCG in both benches. The figures are
+from the extracted op-amp. The schematic with its estimated wire loads gave
+the same DC gain, noise, swing and current, a GBW 4 to 11 MHz higher,
+differential margins 2.4 to 3.3 deg higher and output CM margins about 1 deg
+higher.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | plan |
+| figure | tt | ss_hot | ss_cold | ff_cold | planned |
 |---|---|---|---|---|---|
 | DC gain (dB) | 61.2 | 59.1 | 61.6 | 62.7 | >= 60 |
-| GBW, loaded (MHz) | 101 | 75 | 105 | 141 | >= 50 |
-| DM loop PM, worst case (deg) | 80.2 | 87.1 | 72.5 | 69.9 | |
-| CMFB loop PM, worst case (deg) | 66.9 | 67.4 | 67.4 | 66.6 | |
+| GBW, loaded (MHz) | 94 | 71 | 97 | 130 | >= 50 |
+| differential loop PM, worst case (deg) | 77.2 | 83.8 | 69.4 | 67.5 | |
+| output CM loop PM, worst case (deg) | 65.9 | 66.5 | 66.4 | 65.7 | |
 | input noise at 200 kHz, differential (nV/rtHz) | 8.01 | 9.38 | 6.69 | 6.44 | <= 10.4 at ss_hot |
 | input noise at 2 kHz (nV/rtHz) | 53.3 | 61.3 | 47.0 | 44.0 | |
 | lowest output at the swing edge (V) | 0.150 | 0.150 | 0.148 | 0.150 | |
 | gain drop at 0.15 V out (dB) | 1.27 | 2.42 | -0.03 | 0.46 | |
-| outputs with CMS at VDD (V) | 0.031 | 0.042 | 0.015 | 0.022 | pulled down (R3) |
+| outputs with CMS at VDD (V) | 0.031 | 0.042 | 0.015 | 0.022 | pulled down |
 | tail Vsd with the input CM at 0.38 V (V) | 0.46 | 0.40 | 0.32 | 0.59 | >= 0.15 |
 | supply current (uA) | 718 | 706 | 405 | 722 | <= 800 |
 
-Not met against the plan: the DC gain at ss_hot is 59.1 dB against the plan's
-60 dB. No row reads DC gain. Its effect shows in the rows gain, cutoff and
-iip3 at ss_hot, which are met (README). The drivers' overdrive is above the
-plan's 0.05..0.06 V (R4; doc/review.md), and iip3 at ss_hot is met at
-16.7 dBV with the lowest output at 0.171 V.
+The DC gain at ss_hot is 59.1 dB, under the 60 dB planned. No row reads DC
+gain, and the rows it affects at ss_hot (gain, cutoff and iip3) are met.
+The drivers' overdrive is 0.072 V at tt, above the 0.05 to 0.06 V first
+planned, and iip3 at ss_hot is 16.7 dBV with the lowest output at 0.171 V
+(signoff run of the README, schematic).
 
-### agolf_bias (blk_bias)
+### Bias (blk_bias)
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -133,21 +181,21 @@ plan's 0.05..0.06 V (R4; doc/review.md), and iip3 at ss_hot is met at
 | supply current (uA) | 40.5 | 41.4 | 25.4 | 38.8 |
 | settling from the zero-current state (us) | 0.08 | 0.13 | 0.09 | 0.05 |
 
-### agolf_capbank (blk_capbank)
+### Capacitor bank (blk_capbank)
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | C at code 0 (pF) | 11.46 | 12.61 | 12.60 | 10.31 |
 | C at code 14 (pF) | 15.99 | 17.58 | 17.58 | 14.39 |
 | C at code 31 (pF) | 21.49 | 23.63 | 23.62 | 19.34 |
-| code 0 and 31 against Cnom = 15.92 pF | 0.720, 1.350 | 0.792, 1.485 | 0.792, 1.484 | 0.648, 1.215 |
+| codes 0 and 31 against Cnom = 15.92 pF | 0.720, 1.350 | 0.792, 1.485 | 0.792, 1.484 | 0.648, 1.215 |
 | largest step (%) | 2.82 | 2.82 | 2.82 | 2.82 |
 | C rises with every code step (c_rises) | 1 | 1 | 1 | 1 |
 | largest Ron x C of a branch (ns) | 0.46 | 0.77 | 0.82 | 0.26 |
 
-The plan's switch bound is 1.59 ns at ss_cold, 1% of the nominal RC.
+The switch bound is 1.59 ns at ss_cold, 1% of the nominal RC.
 
 ## Crossings
 
-Outside the four corners, at the crossings the specification's ranges allow,
-see doc/crossings.md.
+The figures outside the four corners, at the crossings that the
+specification's ranges allow, are in doc/crossings.md.

@@ -1,149 +1,214 @@
 # AGOLF design notes
 
-One entry per design failure met: date, block, symptom (with the run), cause,
-fix. Figures are from the schematic unless marked.
+These notes keep the sizing behind the cells and every design failure we met
+on the way, with the run that showed it. Figures are from the schematic with
+estimated wire loads. A block bench named alone is
+`signoff sim signoff/agolf.toml BENCH --corner C`.
 
-## 2026-12-22 agolf_bias: outputs 14% above the core
-- Symptom: `signoff sim signoff/agolf.toml blk_bias --corner tt` gave IB1 = IB2 =
-  11.43 uA against a 10.0 uA core.
-- Cause: this kit's NMOS has gds/Id of about 0.3/V even at L = 2..8 um; the
-  outputs sat at Vds 0.67 V against 0.33 V in the diode.
-- Fix: a stacked diode (XMn1c) sets the gate of output cascodes (XMoc1,
-  XMoc2), so each output device sees the diode's Vds; 10.05 uA at tt.
+## Sizing
 
-## 2026-12-22 agolf_bias: start-up fighting the running core
-- Symptom: blk_bias at ss_cold: the start-up sense node nx sat at 0.42 V while
-  the core ran (0.34 V at ff_cold), the kick device stayed half on and IB fell
-  to 6.1 uA.
-- Cause: the start-up pull-up gave 1.5..2.7 uA, about what the XMsu2 mirror
-  could sink.
-- Fix: XMsu1 made a 0.3/40 um PMOS (0.26..0.44 uA), XMsu2 a 4/2 um mirror
-  (about 5 uA when live): nx now sits at 3..5 mV at every corner.
+### Biquad
 
-## 2026-12-22 agolf_bias: ramps alone did not show the start-up was needed
-- Symptom: with the kick device XMsu3 removed, the supply ramps of blk_bias
-  still came up, through coupling.
-- Cause: a ramp's displacement currents can start a beta multiplier; a bias
-  that sits in its zero-current state is a different case.
-- Fix: blk_bias also starts from the zero-current state held by .ic. Without
-  XMsu3 that case stays dead and the ss_cold ramps take 12..14 us; with it
-  every case settles in 0.03..0.13 us.
+The transfer function of the Tow-Thomas loop is
 
-## 2026-12-22 agolf_capbank: branch 0 switch weaker than planned
-- Symptom: blk_capbank at ss_cold: branch 0's switch reads 2.31 kohm (Ron C =
-  0.82 ns) against 1.93 kohm expected from scaling the wider branches.
-- Cause: narrow-width effect: the 1 um device is about 14% weaker per um.
-- Fix: none needed: 0.82 ns is about half the 1.59 ns limit, so the widths
-  stay binary.
+    H(s) = (R3/Rin) / (s^2 R2 R3 C1 C2 + s R2 R3 C2 / RQ + 1)
 
-## 2026-12-22 benches: a comparison in .control wrote a file
-- Symptom: every settle time of blk_bias read 0, and a file named
-  `0.05*abs(fin)` appeared in the run folder.
-- Cause: in ngspice's control language `let y = a > b` is output
-  redirection, not a comparison.
-- Fix: the benches compare with gt, lt and le only.
+so w0 = 1/(R C), Q = RQ/R and H(0) = R3/Rin = 2 (6.02 dB).
 
-## 2026-12-22 measurement tests: a cubic in a B source gave no IM3
-- Symptom: the two-tone test deck of tests/cases gave IM3 at 100 kHz of
-  9.7e-9 V against 1.3e-4 V expected.
-- Cause: in an ngspice B source `v(x)^3` is |x|^3, an even function.
-- Fix: the deck writes `v(x)*v(x)*v(x)`.
+- R = R2 = R3 = 10.0 kohm, Rin = R/2 and RQ = R/sqrt(2). The feedback
+  resistor R3 is cross-coupled for the loop's sign.
+- Cnom = 1/(2 pi 1 MHz 10 kohm) = 15.92 pF, which is code 14 at typical.
+- The rppd bars are 2 um wide. We fitted R = 129.22 ohm/um x l + 35.1 ohm of
+  heads on res_typ at 27 C. rppd moves about 10% over the resistor corners,
+  and the code tunes that out.
 
-## 2026-12-22 meas.cutoff: interpolation error at 20 points a decade
-- Symptom: a test with fc between grid points, 20 points a decade, read
-  927.3 kHz for 930 kHz (0.29%, over a 0.2% bound).
-- Cause: the true limit of straight lines in log f at that density.
-- Fix: the test bound at 20 points a decade is 0.4%, and a second case at 100
-  points a decade holds 0.05%; the tune bench sweeps at 100 points a decade.
+### Capacitor bank
 
-## 2026-12-22 agolf_opamp: DC gain 49.6 dB in the first cut
-- Symptom: blk_opamp at tt: 49.6 dB against the 60 dB the plan asks.
-- Cause: this kit's NMOS has an intrinsic gain of about 35 at L = 4 um and
-  Vds 0.33 V: the first stage gave about 33 dB, the second about 15 dB; a
-  self-cascode load gained only 1.2 times.
-- Fix: a small cross-coupled NMOS pair (XMx1p/n) cancels about 70% of the
-  first stage's output conductance (+10.8 dB); 61.3 dB at tt.
+- C(code) = Cfix + code x Cu with Cfix = 0.72 Cnom = 11.46 pF and
+  Cu = 0.63 Cnom/31 = 0.3235 pF. Codes 0 to 31 span 0.72 to 1.35 Cnom, and
+  the largest step is Cu/Cfix = 2.8%.
+- Each switch must keep Ron x C of its branch under 1% of R x Cnom (1.59 ns)
+  at ss_cold, with its gate at VDD and its source at 0.30 V (Vgs 0.84 V). The
+  NMOS gives about 2 kohm um there at L = 0.13 um, so we use 1 um of switch
+  per Cu in binary widths of 1 to 16 um.
+- Plates are sized at 1.5 fF/um2 plus 40 aF/um of edge. The unit Cu is a
+  14.63 um square (323.4 fF), and branch k repeats it 2^k times for ratio
+  matching. Cfix is four 43.65 um squares of 2.865 pF, under the kit's 8 pF a
+  device.
+- The bottom plate, which has the larger substrate capacitance, faces the
+  switch. Its parasitic then loads only the op-amp output (switch off) or the
+  virtual ground (switch on), never the path from A to B.
+- Each bit drives its switch through two inverters, the second sized for the
+  switch, so branch k conducts when Dk = 1 and C rises with the code.
 
-## 2026-12-22 agolf_opamp: output common mode lost with a self-cascode load
-- Symptom: blk_opamp: output CM at 0.15..0.21 V.
-- Cause: the load's Vgs rose from 0.33 to 0.37 V, the drivers drew 290 uA
-  against a 268 uA PMOS load and the CMFB device was cut off.
-- Fix: plain L = 4 um loads, drivers sized for 72% of the load current at tt,
-  the CMFB device carrying the rest.
+### Op-amp
 
-## 2026-12-22 agolf_opamp: differential PM 55 deg at ss_cold
-- Symptom: blk_opamp at ss_cold: 55 deg.
-- Cause: the nulling resistor (0.43 kohm) left the zero far from the second
-  pole.
-- Fix: Rz = 0.94 kohm: at least 73 deg at every corner in blk_opamp.
+- GBW = gm1/Cc, and Rz > 1/gm2 puts a left-half-plane zero near the second
+  pole gm2/CL. Cc = 2.5 pF gives 101 MHz at tt and 75 MHz at ss_hot.
+  Rz = 1.2 kohm (3.7/gm2 at tt) puts the zero at 73 MHz.
+- The PMOS input pair is 400/0.5 um (200 um2 a device) for 1/f noise, with
+  gm 1.47 mS at tt and 1.25 mS at ss_hot from a 120 uA tail. The NMOS loads
+  are 60/4 um (240 um2), gm_n/gm_p = 0.46.
+- The loads' gates take the average of X1P and X1N through 500 kohm of rppd
+  a side with 0.15 pF across each. That node leaves the cell as LCS and comes
+  back as LCG through the biquad's probe, so stb can break the loop. The
+  loads' Vgs (0.33 V at tt) also biases the drivers.
+- A small cross-coupled NMOS pair (2.5/4 um) cancels 67 to 72% of the first
+  stage's output conductance over the corners, for about 10 dB of DC gain.
+- The drivers are 72/0.5 um, 193 uA and gm2 3.1 mS at tt, Vov 0.072 V at tt
+  and 0.085 V at ss_hot.
+- The second-stage loads (416/1 um) mirror a 1/16 replica of the driver with
+  its gate at LCS. Each load then carries 1.28 to 1.56 times its driver's
+  current at every corner, and the output CM device takes the rest (22 to
+  36%).
+- The output CM is sensed through 100 kohm a side (10 uS against a 210 uS
+  load) with 0.73 pF across each resistor. The error amplifier runs on a
+  20 uA tail with its PMOS pair near weak inversion, so a 0.30 V gate leaves
+  the tail 0.3 V at ss_cold. Its NMOS mirror has L = 1 um to keep the pole at
+  CMC high. The 24/1 um device on CMC pulls each output to about 0.03 V by
+  itself when CMS is at VDD.
 
-## 2026-12-22 agolf_opamp: CMFB PM 42 deg (37 in test mode)
-- Symptom: blk_opamp_cm: 42 deg, 37 with the tester's load.
-- Cause: above about 0.3 MHz the Miller capacitors bring the output CM
-  impedance down from Rout to about 1/gm2, a pole-zero pair; CMS (50 kohm into
-  the error amp's gate) added a pole. Capacitance at CMC made it worse.
-- Fix: averaging capacitors 0.1 -> 0.73 pF, the CMFB device 48/1 -> 24/1 um,
-  error-amp mirror L 2 -> 1 um: at least 65 deg in blk_opamp_cm.
+### Bias
 
-## 2026-12-22 benches: ngspice noise and plots
-- Symptom: the first op-amp noise figure read 89 uV/rtHz; meas gave nothing
-  on a noise plot; vectors of one .ac run were missing in the next.
-- Cause: inoise_spectrum is already in V/rtHz (a sqrt too many); meas does
-  not work on noise plots; vectors belong to their plot.
-- Fix: no sqrt; the benches read fixed points of the noise sweep; vectors of
-  an earlier plot are named as {$plot}.vector.
+- The beta multiplier has a diode XMn1 and a device four times wider (K = 4)
+  degenerated by XRb. In strong inversion gm(XMn1) = 2(1 - 1/sqrt(K))/R = 1/R,
+  and in weak inversion I R = n Ut ln(K). At 10 uA the pair is in moderate to
+  weak inversion (Vgs 0.33 V at tt), so V(nr) = 78 mV and R = 7.8 kohm.
+- The current is close to PTAT/R: 6.3 uA at ss_cold, 10.3 uA at ss_hot,
+  9.6 uA at ff_cold and 10.05 uA at tt (blk_bias).
+- The start-up has no capacitor and re-arms on every event. A long PMOS
+  (XMsu1) pulls the sense node nx up with 0.26 uA, and a half-size copy of
+  XMn1 (XMsu2) sinks over ten times that while the core runs, so nx sits a
+  few mV above VSS and the kick device XMsu3 is off. With the core dead, nx
+  rises and XMsu3 pulls the PMOS gates down.
+- The outputs are cascoded by copies of a stacked diode, so each output
+  device sees the diode's own Vds. They stay within 0.5% of the final current
+  down to 0.45 V at ss_cold. The block draws 40.5 uA at tt.
 
-## 2026-12-22 meas.iip3: an IM3 product under the numerical floor
-- Symptom: signoff run, iip3 at ff_cold: no figure; the post step refused the
-  IM3 product at 100 kHz (2.5e-7 V, under 1e-6 of the 0.26 V swing).
-- Cause: at ff_cold the filter is so linear that the lower product falls
-  under what the transient resolves; the measurement refused the whole
-  figure although the other product, 11 dB higher, sets the lower IIP3.
-- Fix: a product under the floor gives a bound on its IIP3; the lower IIP3 is
-  printed when the other product is measured and lies under that bound, and
-  the call still fails otherwise (tests in tests/test_meas_iip3.py, both
-  sides). The IM3 was checked to be the circuit's, not the simulator's: at tt
-  the same figure came from reltol 1e-5 and 2e-6 (-23 dBV tones: 17.26 and
-  17.25 dBV).
+### Test switches and test bus
 
-## 2026-12-22 agolf_opamp: outputs at 0.16 V at fast and hot
-- Symptom: signoff run, startup at ff_cold with temp = 85: every case ended
-  with the output common modes at 0.16 and 0.17 V (bias 15.1 uA) and never
-  settled; blk_opamp at the same point, with an ideal 10 uA, read 0.256 V.
-- Cause: the second-stage PMOS loads mirrored IBIAS (L = 1 um) while the
-  drivers (L = 0.5 um) took their gate voltage from the L = 4 um first-stage
-  loads. The driver's share of the load current moved from 37% (ss_cold) to
-  over 100% (ff, 85 C): the CMFB device, which can only pull down, was cut off.
-- Fix: the loads' gate PB2 comes from a 1/16 replica of the driver (XMr2, same
-  L, gate at XCM1) into a diode (XMpr2), so each load carries 1.28..1.56 x its
-  driver's current at every corner (blk_opamp) and the CMFB device 22..36% of
-  it. startup at ff_cold, 85 C: 0.30 us.
+- The test bus's output pole into the tester's 10 pF costs the tuned cut-off
+  0.5 (1 MHz/fp)^2, so 0.3% needs fp >= 13 MHz. At 0.30 V the tgate's PMOS is
+  off and the NMOS alone gives Ron = 1.93 kohm um/W at ss_cold. W = 5 um gives
+  385 ohm.
+- The PMOS is half the NMOS width. It keeps the gate conducting above
+  mid-rail (17 kohm at worst near 0.6 V at ss_cold), and every node a tgate
+  carries sits between 0.3 and 0.6 V.
+- CMS reaches its tgate through four 115 um bars of 0.5 um rppd (234 kohm at
+  tt, 209 kohm at ff_cold) and CMC through ten 225 um bars (1.14 Mohm at tt,
+  1.02 Mohm at ff_cold). The bars in series also model the resistor's
+  distributed substrate capacitance. With the bus open, CMS carries about
+  50 fF and CMC about 40 fF at 10 MHz.
 
-## 2026-12-22 agolf_opamp and agolf_atbmux: A2's loops at 54 deg in test mode
-- Symptom: signoff run, stb at ss_cold: pm_int2 54.2 deg and pm_cmfb2 53.7 deg
-  with TEST_EN = 1, ATB_SEL = 1 (the tester's 10 pF on A2's outputs through
-  the 385 ohm tgate); pm_int2 60.2 deg in normal mode at code 31.
-- Cause: A2's loop crosses at 25..45 MHz, where 10 pF is 350..640 ohm: the
-  tester is a capacitive load on A2's output, a second non-dominant pole; the
-  0.94 kohm nulling resistor left the zero above the second pole at ss_cold.
-- Tried, one at a time, stb at ss_cold: Rz 1.5 kohm (pm_int2 65.9 deg, but the
-  DM crossover moved to 200 MHz at ff_cold); Cc 2.5 -> 3 pF (56.4 deg); wider
-  drivers 96 um (67.0 deg, +0.3 mA); 1 kohm in series with each OUT tgate
-  (60.1 deg, pm_cmfb2 62.4 deg); the replica load above (cmfb2 62.1 deg).
-- Fix: the replica load, Rz 1.2 kohm and series rppd in each OUT path of the
-  mux. With 1 kohm: pm_int2 >= 66.6, pm_cmfb2 >= 73.0 deg at ss_cold, but the
-  ATB pole fell to 10.7 MHz and its roll-off at 1 MHz to 0.43% (blk_tgate),
-  over the plan's 0.3%. With 0.5 kohm: pm_int2 >= 66.6 deg (normal mode sets
-  it now; 71.6 deg with OUT on the pads), pm_cmfb2 >= 68.7 deg, ATB pole
-  17 MHz and 0.17% roll-off at ss_cold.
+### Junction areas
 
-## 2026-12-22 benches: ngspice's transient fallback took code 0
-- Symptom: stb at ss_cold, code 31 with ATB_SEL = 3: the operating point
-  failed gmin and source stepping, ngspice's transient fallback converged, and
-  pm_int1 read 79.4 deg, code 0's figure, against 76.7 deg in the other modes.
-- Cause: the logic pins are PWL sources that rise from 0 at t = 0; the
-  fallback takes the t = 0 value, so it solved the filter at code 0 in normal
-  mode, and the AC analysis linearised that state.
-- Fix: benches/harness.inc holds each pin at its level from t = 0 when
-  tedge = 0, which the op, ac and noise decks (stb, noise, offset, response,
-  tune) now use; the transient decks keep their edges.
+Every MOS has its junctions given, because ngspice defaults them to zero. For
+ng fingers of width Wf the drain has ng/2 strips and the source ng/2 + 1, each
+0.34 um long. In the op-amp the outer strips are shared evenly, so
+as = ad = (ng + 1)/2 x Wf x 0.34 um.
+
+## Failures and fixes
+
+### Bias
+
+- blk_bias at tt gave 11.43 uA at both outputs against a 10.0 uA core. This
+  kit's NMOS has gds/Id of about 0.3/V even at L = 2 to 8 um, and the outputs
+  sat at Vds 0.67 V against 0.33 V in the diode. We cascoded the outputs from
+  a stacked diode, so each sees the diode's Vds, and got 10.05 uA.
+- At ss_cold (blk_bias) the start-up node sat at 0.42 V while the core ran,
+  so the kick device stayed half on and IB fell to 6.1 uA. The pull-up gave
+  1.5 to 2.7 uA, about what the sense mirror could sink. We made the pull-up
+  a 0.3/40 um PMOS (0.26 to 0.44 uA) and the mirror 4/2 um, and the node now
+  sits at 3 to 5 mV at every corner.
+- With the kick device removed, the supply ramps of blk_bias still came up,
+  because a ramp's displacement currents can start a beta multiplier. We
+  added a case that starts from the zero-current state held by .ic. Without
+  the kick device it stays dead and the ss_cold ramps take 12 to 14 us, and
+  with it every case settles in 0.03 to 0.13 us.
+
+### Capacitor bank
+
+- At ss_cold (blk_capbank) branch 0's switch read 2.31 kohm (Ron C 0.82 ns),
+  against 1.93 kohm scaled from the wider branches. The 1 um device is about
+  14% weaker per um (narrow-width effect). We kept the binary widths, because
+  0.82 ns is about half the 1.59 ns bound.
+
+### Op-amp
+
+- The first cut gave 49.6 dB of DC gain at tt (blk_opamp) against the 60 dB
+  planned. This kit's NMOS has an intrinsic gain of about 35 at L = 4 um and
+  Vds 0.33 V, so the two stages gave about 33 and 15 dB, and a self-cascode
+  load gained only 1.2 times. A small cross-coupled pair now cancels about
+  70% of the first stage's output conductance, for 61.3 dB at tt.
+- With a self-cascode load the output CM sat at 0.15 to 0.21 V (blk_opamp).
+  The load's Vgs rose from 0.33 to 0.37 V, the drivers drew 290 uA against a
+  268 uA PMOS load, and the output CM device was cut off. We went back to
+  plain L = 4 um loads and sized the drivers for 72% of the load current at
+  tt, with the CM device carrying the rest.
+- The differential loop had 55 deg at ss_cold (blk_opamp), because the
+  0.43 kohm nulling resistor left the zero far from the second pole. With
+  0.94 kohm every corner had at least 73 deg.
+- The output CM loop had 42 deg, 37 deg with the tester's load (blk_opamp_cm).
+  Above about 0.3 MHz the Miller capacitors bring the output CM impedance
+  from Rout down to about 1/gm2, and CMS (50 kohm into the error amplifier's
+  gate) added a pole. We raised the averaging capacitors from 0.1 to 0.73 pF,
+  halved the CM device to 24/1 um and shortened the error-amplifier mirror to
+  L = 1 um, for at least 65 deg.
+- In the signoff run at ff_cold with temp = 85, every startup case ended with
+  the output CMs at 0.16 and 0.17 V and never settled. The second-stage loads
+  mirrored IBIAS at L = 1 um while the L = 0.5 um drivers took their gate from
+  the first-stage loads, so the driver's share of the load current went from
+  37% (ss_cold) to over 100% (ff, 85 C) and cut off the CM device, which can
+  only pull down. The loads now follow a 1/16 replica of the driver, each
+  carries 1.28 to 1.56 times its driver's current, and startup there settles
+  in 0.30 us.
+- stb at ss_cold gave 54.2 deg for A2's differential loop and 53.7 deg for its
+  output CM loop with TEST_EN = 1 and ATB_SEL = 1, and 60.2 deg in normal mode
+  at code 31. A2's loop crosses at 25 to 45 MHz, where the tester's 10 pF
+  behind a 385 ohm tgate is a second non-dominant pole, and 0.94 kohm left the
+  zero above the second pole. One at a time at ss_cold, Rz = 1.5 kohm gave
+  65.9 deg but moved the crossover to 200 MHz at ff_cold, Cc = 3 pF gave
+  56.4 deg, 96 um drivers gave 67.0 deg for 0.3 mA more, and 1 kohm in each
+  output path of the mux gave 60.1 deg.
+- We kept the replica load, Rz = 1.2 kohm and 0.5 kohm of rppd in each output
+  path of the mux. With 1 kohm the test bus's pole fell to 10.7 MHz and its
+  roll-off at 1 MHz to 0.43% (blk_tgate), over the 0.3% share of the cut-off
+  budget. With 0.5 kohm, A2's loop has at least 66.6 deg (71.6 deg with the
+  output on the bus), its output CM loop 68.7 deg, and the bus pole is
+  17 MHz with 0.17% roll-off at ss_cold.
+
+### Benches
+
+- stb at ss_cold, code 31 with ATB_SEL = 3 failed gmin and source stepping,
+  and ngspice's transient fallback converged with A1's loop at 79.4 deg,
+  code 0's figure. The logic pins rose from 0 at t = 0 and the fallback took
+  the t = 0 value, so the analysis linearised the filter at code 0 in normal
+  mode. benches/harness.inc now holds every pin at its level from t = 0 when
+  tedge = 0, which the operating point, AC and noise decks use.
+- Every settling time of blk_bias read 0, and a file named `0.05*abs(fin)`
+  appeared in the run folder. In ngspice's control language
+  `let y = a > b` redirects the output, so the benches compare with gt, lt
+  and le.
+- The first op-amp noise figure read 89 uV/rtHz, meas gave nothing on a
+  noise plot, and vectors of one .ac run were missing in the next.
+  inoise_spectrum is already in V/rtHz, meas does not work on noise plots,
+  and vectors belong to their plot. The benches take no square root, read
+  fixed points of the noise sweep and name an earlier plot's vectors as
+  {$plot}.vector.
+
+### Measurement code
+
+- The two-tone test deck gave 9.7e-9 V of IM3 at 100 kHz against 1.3e-4 V
+  expected, because `v(x)^3` in an ngspice B source is |x|^3, an even
+  function. The deck writes `v(x)*v(x)*v(x)`.
+- A test with fc between grid points at 20 points a decade read 927.3 kHz
+  for 930 kHz (0.29%), which is the true error of straight lines in log f at
+  that density. The bound there is 0.4%, a second case at 100 points a decade
+  holds 0.05%, and the tune bench sweeps at 100 points a decade.
+- The signoff run gave no iip3 figure at ff_cold, because the IM3 product at
+  100 kHz (2.5e-7 V) lay under the floor of 1e-6 of the 0.26 V swing. The
+  other product, 11 dB higher, sets the lower IIP3. A product under the floor
+  now gives a bound on its IIP3, and the lower IIP3 is printed when the other
+  product is measured and lies under that bound. At tt the same figure came
+  from reltol 1e-5 and 2e-6 (17.26 and 17.25 dBV with -23 dBV tones), so the
+  IM3 is the circuit's.
