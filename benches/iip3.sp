@@ -1,6 +1,6 @@
 AGOLF iip3: in-band IIP3 from two tones of -26 dBV each at 300 and 500 kHz, code 14
-.param code=14 testen=0 atbsel=0 tedge=1n
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+.param code=14 testen=0 atbsel=0 tedge=0
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13
 
 * SUPPLY AND TONES
 * Each tone is -26 dBV differential rms, 70.86 mV peak differential.

@@ -151,7 +151,7 @@ def main():
     live, offset = state(session, code, 0, 0)
     lives.append(live)
     print(f"main path: output offset {offset:.6f} mV")
-    session.run("alter vd acmag = 1\nac dec 100 10k 20meg\nlet m = vdb(outp, outn)\n"
+    session.run("alter vtone acmag = 0\nalter vd acmag = 1\nac dec 100 10k 20meg\nlet m = vdb(outp, outn)\n"
                 "wrdata main_path.txt m")
     session.close()
     data = read_wrdata(work / "main_path.txt")

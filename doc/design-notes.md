@@ -2,7 +2,8 @@
 
 These notes keep the sizing behind the cells and every design failure we met
 on the way, with the run that showed it. Figures are from the schematic with
-estimated wire loads. A block bench named alone is
+estimated wire loads unless a note says extracted, which means the drawn
+op-amp's extracted netlist inside the filter. A block bench named alone is
 `signoff sim signoff/agolf.toml BENCH --corner C`.
 
 ## Sizing
@@ -177,6 +178,27 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   output on the bus), its output CM loop 68.7 deg, and the bus pole is
   17 MHz with 0.17% roll-off at ss_cold.
 
+### Layout
+
+- The first cut of layout/agolf_opamp.tcl failed the kit's DRC
+  (`signoff run signoff/agolf_opamp.toml --only drc`) on M1.e (0.19 um
+  against 0.22) and M2.b (0.20 um against 0.21) between the error
+  amplifier's tap and its top gate strap. The tap had been placed by its
+  centre line instead of its edge. We moved the tap and the well edge up
+  0.3 um, and DRC is clean.
+- We first gave the rppd bars their EXTBlock layer through Magic's mask-hint
+  property. In a copy with the output CM capacitors taken out of the script,
+  Magic wrote only one of the six EXTBlock boxes and LVS lost five
+  resistors (`signoff extract signoff/agolf.toml agolf_opamp`). We found no
+  reason in the script, so layout/extblock.py now adds 111/0 over each rppd's
+  pSD outline after Magic has written the GDS, and the same six boxes come
+  out whatever the script draws.
+- The extracted op-amp carries about 125 fF of wiring on each of X1P, X1N,
+  OUTP and OUTN, where the schematic estimated 5 and 30 fF. Its GBW fell by 4
+  to 11 MHz and its differential margin by 2.4 to 3.3 deg in blk_opamp. In
+  the filter, A2's loop at ss_cold fell from 66.6 to 63.5 deg (stb, code 31,
+  ATB_SEL 2), which is the smallest margin over the four corners.
+
 ### Benches
 
 - stb at ss_cold, code 31 with ATB_SEL = 3 failed gmin and source stepping,
@@ -195,6 +217,45 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   and vectors belong to their plot. The benches take no square root, read
   fixed points of the noise sweep and name an earlier plot's vectors as
   {$plot}.vector.
+- An operating-point survey of all 32 codes in normal mode and in test mode
+  with ATB_SEL 0 to 3 at ss_cold (schematic) fell back to ngspice's transient
+  operating point in 8 of 160 cases, for example ATB_SEL 3 at codes 6, 10,
+  23 and 26. Gmin and source stepping stopped on singular matrices in the
+  long rppd strings (A2's first-stage CM sense and the test bus's CMS and CMC
+  strings). A .nodeset in benches/harness.inc on cell ports and agolf_bias's
+  nodes, which keep their names after extraction, lets every bench converge
+  without the fallback at every corner.
+- The start-up case held in the bias's zero-current state first read 0 us
+  with the drawn op-amp at tt and -40 C. Its held operating point failed gmin
+  and source stepping, and the transient fallback returned the live state. We
+  hold nx and both op-amp bias pins as well, and the operating point now
+  reaches the dead state (47 pA in the core at ss and -40 C).
+- From a uic start in the zero-current state without the kick device, the
+  core at tt and -40 C climbed out through leakage, from 0.2 nA to 7.7 uA in
+  20 us, and at 85 C it left the zero state by itself within 0.5 to 1.4 us.
+  So that case holds the state through a real operating point, and only
+  -40 C shows that the kick device is needed.
+- With the drawn op-amp, each .ac plot of stb holds every extracted node. The
+  120 plots of one run grew ngspice to 5.5 GB and took 6 minutes at tt.
+  Dropping each loop's plots after use brought a run back to 1.5 to 2.5
+  minutes.
+- With the op-amp unbiased, signoff voided the opamp_loop run instead of
+  judging its pm_deg of -1, because the unity-gain measure behind it found
+  nothing. The bench lists those measures in may_fail, so a dead case prints
+  -1 and misses the row.
+- With the drawn op-amp, iip3 at ff_cold gave no figure in the signoff run
+  (`make test` on a clean clone): ngspice stopped at 84 ps with
+  timestep too small on A2's LCS-LCG probe current. The deck held its logic
+  pins with 1 ns edges from 0 V while it started from the operating point,
+  where they sat at their levels, so every code pin fell and rose again in
+  the first nanosecond. With the pins held (tedge = 0) it then failed at the
+  first time point, because an abstol of 1e-14 A is below the numerical
+  noise of that probe's current in the extracted netlist. With abstol 1e-13 A
+  the deck runs at every corner, and at tt it reads 21.03 dBV against
+  20.93 dBV before.
+- A noise figure of -1 for a case off its live state passed the noise row,
+  which has only a maximum. The noise bench prints 1000 for such a case; stb
+  and tune keep -1 against their minimums.
 
 ### Measurement code
 
