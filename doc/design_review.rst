@@ -13,9 +13,9 @@ circuit may be sound, and low for records and form.
 
 Runs are named as follows. "signoff run" is ``signoff run signoff/agolf.toml``,
 whose worst figures are in the README. A bench named alone is that bench in
-that run, at every corner. Every figure here is from the schematic with
-estimated wire loads, from runs made before the op-amp was drawn, unless a
-row says otherwise.
+that run, at every corner. The signoff run of 2026-12-22 simulates both
+op-amps as the extracted netlist of the drawn op-amp, with the other blocks
+schematic, and every figure from it here is of that kind.
 
 .. list-table::
    :header-rows: 1
@@ -35,12 +35,11 @@ row says otherwise.
        agolf_biquad holds a 0 V and 0 A probe at each virtual ground and
        between each CMS and CMI, and these are wires until stb drives them.
      - stb: pm_int1/2 from the input probes and pm_cmfb1/2 from the CMS-CMI
-       breaks, every corner (signoff run, schematic). The op-amp is now drawn
-       and these rows run on its extracted netlist. Their figures come with
-       the next signoff run. Planned: the planted fault
-       tests/faults/cmfb_lead_caps.patch removes the output CM loop's lead
-       capacitors and must fail pm_cmfb2. Pending until it lands
-       (signoff/pending: fault_circuit_cmfb).
+       breaks, every corner, with the extracted op-amp (signoff run). The
+       planted fault tests/faults/cmfb_lead_caps.patch removes the output CM
+       loop's lead capacitors from the layout script and the schematic alike
+       and fails pm_cmfb2 (25.1 deg at tt, extracted), caught by the signoff
+       run's faults check. Closed.
    * - R2
      - The tester's 10 pF and 1 Mohm on CMS and CMC put a pole inside the
        output CM loop, about 0 to 15 deg of margin with ATB_SEL = 2 or 3.
@@ -49,8 +48,7 @@ row says otherwise.
        series rppd (209 kohm and 1.02 Mohm at ff_cold), and OUTP/OUTN through
        0.5 kohm and a tgate.
      - stb at codes 0 and 31, normal mode and TEST_EN = 1 with ATB_SEL 0 to 3:
-       pm_cmfb1 >= 74.9 deg, pm_cmfb2 >= 65.7 deg (signoff run). Closed on the
-       schematic.
+       pm_cmfb1 >= 74.0 deg, pm_cmfb2 >= 64.8 deg (signoff run). Closed.
    * - R3
      - A stable state with every output near VDD and the PMOS pairs cut off
        leaves the filter dead while the bias looks fine.
@@ -61,8 +59,8 @@ row says otherwise.
        current at every corner.
      - blk_opamp_cm (outputs at 0.015 to 0.042 V with CMS at VDD, every
        corner, ``make blocks``) and startup, four cases at -40 and 85 C, one from
-       outputs forced to VDD, settle_us <= 0.72 us (signoff run). Closed on
-       the schematic.
+       outputs forced to VDD, settle_us <= 0.98 us over five cases (signoff
+       run). Closed.
    * - R4
      - The NMOS second stage leaves saturation at the two-tone troughs at
        ss_hot, and iip3 fails there.
@@ -70,8 +68,8 @@ row says otherwise.
      - Driver L = 0.5 um with Vov 0.085 V at ss_hot. iip3 prints the lowest
        output voltage (vout_min_v). Typical Vov is 0.072 V, above the
        0.05 to 0.06 V first planned, and the row holds.
-     - iip3 at ss_hot: 16.70 dBV with the lowest output at 0.171 V (signoff
-       run). Closed on the schematic.
+     - iip3 at ss_hot: 16.53 dBV with the lowest output at 0.171 V (signoff
+       run). Closed.
    * - R5
      - A serial port that commits on the 8th SCLK edge accepts 9-bit,
        glitched and 24-bit frames, and a reset synchroniser eats the first
@@ -115,12 +113,12 @@ row says otherwise.
      - high
      - Input pair 200 um2 a device, NMOS loads 240 um2, gm_n/gm_p = 0.46.
      - noise at every corner, codes 0, 14 and 31: 34.79 nV/rtHz at worst,
-       ss_hot, code 31 (signoff run). Closed on the schematic.
+       ss_hot, code 31 (signoff run). Closed.
    * - R11
      - A noise budget set at typical leaves 2% margin at ss_hot.
      - medium
      - The budget is held at ss_hot.
-     - noise at ss_hot, as for R10. Closed on the schematic.
+     - noise at ss_hot, as for R10. Closed.
    * - R12
      - Tuning through the test tgate into the tester's 10 pF errs fc by 2 to
        9%, and a tune bench on the main path never sees it.
@@ -128,8 +126,8 @@ row says otherwise.
      - 0.5 kohm of rppd and a 385 ohm tgate (ss_cold) into 10 pF give a
        17 MHz pole, 0.17% roll-off at 1 MHz. The tune bench runs the tester's
        search through the test path and then measures the main path.
-     - tune at every corner, fc 0.9968 to 0.9985 MHz (signoff run), and stb with
-       ATB_SEL = 1, pm_int2 >= 71.6 deg at ss_cold. Closed on the schematic.
+     - tune at every corner, fc 0.9971 to 0.9987 MHz (signoff run), and stb with
+       ATB_SEL = 1, pm_int2 >= 69.3 deg (ss_cold, code 31). Closed.
    * - S1
      - SEN's fall both commits the word and asynchronously clears the count
        that enables the commit, so a good frame can be lost or half loaded.
@@ -158,22 +156,30 @@ row says otherwise.
        three cases printed settle_us = 0 at tt, and no case needed the
        start-up circuit.
      - medium
-     - Planned: startup judges each op-amp's own current within 5% of its
-       live value, and a fifth case starts from the bias's zero-current state
-       held by .ic.
-     - Planned: startup at every corner, -40 and 85 C, and two planted
-       faults that must fail it (start-up kick device removed, A1's bias
-       input open). Pending until they land.
+     - startup judges the core current, each op-amp's bias current (at the
+       bias block's output cascodes) and the supply current, each within 5%
+       of its live value, besides both output CMs. A fifth case holds the
+       bias in its zero-current state through the operating point (.ic on
+       the bias nodes, nx and both bias pins) and releases it with the supply
+       up.
+     - startup at every corner, -40 and 85 C, five cases each (signoff run,
+       extracted op-amp). The planted faults startup_kick_removed and
+       opamp_bias_open both fail the row in the faults check, the first
+       at -40 C, where the core cannot leave the zero state without the kick.
+       Closed.
    * - V2
      - stb at ss_cold fell back to ngspice's transient operating point, and
        tune at ss_hot needed gmin stepping, so an analysis could linearise a
        dead or wrong state.
      - medium
-     - Planned: no transient fallback in any case or corner. Each
-       small-signal case prints its core current and both output CMs and
-       prints -1 when the state is not the live one.
-     - Planned: stb, noise and tune at every corner, and no transient-fallback
-       note from signoff. Pending until they land.
+     - A .nodeset in benches/harness.inc on cell ports and agolf_bias nodes.
+       Each stb case, noise code and tune .ac run prints the core current,
+       both op-amps' bias currents and both output CMs, and prints its figure
+       as -1 (noise: 1000, against its maximum) when a current is under
+       5 uA or an output CM is more than 20 mV from VCM.
+     - stb, noise and tune at every corner in the signoff run, which prints
+       no transient-fallback note. On the A1-bias-open copy, noise printed
+       1000 and tune -1. Closed.
    * - V3
      - Each op-amp's first-stage CM loop had no stability figure.
      - medium
@@ -181,8 +187,8 @@ row says otherwise.
        (load gates, in), joined in agolf_biquad through a probe. stb breaks
        it as loops 5 and 6 and prints them under pm_cmfb1_deg and
        pm_cmfb2_deg.
-     - stb at tt (schematic): 93.4 to 94.2 deg for the first-stage CM loops. The other
-       corners come with the next signoff run.
+     - stb at every corner and in every case, under pm_cmfb1 and pm_cmfb2
+       (signoff run, extracted op-amp). Closed.
    * - V4
      - With ATB_SEL = 2 the tester's 1 Mohm draws DC from CMS1 through
        234 kohm, so A1's output CM rises 12.7 mV at tt while the bus reads a
@@ -208,16 +214,15 @@ row says otherwise.
        85 C, 1.14 V.
      - doc/crossings.md, with the extracted op-amp: cutoff, gain, rejection
        and the four phase margins met at every crossing, codes 26 and 5 at
-       the passive crossings, pm_int2 61.3 deg at ss_bcs_cold. iip3 at
-       ss_bcs_cold gives no figure (ngspice stops, timestep too small), a
-       listed miss. Two planned op-amp figures are missed at fast and hot
+       the passive crossings, pm_int2 61.3 deg at ss_bcs_cold, iip3 at least
+       11.45 dBV (ff_wcs_hot). Two planned op-amp figures are missed at fast and hot
        (DC gain 58.5 dB, gain drop at the swing edge 5.0 dB), and neither is
        a row.
    * - V7
      - Headers of up to 36 lines, device comments that differ only in
        digits, no capital section labels, review numbers in circuit comments.
      - low
-     - Cells, block benches, measurement code, its tests and the documents
-       rewritten in the team's style. The filter benches are rewritten
-       separately.
-     - The files. Pending for the filter benches.
+     - Cells, benches, measurement code, its tests and the documents
+       rewritten in the team's style, with the sizing derivations moved to
+       doc/design-notes.md.
+     - The files. Closed.

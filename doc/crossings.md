@@ -41,14 +41,15 @@ these rows are judged in the signoff run itself.
 | pm_int2, worst case (deg) | 71.4 | 61.3 | 69.0 | >= 60 |
 | pm_cmfb1, worst case (deg) | 74.4 | 74.8 | 77.1 | >= 55 |
 | pm_cmfb2, worst case (deg) | 67.4 | 65.2 | 69.6 | >= 55 |
-| iip3 (dBV) | 11.95 | no figure | 11.46 | >= 0 |
-| lowest op-amp output in the two-tone window (V) | 0.171 | | 0.174 | |
+| iip3 (dBV) | 11.97 | 24.13 | 11.45 | >= 0 |
+| lowest op-amp output in the two-tone window (V) | 0.171 | 0.167 | 0.174 | |
 
-Every figure that was made holds its row. iip3 at ss_bcs_cold gave no
-figure, because ngspice stopped at 2.18 us with the timestep too small at the
-probe between A2's LCS and LCG. The same crossing gave 23.9 dBV with the
-schematic op-amp before it was drawn, so the failure comes with the
-extracted netlist. It is a miss (below).
+Every figure holds its row. iip3 at ss_bcs_cold first gave no figure with
+the extracted op-amp, because ngspice stopped at 2.18 us with the timestep
+too small at the probe between A2's LCS and LCG. The iip3 deck now holds its
+logic pins from the operating point and runs with abstol 1e-13 A
+(doc/design-notes.md), and the three iip3 figures above are from that deck,
+rerun on 2026-12-22.
 
 The code range has five codes to spare at each end. The lowest R and C
 (ss_bcs_cold) need code 26, as at ff_cold, and the highest (ff_wcs_hot) need
@@ -62,7 +63,7 @@ with ATB_SEL 0 to 3, and the op-amps' first-stage CM loops are counted under
 pm_cmfb1 and pm_cmfb2. pm_int2 at ss_bcs_cold is 61.3 deg at code 31 with
 ATB_SEL = 2, only 1.3 deg above its row. No operating point fell back to
 ngspice's transient solution. iip3 at fast and hot is about 5 dB under its
-ss_hot figure in the signoff run (16.7 dBV, schematic), and that is also
+ss_hot figure in the signoff run (16.53 dBV, extracted op-amp), and that is also
 where the op-amp loses the most gain at the swing edge (below).
 
 ## Op-amp (blk_opamp)
@@ -119,14 +120,11 @@ capacitors and the weakest switches.
 
 ## Misses
 
-- iip3 at ss_bcs_cold has no figure with the extracted op-amp: ngspice stops
-  at 2.18 us with the timestep too small at A2's LCS-LCG probe. We list it
-  as a miss, and the row is not shown at this crossing.
 - The op-amp's DC gain is 58.5 dB at ff, 85 C, 1.14 V and 58.7 dB at
   ff_wcs_hot, against 60 dB planned. This is not a row.
 - The op-amp's gain drop at 0.15 V out is 4.3 and 5.0 dB there, against
   2.4 dB at ss_hot, the worst judged corner. This is not a row, and iip3 is
-  11.95 and 11.46 dBV there.
+  11.97 and 11.45 dBV there.
 
 pm_int2 at ss_bcs_cold (61.3 deg) is met, with the least margin of any row
 at any crossing.

@@ -65,16 +65,18 @@ The tester tunes each part once. The tune bench runs the same procedure, and
 3. Write the chosen code with TEST_EN = 0 and ATB_SEL = 0, which opens the
    bus and the input tgates.
 
-Codes chosen by the tune bench in the signoff run of the README, made on the
-schematic before the op-amp was drawn, with the main path measured at that
-code in normal mode:
+Codes chosen by the tune bench in the signoff run of the README (extracted
+op-amp), with the main path measured at that code in normal mode:
 
 | corner | code | fc | gain at 100 kHz | rejection at 10 MHz |
 |---|---|---|---|---|
-| tt | 14 | 0.99681 MHz | 5.929 dB | 40.03 dB |
-| ss_hot | 5 | 0.99707 MHz | 5.942 dB | 40.12 dB |
-| ss_cold | 6 | 0.99767 MHz | 5.937 dB | 38.91 dB |
-| ff_cold | 26 | 0.99853 MHz | 5.913 dB | 39.93 dB |
+| tt | 14 | 0.99705 MHz | 5.930 dB | 39.98 dB |
+| ss_hot | 5 | 0.99735 MHz | 5.942 dB | 40.06 dB |
+| ss_cold | 6 | 0.99823 MHz | 5.938 dB | 38.76 dB |
+| ff_cold | 26 | 0.99873 MHz | 5.913 dB | 39.89 dB |
+
+Over 20 mismatch samples at tt, each tuned by its own search, every sample
+chose code 14 and fc lay between 0.9922 and 0.9985 MHz (same run).
 
 The test path's own roll-off at 1 MHz is 0.07 to 0.17% (blk_tgate below),
 inside the 0.3% share of the cut-off budget. The rppd drift over temperature
@@ -135,7 +137,8 @@ for A1.
 ## Supply current
 
 The IP draws 1.467 mA at typical (idd bench in the signoff run of the
-README, schematic, a transient from power-up at code 14, limit 2.0 mA). Each
+README, extracted op-amp, a transient from power-up at code 14, limit
+2.0 mA). Each
 op-amp draws 718 uA at tt in blk_opamp (706 uA at ss_hot, 405 uA at ss_cold,
 722 uA at ff_cold), and the bias block 40.5 uA.
 
@@ -170,8 +173,8 @@ higher.
 The DC gain at ss_hot is 59.1 dB, under the 60 dB planned. No row reads DC
 gain, and the rows it affects at ss_hot (gain, cutoff and iip3) are met.
 The drivers' overdrive is 0.072 V at tt, above the 0.05 to 0.06 V first
-planned, and iip3 at ss_hot is 16.7 dBV with the lowest output at 0.171 V
-(signoff run of the README, schematic).
+planned, and iip3 at ss_hot is 16.53 dBV (signoff run of the README,
+extracted op-amp).
 
 ### Bias (blk_bias)
 
