@@ -3,6 +3,7 @@ AGOLF blk_atb: output CM of A1 and A2 while the test bus reads a CM loop (TEST_E
 Vvdd vdd 0 {vdd}
 Vd vd 0 dc 0
 .include harness.inc
+.include pins.inc
 .include ../spice/agolf_atbmux.spice
 .include ../spice/agolf_biquad.spice
 .include ../spice/agolf_top.spice

@@ -7,6 +7,7 @@ AGOLF idd: supply current after power-up, code 14, inputs at VCM
 Vvdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 Vd vd 0 dc 0
 .include harness.inc
+.include pins.inc
 .include ../spice/agolf_atbmux.spice
 .include ../spice/agolf_biquad.spice
 .include ../spice/agolf_top.spice

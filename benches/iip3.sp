@@ -8,6 +8,7 @@ Vvdd vdd 0 dc {vdd}
 Vd vd vupper dc 0 sin(0 70.86m 300k)
 Vupper vupper 0 dc 0 sin(0 70.86m 500k)
 .include harness.inc
+.include pins.inc
 .include ../spice/agolf_atbmux.spice
 .include ../spice/agolf_biquad.spice
 .include ../spice/agolf_top.spice

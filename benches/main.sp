@@ -7,6 +7,7 @@ Vvdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 Vd vd vblocker dc 0 sin(0 70.86m 200k)
 Vblocker vblocker 0 dc 0 sin(0 141.42m 10meg)
 .include harness.inc
+.include pins.inc
 .include ../spice/agolf_atbmux.spice
 .include ../spice/agolf_biquad.spice
 .include ../spice/agolf_top.spice

@@ -3,6 +3,7 @@ AGOLF noise: input-referred noise at 200 kHz from .noise, codes 0, 14 and 31
 Vvdd vdd 0 {vdd}
 Vd vd 0 dc 0 ac 1
 .include harness.inc
+.include pins.inc
 .include ../spice/agolf_atbmux.spice
 .include ../spice/agolf_biquad.spice
 .include ../spice/agolf_top.spice

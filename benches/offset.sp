@@ -3,6 +3,7 @@ AGOLF offset: differential output offset before any trim, inputs at VCM, code 14
 Vvdd vdd 0 dc {vdd}
 Vd vd 0 dc 0
 .include harness.inc
+.include pins.inc
 .include ../spice/agolf_atbmux.spice
 .include ../spice/agolf_biquad.spice
 .include ../spice/agolf_top.spice

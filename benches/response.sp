@@ -3,6 +3,7 @@ AGOLF response: main-path magnitude at codes 0, 14 and 31 for the datasheet's pl
 Vvdd vdd 0 {vdd}
 Vd vd 0 dc 0 ac 1
 .include harness.inc
+.include pins.inc
 .include ../spice/agolf_atbmux.spice
 .include ../spice/agolf_biquad.spice
 .include ../spice/agolf_top.spice

@@ -7,6 +7,7 @@ AGOLF startup: core current, op-amp bias currents, supply current and output com
 Vvdd vdd 0 dc {vdd} pwl(0 {up*vdd} {t1} {vdd} {t2} {vdd} {t3} {vlow} {t4} {vlow} {t5} {vdd})
 Vd vd 0 dc 0
 .include harness.inc
+.include pins.inc
 .include ../spice/agolf_atbmux.spice
 .include ../spice/agolf_biquad.spice
 .include ../spice/agolf_top.spice

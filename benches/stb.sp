@@ -3,6 +3,7 @@ AGOLF stb: phase margin of each integrator loop and of each op-amp's common-mode
 Vvdd vdd 0 {vdd}
 Vd vd 0 dc 0 ac 0
 .include harness.inc
+.include pins.inc
 .include ../spice/agolf_atbmux.spice
 .include ../spice/agolf_biquad.spice
 .include ../spice/agolf_top.spice

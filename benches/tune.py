@@ -53,6 +53,7 @@ def deck():
 Vvdd vdd 0 dc {{vdd}}
 Vd vd 0 dc 0 ac 0
 .include {ROOT / 'benches/harness.inc'}
+.include {ROOT / 'benches/pins.inc'}
 .end
 """
 
