@@ -1,4 +1,4 @@
-AGOLF response: main-path magnitude at codes 0, 14 and 31 for the datasheet's plot
+AGOLF response: main-path magnitude at codes 0, 14 and 31, and input noise at code 14, for the datasheet's plots
 .param code=14 testen=0 atbsel=0 tedge=0
 Vvdd vdd 0 {vdd}
 Vd vd 0 dc 0 ac 1
@@ -23,5 +23,13 @@ foreach c 0 14 31
   let cutoff_mhz = cutoff/1e6
   echo "code $c: gain at 100 kHz $&gain_100k dB, -3 dB at $&cutoff_mhz MHz"
 end
+
+* INPUT NOISE
+alterparam code = 14
+reset
+noise v(outp,outn) vd dec 20 1k 10meg
+setplot previous
+let vn_nv = inoise_spectrum*1e9
+wrdata noise_code14.txt vn_nv
 .endc
 .end
