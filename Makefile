@@ -1,15 +1,18 @@
 CONFIG  := signoff/agolf.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := tune iip3 noise stb startup idd main offset \
+BENCHES := tune iip3 noise stb startup idd main offset cosim \
            blk_opamp blk_opamp_cm blk_bias blk_capbank blk_tgate blk_atb response
+COSIM_LIB := build/cosim/agolf_ctrl_cosim.so
+COSIM_RTL := rtl/agolf_ctrl_cosim.sv rtl/agolf_ctrl.sv
+VLNGGEN   := $(dir $(shell which ngspice))../share/ngspice/scripts/vlnggen
 
 .PHONY: all test pytest signoff demo pending lock crossings plots blocks layout layout-plot $(BENCHES)
 
 all: test
 
 # CI
-test: layout pytest signoff
+test: layout $(COSIM_LIB) pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -34,13 +37,29 @@ layout:
 layout-plot: layout
 	klayout -zz -r doc/plot_layout.py
 
+# CONTROLLER FOR D_COSIM
+# vlnggen names its library after the first .v source, and ours are .sv, so it
+# writes '.so' and the library is renamed. It stops on a Verilator error without
+# an exit code, so the library's presence is checked.
+$(COSIM_LIB): $(COSIM_RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice -b $(VLNGGEN) -- --top-module agolf_ctrl_cosim $(abspath $(COSIM_RTL)) > vlnggen.log 2>&1
+	@test -s build/cosim/.so || (cat build/cosim/vlnggen.log; echo "cosim: vlnggen wrote no library"; exit 1)
+	mv build/cosim/.so $@
+
+cosim main: $(COSIM_LIB)
+
 # TYPICAL RUNS
 demo:
 	signoff sim $(CONFIG) tune --corner tt --samples 0
 
 plots:
-	signoff sim $(CONFIG) response --corner tt
+	signoff sim $(CONFIG) response --corner tt --samples 0
+	signoff sim $(CONFIG) iip3 --corner tt --samples 0
 	$(PYTHON) doc/plot_response.py
+	$(PYTHON) doc/plot_noise.py
+	$(PYTHON) doc/plot_twotone.py
 
 # OUTSIDE CI
 blocks: layout
@@ -67,6 +86,22 @@ crossings: layout
 # The mismatch rows' samples run only in CI.
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# CONTROLLER
+# Both benches have no corner; signoff runs each once at tt.
+.PHONY: logic flow
+logic flow:
+	signoff sim $(CONFIG) $@ --corner tt --samples 0
+
+# MODEL (make model CORNER=ss_hot)
+# The agreement bench includes a three-minute transistor two-tone.
+.PHONY: model model-plot
+model:
+	signoff sim $(CONFIG) model model_codes --corner $(CORNER) --samples 0
+
+model-plot:
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	$(PYTHON) doc/plot_model.py
 
 # HOUSEKEEPING
 pending:

@@ -1,0 +1,291 @@
+// Real-number model of the AGOLF Tow-Thomas channel-select filter.
+`timescale 1ns/1ps
+
+// Every voltage is differential (P less N) and every current is the P-side
+// current less the N-side one, so a capacitor or conductance keeps its
+// per-side value. VG1 and VG2 are the amplifier inputs fed from INP (vg1n,
+// vg2n), X1 and X2 the first-stage outputs, Z1 and Z2 the nodes between Rz
+// and Cc, V1 and OUT the amplifier outputs.
+//
+// KCL, currents into each node:
+//   VG1:  (vin - VG1)/RIN + (V1 - VG1)/RQ - (OUT + VG1)/R3 + iCB1 - iCG1 = 0
+//   X1:   GM1 VG1 - G1 X1 - iCX1 + (Z1 - X1)/RZ = 0
+//   Z1:   (X1 - Z1)/RZ - iCC1 = 0
+//   V1:   -i2(X1, V1) - iCV1 + iCC1 - iCB1 - (V1 - VG1)/RQ - (V1 - VG2)/R2 = 0
+//   VG2:  (V1 - VG2)/R2 + iCB2 - iCG2 = 0
+//   X2:   GM1 VG2 - G1 X2 - iCX2 + (Z2 - X2)/RZ = 0
+//   Z2:   (X2 - Z2)/RZ - iCC2 = 0
+//   OUT:  -i2(X2, OUT) - iCOUT + iCC2 - iCB2 - (OUT + VG1)/R3 - OUT/RLOAD = 0
+// with the second stage's current, odd in its two voltages,
+//   i2(X, V) = GM2 X + G3 X^3 + GX2V X^2 V + GXV2 X V^2 + G2 V + GO3 V^3
+// and the capacitor currents
+//   iCB1 = C(code) d(V1 - VG1)/dt     iCB2 = C(code) d(OUT - VG2)/dt
+//   iCG1 = CVG dVG1/dt                 iCG2 = CVG dVG2/dt
+//   iCX1 = C1 dX1/dt                   iCX2 = C1 dX2/dt
+//   iCC1 = CC d(Z1 - V1)/dt            iCC2 = CC d(Z2 - OUT)/dt
+//   iCV1 = (C2 + CV) dV1/dt            iCOUT = (C2 + CV + CLOAD) dOUT/dt
+//   C(code) = CFIX + sum of code[k] CBIT[k]
+// R3 runs from OUTN to vg1n, so it brings -OUT to VG1.
+//
+// Each capacitor follows the trapezoidal rule at the step h,
+//   i(n+1) = (2C/h) (v(n+1) - v(n)) - i(n) = g v(n+1) - history(n),
+//   history(n+1) = g v(n+1) + i(n+1),
+// and the KCL at n+1 is solved by chord iterations, node -= J^-1 r(node),
+// where J is the Jacobian, inverted once a code.
+
+module agolf_model #(
+    // STEP
+    parameter real STEP = 1.0e-9,         // s, state update
+    parameter integer ITERATIONS = 6,     // chord iterations at most a step
+    parameter real TOLERANCE = 1.0e-15,   // V, last correction
+
+    // RESISTORS
+    // Defaults are the model bench's block runs at tt, extracted op-amp.
+    parameter real RIN = 4999.8,          // ohm, the bench adds its source's 50 ohm
+    parameter real RQ = 7071.3,
+    parameter real R2 = 10000.8,
+    parameter real R3 = 10000.8,
+
+    // CAPACITOR BANK
+    parameter real CFIX = 11.4599e-12,
+    parameter real CBIT0 = 0.3234e-12,
+    parameter real CBIT1 = 0.6468e-12,
+    parameter real CBIT2 = 1.29355e-12,
+    parameter real CBIT3 = 2.58715e-12,
+    parameter real CBIT4 = 5.1743e-12,
+
+    // OP-AMP
+    parameter real GM1 = 1.47675e-3,      // S, input pair
+    parameter real G1 = 9.2491e-6,        // S, first-stage load
+    parameter real C1 = 0.92662e-12,      // F, first-stage node
+    parameter real GM2 = 3.11605e-3,      // S, second-stage driver
+    parameter real G3 = 5.7922e-3,        // A/V^3, driver cubic
+    parameter real GO3 = 99.741e-6,       // A/V^3, cubic of the output conductance
+    parameter real GX2V = 1.37507e-3,     // A/V^3, cross terms of the second stage
+    parameter real GXV2 = -413.12e-6,
+    parameter real G2 = 224.97e-6,        // S, second-stage load
+    parameter real C2 = 1.13785e-12,      // F, second-stage node
+    parameter real CC = 2.55147e-12,      // F, Miller capacitor
+    parameter real RZ = 1164.9,           // ohm, Miller zero
+
+    // NODES AND LOAD
+    parameter real CVG = 1.21934e-12,     // F, amplifier input with wiring
+    parameter real CV = 0.114853e-12,     // F, wiring and capacitor bank at an output
+    parameter real RLOAD = 10000.8,       // next stage
+    parameter real CLOAD = 1.0e-12
+) (
+    input  real        vin,
+    input  logic [4:0] code,
+    output real        vout
+);
+
+    // NODES
+    localparam integer VG1 = 0, X1 = 1, Z1 = 2, V1 = 3, VG2 = 4, X2 = 5, Z2 = 6, OUT = 7;
+    localparam integer NODES = 8;
+
+    // CAPACITORS
+    real node [0:NODES-1];
+    real residual [0:NODES-1];
+    real change [0:NODES-1];
+    real lu [0:NODES*NODES-1];           // LU factors of the Jacobian
+    integer pivot [0:NODES-1];
+    real inverse [0:NODES*NODES-1];      // the Jacobian's inverse, row by row
+
+    // capacitor conductances 2C/h and trapezoidal histories, i(n+1) = g v(n+1) - history
+    real gCB, gCG, gCX, gCC, gCV, gCOUT;
+    real hCB1, hCG1, hCX1, hCC1, hCV1, hCB2, hCG2, hCX2, hCC2, hCOUT;
+    real iCB1, iCG1, iCX1, iCC1, iCV1, iCB2, iCG2, iCX2, iCC2, iCOUT;
+
+    integer factored_code;
+    integer nonconverged;                // steps that used every iteration
+    real capbank;
+
+    // CIRCUIT
+    task kcl;
+        iCB1 = gCB * (node[V1] - node[VG1]) - hCB1;
+        iCG1 = gCG * node[VG1] - hCG1;
+        iCX1 = gCX * node[X1] - hCX1;
+        iCC1 = gCC * (node[Z1] - node[V1]) - hCC1;
+        iCV1 = gCV * node[V1] - hCV1;
+        iCB2 = gCB * (node[OUT] - node[VG2]) - hCB2;
+        iCG2 = gCG * node[VG2] - hCG2;
+        iCX2 = gCX * node[X2] - hCX2;
+        iCC2 = gCC * (node[Z2] - node[OUT]) - hCC2;
+        iCOUT = gCOUT * node[OUT] - hCOUT;
+
+        residual[VG1] = (vin - node[VG1]) / RIN + (node[V1] - node[VG1]) / RQ - (node[OUT] + node[VG1]) / R3 + iCB1 - iCG1;
+        residual[X1]  = GM1 * node[VG1] - G1 * node[X1] - iCX1 + (node[Z1] - node[X1]) / RZ;
+        residual[Z1]  = (node[X1] - node[Z1]) / RZ - iCC1;
+        residual[V1]  = -(GM2 * node[X1] + G3 * node[X1] ** 3 + GX2V * node[X1] ** 2 * node[V1] + GXV2 * node[X1] * node[V1] ** 2) - (G2 * node[V1] + GO3 * node[V1] ** 3) - iCV1 + iCC1 - iCB1 - (node[V1] - node[VG1]) / RQ - (node[V1] - node[VG2]) / R2;
+        residual[VG2] = (node[V1] - node[VG2]) / R2 + iCB2 - iCG2;
+        residual[X2]  = GM1 * node[VG2] - G1 * node[X2] - iCX2 + (node[Z2] - node[X2]) / RZ;
+        residual[Z2]  = (node[X2] - node[Z2]) / RZ - iCC2;
+        residual[OUT] = -(GM2 * node[X2] + G3 * node[X2] ** 3 + GX2V * node[X2] ** 2 * node[OUT] + GXV2 * node[X2] * node[OUT] ** 2) - (G2 * node[OUT] + GO3 * node[OUT] ** 3) - iCOUT + iCC2 - iCB2 - (node[OUT] + node[VG1]) / R3 - node[OUT] / RLOAD;
+    endtask
+
+    // After a step, history = g v(n+1) + i(n+1) = 2 i(n+1) + history.
+    task remember;
+        hCB1 = 2.0 * iCB1 + hCB1;
+        hCG1 = 2.0 * iCG1 + hCG1;
+        hCX1 = 2.0 * iCX1 + hCX1;
+        hCC1 = 2.0 * iCC1 + hCC1;
+        hCV1 = 2.0 * iCV1 + hCV1;
+        hCB2 = 2.0 * iCB2 + hCB2;
+        hCG2 = 2.0 * iCG2 + hCG2;
+        hCX2 = 2.0 * iCX2 + hCX2;
+        hCC2 = 2.0 * iCC2 + hCC2;
+        hCOUT = 2.0 * iCOUT + hCOUT;
+    endtask
+
+    function real capbank_of(input logic [4:0] c);
+        capbank_of = CFIX + c[0] * CBIT0 + c[1] * CBIT1 + c[2] * CBIT2 + c[3] * CBIT3 + c[4] * CBIT4;
+    endfunction
+
+    // JACOBIAN
+    // The linear part is exact under a finite difference about the present
+    // state, and the cubics' slopes there are kept, so the chord iterations
+    // converge in two or three passes. A new code keeps every capacitor's
+    // voltage and current, so its history is rebuilt for the new gCB.
+    task factor;
+        real base [0:NODES-1];
+        real saved, delta, largest, swap, gold;
+        integer row, col, k, best;
+
+        gold = gCB;
+        capbank = capbank_of(code);
+        gCB = 2.0 * capbank / STEP;
+        if (gold > 0.0) begin
+            hCB1 = (hCB1 - iCB1) * gCB / gold + iCB1;
+            hCB2 = (hCB2 - iCB2) * gCB / gold + iCB2;
+        end
+
+        delta = 1.0e-6;
+        kcl();
+        for (row = 0; row < NODES; row++) base[row] = residual[row];
+        for (col = 0; col < NODES; col++) begin
+            saved = node[col];
+            node[col] = saved + delta;
+            kcl();
+            for (row = 0; row < NODES; row++)
+                lu[row * NODES + col] = (residual[row] - base[row]) / delta;
+            node[col] = saved;
+        end
+        kcl();
+
+        // LU with partial pivoting
+        for (k = 0; k < NODES; k++) begin
+            best = k;
+            largest = (lu[k * NODES + k] < 0) ? -lu[k * NODES + k] : lu[k * NODES + k];
+            for (row = k + 1; row < NODES; row++)
+                if ((lu[row * NODES + k] < 0 ? -lu[row * NODES + k] : lu[row * NODES + k]) > largest) begin
+                    best = row;
+                    largest = (lu[row * NODES + k] < 0) ? -lu[row * NODES + k] : lu[row * NODES + k];
+                end
+            pivot[k] = best;
+            if (best != k)
+                for (col = 0; col < NODES; col++) begin
+                    swap = lu[k * NODES + col];
+                    lu[k * NODES + col] = lu[best * NODES + col];
+                    lu[best * NODES + col] = swap;
+                end
+            for (row = k + 1; row < NODES; row++) begin
+                lu[row * NODES + k] = lu[row * NODES + k] / lu[k * NODES + k];
+                for (col = k + 1; col < NODES; col++)
+                    lu[row * NODES + col] = lu[row * NODES + col] - lu[row * NODES + k] * lu[k * NODES + col];
+            end
+        end
+
+        // inverse, one unit column at a time
+        for (col = 0; col < NODES; col++) begin
+            for (row = 0; row < NODES; row++) base[row] = (row == col) ? 1.0 : 0.0;
+            for (row = 0; row < NODES; row++) begin
+                if (pivot[row] != row) begin
+                    swap = base[row];
+                    base[row] = base[pivot[row]];
+                    base[pivot[row]] = swap;
+                end
+                for (k = 0; k < row; k++) base[row] = base[row] - lu[row * NODES + k] * base[k];
+            end
+            for (row = NODES - 1; row >= 0; row--) begin
+                for (k = row + 1; k < NODES; k++) base[row] = base[row] - lu[row * NODES + k] * base[k];
+                base[row] = base[row] / lu[row * NODES + row];
+            end
+            for (row = 0; row < NODES; row++) inverse[row * NODES + col] = base[row];
+        end
+    endtask
+
+    // STATE UPDATE
+    // Written out rather than looped, because Icarus runs a loop about ten
+    // times slower than the same sums in one expression.
+`define AGOLF_CHANGE(k) change[k] = inverse[k*8+0] * residual[0] + inverse[k*8+1] * residual[1] + inverse[k*8+2] * residual[2] + inverse[k*8+3] * residual[3] + inverse[k*8+4] * residual[4] + inverse[k*8+5] * residual[5] + inverse[k*8+6] * residual[6] + inverse[k*8+7] * residual[7];
+`define AGOLF_ABS(x) ((x) < 0.0 ? -(x) : (x))
+
+    task advance;
+        integer pass;
+        real largest;
+        if (code !== factored_code[4:0] || factored_code < 0) begin
+            factor();
+            factored_code = {27'd0, code};
+        end
+
+        largest = 0.0;
+        for (pass = 0; pass < ITERATIONS; pass++) begin
+            kcl();
+            `AGOLF_CHANGE(0)
+            `AGOLF_CHANGE(1)
+            `AGOLF_CHANGE(2)
+            `AGOLF_CHANGE(3)
+            `AGOLF_CHANGE(4)
+            `AGOLF_CHANGE(5)
+            `AGOLF_CHANGE(6)
+            `AGOLF_CHANGE(7)
+            node[VG1] = node[VG1] - change[VG1];
+            node[X1] = node[X1] - change[X1];
+            node[Z1] = node[Z1] - change[Z1];
+            node[V1] = node[V1] - change[V1];
+            node[VG2] = node[VG2] - change[VG2];
+            node[X2] = node[X2] - change[X2];
+            node[Z2] = node[Z2] - change[Z2];
+            node[OUT] = node[OUT] - change[OUT];
+            largest = `AGOLF_ABS(change[X1]) + `AGOLF_ABS(change[V1]) + `AGOLF_ABS(change[X2]) + `AGOLF_ABS(change[OUT]);
+            if (largest <= TOLERANCE) break;
+        end
+        if (largest > TOLERANCE) nonconverged++;
+
+        kcl();
+        remember();
+        vout = node[OUT];
+    endtask
+
+    initial begin
+        node[VG1] = 0.0;
+        node[X1] = 0.0;
+        node[Z1] = 0.0;
+        node[V1] = 0.0;
+        node[VG2] = 0.0;
+        node[X2] = 0.0;
+        node[Z2] = 0.0;
+        node[OUT] = 0.0;
+        gCB = 0.0;
+        iCB1 = 0.0;
+        iCB2 = 0.0;
+        gCG = 2.0 * CVG / STEP;
+        gCX = 2.0 * C1 / STEP;
+        gCC = 2.0 * CC / STEP;
+        gCV = 2.0 * (C2 + CV) / STEP;
+        gCOUT = 2.0 * (C2 + CV + CLOAD) / STEP;
+        hCB1 = 0.0; hCG1 = 0.0; hCX1 = 0.0; hCC1 = 0.0; hCV1 = 0.0;
+        hCB2 = 0.0; hCG2 = 0.0; hCX2 = 0.0; hCC2 = 0.0; hCOUT = 0.0;
+        factored_code = -1;
+        nonconverged = 0;
+        vout = 0.0;
+        forever begin
+            #(STEP * 1.0e9);
+            advance();
+        end
+    end
+
+`undef AGOLF_CHANGE
+`undef AGOLF_ABS
+
+endmodule

@@ -46,24 +46,67 @@ at each corner:
 | 2 | ATB_EN1 | A1's CMS through 234 kohm | A1's CMC through 1.14 Mohm |
 | 3 | ATB_EN2 | A2's CMS through 234 kohm | A2's CMC through 1.14 Mohm |
 
-The controller that drives D0..D4, TEST_EN and ATB_EN from a three-wire port
-is not built yet (signoff/pending: controller), so the benches drive these
-pins from sources at VDD levels.
+The test controller (rtl/agolf_ctrl.sv) is a small digital block beside the
+IP. It drives D0..D4, TEST_EN and ATB_EN0..2 from a three-wire write port:
+
+| pin | direction | function |
+|---|---|---|
+| RSTN | in | asynchronous reset, active low: CODE = 14, TEST_EN = 0, bus open |
+| SCLK | in | serial clock, SDI is sampled on its rising edge |
+| SDI | in | serial data, MSB first |
+| SEN | in | frame enable, high for the whole frame; the word is written at its falling edge |
+| D0..D4, TEST_EN, ATB_EN0..2 | out | to the IP's pins of the same names |
+
+## Serial port
+
+A frame is exactly 8 bits, sent MSB first while SEN is high. The word is
+written at SEN's falling edge. A frame of any other length (0, 7, 9, 16 bits
+or a frame cut by a SEN glitch) writes nothing and leaves the last word in
+place. The next frame starts afresh, so no recovery sequence is needed.
+
+| bit | 7 | 6..5 | 4..0 |
+|---|---|---|---|
+| field | TEST_EN | ATB_SEL | CODE |
+| reset | 0 | 0 | 14 |
+
+| ATB_SEL | with TEST_EN = 1 | with TEST_EN = 0 |
+|---|---|---|
+| 0 | bus open | bus open |
+| 1 | OUTP, OUTN on ATBP, ATBN (ATB_EN0) | bus open |
+| 2 | A1's CMS, CMC (ATB_EN1) | bus open |
+| 3 | A2's CMS, CMC (ATB_EN2) | bus open |
+
+The controller is timed for a tester with SCLK up to 10 MHz. SDI changes at
+SCLK's falling edge. SEN rises at least half an SCLK period before the first
+rising edge and falls at least half a period after the last, and RSTN is
+released with SCLK and SEN idle. The port keeps no clock running, so it adds
+nothing to the filter's spectrum outside a frame.
 
 ## Tuning
 
 The tester tunes each part once. The tune bench runs the same procedure, and
 `make demo` runs it at typical.
 
-1. Set TEST_EN = 1 and ATB_SEL = 1. TONE then reaches INP, INN rests at VCM,
-   and OUTP/OUTN reach ATBP/ATBN.
-2. For each code tried, measure |ATB(1 MHz)| / |ATB(100 kHz)| with a tone at
-   each frequency. A successive approximation, MSB first, finds the largest
-   code whose ratio is still above -3.01 dB. That code and its two
-   neighbours are compared and the one nearest -3.01 dB is kept, at most 8
-   measurements in all.
-3. Write the chosen code with TEST_EN = 0 and ATB_SEL = 0, which opens the
-   bus and the input tgates.
+1. Power up with RSTN low, then release it. The filter runs at code 14 in
+   normal mode.
+2. Write the frame 0xA0 + code (TEST_EN = 1, ATB_SEL = 1) with code 16, the
+   first trial of the search. TONE then reaches INP, INN rests at VCM, and
+   OUTP/OUTN reach ATBP/ATBN.
+3. Drive TONE at 100 kHz and then at 1 MHz, each settled for at least 20 us,
+   and read the differential amplitude on ATBP/ATBN. The ratio
+   |ATB(1 MHz)| / |ATB(100 kHz)| in dB is the figure for that code.
+4. Search the code by successive approximation, MSB first. Each trial sets
+   one more bit, writes 0xA0 + code and measures the ratio, and keeps the bit
+   while the ratio is still above -3.01 dB (a larger code gives more
+   capacitance and a lower ratio). After five trials, the code found and its
+   two neighbours are compared, and the one whose ratio is nearest -3.01 dB is
+   kept. That is at most 8 codes measured.
+5. Write the chosen code alone (frame 0x00 + code: TEST_EN = 0, ATB_SEL = 0),
+   which opens the bus and both input tgates.
+
+A tester that wants to check the common-mode loops writes 0xC0 + code (A1)
+or 0xE0 + code (A2) and reads CMS and CMC on the bus through the dividers in
+the test-bus table. The last frame must always be 0x00 + code.
 
 Codes chosen by the tune bench in the signoff run of the README (extracted
 op-amp), with the main path measured at that code in normal mode:

@@ -257,6 +257,22 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   which has only a maximum. The noise bench prints 1000 for such a case; stb
   and tune keep -1 against their minimums.
 
+### Controller and d_cosim
+
+- A check deck held RSTN low from t = 0, and the controller came up at code 0
+  instead of 14. The RTL resets on RSTN's falling edge, as an asynchronous
+  reset is written, and neither Verilator nor Icarus sees an edge at time 0.
+  The cosim and main decks start RSTN high for 20 ns and then hold it low
+  through the supply ramp, and the Icarus benches drive it from 1 and from X.
+- main at ss_cold took 2 min 54 s and 10,301 time points with the controller
+  in it, against 1 min 10 s and 5,456 points with the pins from sources. Any
+  XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit.
+  The cosim and main decks set xtrtol = 7, as every other filter bench runs,
+  and main then took 1 min 24 s with the gain moved by 0.003 dB.
+- vlnggen names its library after the first .v source. With .sv sources it
+  wrote a library called `.so`, and it exits 0 when Verilator fails. The
+  Makefile renames the library and checks that it is there.
+
 ### Measurement code
 
 - The two-tone test deck gave 9.7e-9 V of IM3 at 100 kHz against 1.3e-4 V
