@@ -75,15 +75,22 @@ schematic, and every figure from it here is of that kind.
        glitched and 24-bit frames, and a reset synchroniser eats the first
        frame.
      - high
-     - Planned in the controller: count only while SEN is active, saturating,
-       commit at SEN's trailing edge after exactly 8 bits, RSTN asynchronous.
-     - Pending: the controller is not built (signoff/pending: controller).
+     - rtl/agolf_ctrl.sv shifts only while SEN is high into a count that
+       saturates at 9, and writes the word at SEN's falling edge only after
+       exactly 8 bits. RSTN is asynchronous with no synchroniser.
+     - logic bench (tb/agolf_tb.sv): frames of 0, 1, 7, 8, 9, 16 and 24 bits,
+       SCLK and SEN glitches, the first frame after reset, RSTN mid-frame,
+       0 failures in 131 checks; flow with SCLK and SEN both clocks in the
+       SDC (signoff run). Closed.
    * - R6
      - ATB_EN decoded from ATB_SEL alone leaves the outputs, or CMC, on the
        pads in normal use.
      - high
-     - Planned: ATB_EN = TEST_EN ? onehot(ATB_SEL) : 0.
-     - Pending: the controller is not built.
+     - ATB_EN is registered as TEST_EN ? onehot(ATB_SEL) : 0.
+     - logic bench: ATB_EN = 0 checked at every output change while
+       TEST_EN = 0, and for each ATB_SEL. The planted fault
+       logic_atb_ungated (ATB_EN without TEST_EN) fails it (signoff run).
+       Closed.
    * - R7
      - With the differential source undefined, .noise read half the gain and
        the two-tone level was 6 dB off.
@@ -106,7 +113,7 @@ schematic, and every figure from it here is of that kind.
        at 500 kHz, so the model disagrees with the transistors.
      - medium
      - Replaced by S3.
-     - Pending: the model is not built (signoff/pending: model).
+     - As S3. Closed.
    * - R10
      - Without the PMOS pair's 1/f noise the op-amps alone exceed the noise
        budget.
@@ -132,9 +139,17 @@ schematic, and every figure from it here is of that kind.
      - SEN's fall both commits the word and asynchronously clears the count
        that enables the commit, so a good frame can be lost or half loaded.
      - high
-     - Planned: no asynchronous clear from SEN. SEN's fall sets a flag that
-       the first SCLK edge compares, restarting the count at 1.
-     - Pending: the controller is not built.
+     - No asynchronous clear from SEN. SEN's fall sets its flag to the
+       inverse of the SCLK side's copy, and the first SCLK edge that finds
+       the two different restarts the count at 1 and copies the flag. An
+       empty frame sets the same value again, so the next good frame counts
+       from 1.
+     - logic bench: code 15 then 16 with SCLK stopped between them gives 16,
+       and a good frame after one and after two empty frames is written.
+       A flag that toggles instead failed 5 checks there (a copy of the
+       RTL, not kept). flow: the SCLK side's registers are timed to SEN's
+       fall in the SDC, setup and hold met at slow and fast (signoff run).
+       The race itself cannot be shown in RTL simulation. Closed.
    * - S2
      - startup could pass with the bias dead, because 5% of a dead current
        and outputs resting at VCM both look settled.
@@ -148,9 +163,13 @@ schematic, and every figure from it here is of that kind.
      - A cubic after the op-amp's dominant pole puts the model's IIP3 about
        10 dB low against a 3 dB agreement.
      - medium
-     - Planned: each op-amp modelled as a transconductor and a second stage
-       that holds the cubic with the Miller capacitor around it.
-     - Pending: the model is not built (signoff/pending: model).
+     - rtl/agolf_model.sv models each op-amp as a transconductor into the
+       first stage's node and a second stage with the Miller capacitor and
+       Rz around it. The second stage's current is an odd cubic in its input
+       and output voltages, fitted from a two-dimensional DC sweep of the
+       extracted op-amp at the corner, because the driver's cubic alone left
+       the model 10 dB high (doc/design-notes.md).
+     - model_agreement at tt, ss_hot and ff_cold (signoff run). Closed.
    * - V1
      - startup cannot see dead op-amps. With both op-amp bias inputs open,
        three cases printed settle_us = 0 at tt, and no case needed the

@@ -7,8 +7,9 @@ the kit's 1.2 V devices (1.14..1.32 V, -40..85 C). Switched binary cap_cmim
 matrices set both integrating capacitors from a 5-bit code. A test mode lets a
 tester set that code: it puts a tone on the input and reads the output, or
 either op-amp's common-mode nodes, on an analog test bus. A SystemVerilog test
-controller and a behavioural model go with it. They are not built yet
-(signoff/pending).
+controller (rtl/agolf_ctrl.sv) holds the code and the test-bus select behind a
+three-wire port, and a real-number SystemVerilog model (rtl/agolf_model.sv)
+takes its parameters from block runs of the circuits.
 
 ## Block diagram
 
@@ -36,7 +37,15 @@ for the loop's sign. The cells, one a file in spice/:
 | agolf_atbmux | the analog test bus |
 | agolf_top | the IP: bias, biquad, test switches, test bus |
 
-Pins, tuning procedure and block figures: [doc/datasheet.md](doc/datasheet.md).
+The logic, one a file in rtl/:
+
+| module | what it is |
+|---|---|
+| agolf_ctrl | the test controller: SCLK, SDI, SEN and RSTN in, D0..D4, TEST_EN and ATB_EN0..2 out |
+| agolf_ctrl_cosim | the controller with one input and one output vector, for ngspice's d_cosim |
+| agolf_model | the filter as a real-number model, each op-amp in two stages with the second stage's cubic inside its Miller loop |
+
+Pins, the serial frame, the tuning procedure and block figures: [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
@@ -63,13 +72,28 @@ the specification (tt; ss at 1.14 V and 85 C; ss at 1.14 V and -40 C; ff at
 | pm_cmfb2 (A2's two CM loops) | >= 55 deg | 64.8 deg | ff_cold, code 0, output on the bus |
 | startup, five cases at -40 and 85 C | <= 20 us | 0.98 us | ss, -40 C, from the held zero-current state |
 | idd | <= 2.0 mA | 1.467 mA | tt only |
-| function_typical, the whole IP from power-up, -26 dBV at 200 kHz beside a -20 dBV blocker at 10 MHz | 5.5..6.5 dB | 5.935 dB | tt |
-| function, the same at every corner | 5.5..6.5 dB | 5.919 dB | ff_cold |
-| function_mismatch, 20 mismatch samples (own row) | 5.5..6.5 dB | 5.911 dB (5.911..5.979) | tt |
+| function_typical, the whole IP from power-up with the controller through d_cosim, released by RSTN, -26 dBV at 200 kHz beside a -20 dBV blocker at 10 MHz | 5.5..6.5 dB | 5.935 dB | tt |
+| function, the same at every corner, code from the controller's reset through d_cosim | 5.5..6.5 dB | 5.918 dB | ff_cold |
+| function_mismatch, 20 mismatch samples (own row) | 5.5..6.5 dB | 5.910 dB (5.910..5.979) | tt |
 | cutoff_mismatch, the tester's search in each of 20 samples (own row) | 0.97..1.03 MHz | 0.99224 MHz (0.9922..0.9985) | tt |
 | offset_sigma (stretch) | <= 8 mV | 1.39 mV, sigma of 20 samples | tt |
-| iip3_oob (stretch), model_agreement | | not built: the model | signoff/pending |
-| cosim_shift, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built: the controller | signoff/pending |
+| model_agreement, the model's in-band IIP3 less the transistors', magnitude | <= 3 dB | 0.80 dB (model 26.71, transistors 25.92 dBV) | ff_cold; tt 0.02, ss_hot 0.30 |
+| iip3_oob (stretch), the model, tones at 10 and 20.2 MHz | >= 20 dBV | 29.02 dBV | ss_cold |
+| model_code_step, the model's largest cut-off step between adjacent codes (own row) | <= 3% | 2.874% | ss_cold |
+| cosim_shift, codes 0 and 31 written over the serial port through d_cosim | >= 4.5 dB | 5.627 dB (5.056 less -0.570 dB) | tt only |
+| logic_bench, the controller's testbench with the model | 0 failures | 0 of 131 checks | RTL, Icarus |
+| logic_reset, output bits unknown after reset | 0 | 0 | RTL, Icarus |
+| flow_setup, routed controller, slow and fast, 5% derate | >= 0 ns | 39.87 ns | routed, OpenROAD |
+| flow_hold, the same | >= 0 ns | 0.174 ns | routed, OpenROAD |
+| flow_route, violations left by the router | 0 | 0 | routed, OpenROAD |
+
+The model rows are **model** figures, with the model's parameters from block
+runs of the extracted op-amp, the schematic capacitor bank and the resistors
+at the same corner. The transistors' figure in model_agreement is the same
+run's two-tone on the filter with the extracted op-amp. At ss_cold, which the
+row does not name, the model reads 23.23 dBV against 18.64 dBV (4.6 dB). The
+logic rows are from the RTL and the routed controller. The flow's own
+`make lvs` fails as installed on this machine and is not run.
 
 Each stb figure is the worst over codes 0 and 31, in normal mode and in test
 mode with ATB_SEL 0..3. Each op-amp has two common-mode loops, the output
@@ -87,41 +111,46 @@ ss_cold against 60 deg. Its layout:
 
 ![agolf_opamp](doc/layout_opamp.png)
 
-Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
-the start-up kick device removed and A1's bias pin left open (both fail
-startup), the output CM loop's lead capacitors removed from layout and
-schematic (fails pm_cmfb2), and a missing via on LCS in the layout script
-(fails LVS).
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy,
+all caught in the same run: the start-up kick device removed and A1's bias
+pin left open (both fail startup), the output CM loop's lead capacitors
+removed from layout and schematic (fails pm_cmfb2), a capacitor-bank branch
+one unit short (the model's step reaches 4.88% and fails model_code_step), ATB_EN
+decoded without TEST_EN (fails logic_bench, 9 failures), and a missing via on
+LCS in the layout script (fails LVS).
 
 ## Commands
 
     make demo     # the filter at typical: the tester's code search, then cut-off, gain and rejection
-    make test     # what CI runs: the layout, pytest, the open items, then signoff run on both configurations
+    make test     # what CI runs: the layout, the d_cosim library, pytest, the open items, then signoff run on both configurations
 
 `make BENCH CORNER=ss_hot` runs one bench at one corner. `make blocks` runs
 every block bench at the four corners, and `make crossings` the corners'
 crossings; their figures are in doc/datasheet.md and doc/crossings.md.
-`make plots` redraws doc/response_tt.png and `make layout-plot`
-doc/layout_opamp.png.
+`make logic`, `make flow` and `make cosim` run the controller's benches,
+`make model CORNER=C` the model's. `make plots` redraws doc/response_tt.png,
+doc/noise_tt.png and doc/twotone_tt.png, `make model-plot`
+doc/model_vs_transistors.png and `make layout-plot` doc/layout_opamp.png.
 
 ## What the project needs
 
-- ngspice with OSDI, Magic and KLayout, and the IHP SG13G2 kit under
-  `$PDK_ROOT/ihp-sg13g2`.
+- ngspice with OSDI and XSPICE (d_cosim and its vlnggen script), Magic and
+  KLayout, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- Icarus Verilog, Verilator, Yosys (with read_slang) and OpenROAD, with the
+  OpenROAD flow scripts under `$FLOW_HOME`.
 - Python 3 with numpy, scipy, pytest and matplotlib (`.ci/run` installs them).
 - `signoff`, the sign-off tool, which this project uses and does not contain.
   It judges every row of the specification (signoff/agolf.limits.toml, a
   locked copy) on the project's benches. Only a last line `SIGNOFF PASS` is
-  signed off. Until the controller and the model exist, the last line for
-  signoff/agolf.toml is `SIGNOFF OPEN`: what fails is all on
-  signoff/pending. signoff/agolf_opamp.toml, the drawn op-amp alone, ends in
-  `SIGNOFF PASS`. `make test` prints that list on every run, and a
-  `SIGNOFF FAIL` fails it.
+  signed off. signoff/pending lists what is not met yet, and `make test`
+  prints it on every run. A `SIGNOFF FAIL` fails CI.
 
 ## Files
 
 - spice/: the cells. layout/: the Magic script of the op-amp and the step
-  that adds the rppd's EXTBlock layer. benches/: the ngspice decks, with their
+  that adds the rppd's EXTBlock layer. rtl/: the controller, its d_cosim
+  wrapper and the model. tb/: the controller's testbench and reset test.
+  flow/: the controller's OpenROAD script, configuration and SDC. benches/: the ngspice decks, with their
   post steps, the tune command and the crossings configuration. meas/: the measurement code. tests/: its tests, with
   cases in tests/cases/.
 - signoff/: the two configurations, their locked limits and the open items.

@@ -126,10 +126,90 @@ inside the 0.3% share of the cut-off budget. The rppd drift over temperature
 after a trim at 27 C (about 1.1% either way over -40 to 85 C, estimated) is
 not a row and is not simulated.
 
-Response at typical for codes 0, 14 and 31 (bench response, schematic,
-`make plots`):
+
+## Performance
+
+Every row of the specification, with its worst figure over the corners it
+names, from one run of `signoff run signoff/agolf.toml` (`make test` on a
+clean clone, 2026-12-22). "Extracted" means the filter on transistors with
+both op-amps as the drawn op-amp's extracted netlist and the other blocks
+schematic. "Model" means rtl/agolf_model.sv with its parameters from block
+runs at that corner. The logic rows are from the RTL in Icarus and from the
+routed controller.
+
+| row | limit | worst | corner | from |
+|---|---|---|---|---|
+| cutoff, -3 dB after tuning | 0.97..1.03 MHz | 0.99705 MHz | tt | extracted |
+| gain at 100 kHz | 5.5..6.5 dB | 5.913 dB | ff_cold | extracted |
+| iip3, in band | >= 0 dBV | 16.53 dBV | ss_hot | extracted |
+| noise at 200 kHz, input-referred | <= 40 nV/rtHz | 34.79 nV/rtHz | ss_hot, code 31 | extracted, .noise |
+| rejection at 10 MHz | >= 34 dB | 38.76 dB | ss_cold | extracted |
+| pm_int1 | >= 60 deg | 73.5 deg | ss_cold | extracted |
+| pm_int2 | >= 60 deg | 63.5 deg | ss_cold, code 31, ATB_SEL 2 | extracted |
+| pm_cmfb1 | >= 55 deg | 74.0 deg | ff_cold | extracted |
+| pm_cmfb2 | >= 55 deg | 64.8 deg | ff_cold | extracted |
+| startup, at -40 and 85 C | <= 20 us | 0.98 us | ss, -40 C | extracted |
+| idd | <= 2.0 mA | 1.467 mA | tt | extracted |
+| function_typical | 5.5..6.5 dB | 5.935 dB | tt | extracted, controller through d_cosim |
+| function | 5.5..6.5 dB | 5.918 dB | ff_cold | extracted, controller through d_cosim |
+| iip3_oob (stretch) | >= 20 dBV | 29.02 dBV | ss_cold | model |
+| offset_sigma (stretch) | <= 8 mV | 1.39 mV | tt, 20 samples | extracted |
+| model_agreement | <= 3 dB | 0.80 dB | ff_cold | model against extracted |
+| cosim_shift | >= 4.5 dB | 5.63 dB | tt | extracted, controller through d_cosim |
+| logic_bench | 0 failures | 0 in 131 checks | | RTL |
+| logic_reset | 0 unknown bits | 0 | | RTL |
+| flow_setup | >= 0 ns | 39.87 ns | slow and fast, 5% derate | routed |
+| flow_hold | >= 0 ns | 0.174 ns | slow and fast, 5% derate | routed |
+| flow_route | 0 violations | 0 | | routed |
+
+The project adds its own rows in the same run: function_mismatch (5.910 dB
+at worst over 20 samples at tt), cutoff_mismatch (0.99224 MHz at worst over
+20 samples, each tuned by its own search) and model_code_step (the model's
+largest cut-off step between adjacent codes, 2.874% at ss_cold against 3%).
+
+The model against the transistors, in-band IIP3 at code 14 (same run):
+
+| corner | model | transistors | difference |
+|---|---|---|---|
+| tt | 21.01 dBV | 21.03 dBV | 0.02 dB |
+| ss_hot | 16.23 dBV | 16.53 dBV | 0.30 dB |
+| ff_cold | 26.71 dBV | 25.92 dBV | 0.80 dB |
+| ss_cold (not judged) | 23.23 dBV | 18.64 dBV | 4.59 dB |
+
+At ss_cold the model is 4.6 dB optimistic. We use the model for records out
+of band and for the code sweep, and the transistors for every in-band row.
+
+The controller moves the filter as written (bench cosim, tt, extracted). Over
+the serial port it writes code 0, code 31, the test mode with the output on
+the bus, and normal mode again, while a 1 MHz tone runs. The 1 MHz gain is
+5.056 dB at code 0 and -0.570 dB at code 31, and both op-amps' output common
+modes stay at 0.2987 V (VCM 0.30 V) in every state.
+
+### Curves
+
+Response at typical for codes 0, 14 and 31 (bench response at tt,
+extracted, `make plots`):
 
 ![response](response_tt.png)
+
+Input-referred noise at code 14 (bench response at tt, extracted, .noise,
+`make plots`):
+
+![noise](noise_tt.png)
+
+Output spectrum for two tones of -26 dBV at 300 and 500 kHz (bench iip3 at
+tt, extracted, `make plots`):
+
+![two tones](twotone_tt.png)
+
+The model against the transistors for the same two tones (bench model at tt,
+`make model-plot`):
+
+![model](model_vs_transistors.png)
+
+The drawn op-amp (layout/agolf_opamp.tcl, `make layout-plot`):
+
+![layout](layout_opamp.png)
 
 ## Test bus
 

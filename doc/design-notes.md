@@ -101,6 +101,32 @@ so w0 = 1/(R C), Q = RQ/R and H(0) = R3/Rin = 2 (6.02 dB).
   distributed substrate capacitance. With the bus open, CMS carries about
   50 fF and CMC about 40 fF at 10 MHz.
 
+### Controller
+
+- The port is timed for a 10 MHz SCLK. The flow's SDC describes one tester
+  frame repeated every 1000 ns: SCLK rises at 50, 150 ... 750 ns and SEN rises
+  at 0 and falls at 800 ns, so every path between the SCLK side and SEN's
+  fall has 50 ns. SDI changes at SCLK's fall, up to 10 ns late, and sets the
+  worst setup path.
+- The outputs get 20 fF (the switch drivers' and tgate inverters' gates with
+  wire) and must settle within 150 ns of SEN's fall.
+- The flow runs the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+  libraries in one session with a hold margin of 0.1 ns.
+
+### Model
+
+- The model solves the filter's eight differential nodes (VG1, X1, Z1, V1,
+  VG2, X2, Z2, OUT) with trapezoidal companions at 1 ns and chord
+  iterations. The Jacobian is inverted once a code.
+- Its parameters come from block runs at the corner. The extracted op-amp
+  is biased by agolf_bias with both its CM loops closed, and a Y matrix at
+  10 kHz, 1 MHz and 10 MHz gives GM1, G1, C1, GM2, G2, C2, Cc and Rz. A
+  21 x 21 DC sweep of X1 (+-30 mV) against OUT (+-0.3 V) gives the second
+  stage's odd cubic. An AC run of agolf_capbank at each code gives Cfix and
+  the five branch weights, which match every code within 0.025 fF.
+- The tones out of band are -26 dBV each, as in band, because no level is
+  set for them.
+
 ### Junction areas
 
 Every MOS has its junctions given, because ngspice defaults them to zero. For
@@ -272,6 +298,25 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
 - vlnggen names its library after the first .v source. With .sv sources it
   wrote a library called `.so`, and it exits 0 when Verilator fails. The
   Makefile renames the library and checks that it is there.
+
+### Model
+
+- With the second stage's cubic only in its transconductance, as planned,
+  the model gave 31.2 dBV of in-band IIP3 against 21.0 dBV on the transistors
+  at tt. A cubic of the output conductance from a sweep of OUT alone gave
+  27.1 dBV, and its value depended strongly on the sweep's range. Block runs
+  showed that the output stage's current against its own output voltage and
+  the cross terms between X1 and OUT dominate. The model now holds an odd
+  cubic in both voltages, fitted from a two-dimensional sweep over the swing
+  the stage sees, and reads 21.01 dBV at tt.
+- Icarus ran the model at about 3 us of simulated time a second, because a
+  loop or a function call costs about 1 us an iteration. The state update is
+  written out as sums with a pre-inverted Jacobian, which is about 7 times
+  faster with identical results.
+- At ss_cold, which the agreement row does not name, the model reads
+  23.2 dBV against 18.6 dBV on the transistors (4.6 dB). That corner has the
+  least headroom, and we take the gap to be higher-order terms of the output
+  swing that a cubic misses. It is recorded here and not judged.
 
 ### Measurement code
 
