@@ -24,15 +24,23 @@ signoff:
 	signoff run signoff/agolf_opamp.toml
 
 # LAYOUT
-# Magic writes build/layout/agolf_opamp.gds; a script that stops on an error
-# leaves no GDS, which fails the target.
+# Each drawn cell has its Magic script layout/CELL.tcl, which writes
+# build/layout/CELL.gds; a script that stops on an error leaves no GDS, which
+# fails the target. Cells with rppd resistors get their EXTBlock layer after.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := agolf_opamp
+RPPD_CELLS   := agolf_opamp
 layout:
-	rm -f build/layout/agolf_opamp.gds
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/agolf_opamp.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/agolf_opamp.gds || (cat build/layout/magic.log; echo "layout: no GDS written"; exit 1)
-	klayout -zz -r layout/extblock.py
+	@for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  echo "magic layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; echo "layout: no GDS for $$cell"; exit 1; }; \
+	done
+	@for cell in $(RPPD_CELLS); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -r layout/extblock.py || exit 1; \
+	done
 
 layout-plot: layout
 	klayout -zz -r doc/plot_layout.py

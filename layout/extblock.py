@@ -1,7 +1,10 @@
-"""Adds EXTBlock (111/0) over every rppd of build/layout/agolf_opamp.gds, which Magic leaves out."""
+"""Adds EXTBlock (111/0) over every rppd of a cell's GDS (klayout -rd gds=PATH), which Magic leaves out."""
 import pya
 
-GDS = "build/layout/agolf_opamp.gds"
+try:
+    GDS = gds  # noqa: F821, set by klayout -rd
+except NameError:
+    raise SystemExit("extblock: give the GDS as -rd gds=PATH")
 PSD = (14, 0)
 EXTBLOCK = (111, 0)
 
@@ -26,4 +29,4 @@ for inst in top.each_inst():
 if count == 0:
     raise SystemExit("extblock: no rppd found")
 layout.write(GDS)
-print(f"extblock: {count} rppd covered")
+print(f"extblock: {GDS}: {count} rppd covered")
