@@ -17,11 +17,16 @@ test: layout $(COSIM_LIB) pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, and a failing one fails the target after the rest.
+CONFIGS := signoff/agolf.toml signoff/agolf_opamp.toml signoff/agolf_capbank.toml \
+           signoff/agolf_bias.toml signoff/agolf_tgate.toml
 signoff:
 	@echo "== signoff/pending (open items, printed on every run)"
 	@cat signoff/pending
-	signoff run $(CONFIG)
-	signoff run signoff/agolf_opamp.toml
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config ($$(date +%T))"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # LAYOUT
 # Each drawn cell has its Magic script layout/CELL.tcl, which writes
@@ -59,7 +64,7 @@ $(COSIM_LIB): $(COSIM_RTL)
 cosim main: $(COSIM_LIB)
 
 # TYPICAL RUNS
-demo:
+demo: layout
 	signoff sim $(CONFIG) tune --corner tt --samples 0
 
 plots:
