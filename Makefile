@@ -2,12 +2,12 @@ CONFIG  := signoff/agolf.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := tune iip3 noise stb startup idd main offset cosim \
-           blk_opamp blk_opamp_cm blk_bias blk_capbank blk_tgate blk_atb response
+           blk_opamp blk_opamp_cm blk_capbank blk_atb response
 COSIM_LIB := build/cosim/agolf_ctrl_cosim.so
 COSIM_RTL := rtl/agolf_ctrl_cosim.sv rtl/agolf_ctrl.sv
 VLNGGEN   := $(dir $(shell which ngspice))../share/ngspice/scripts/vlnggen
 
-.PHONY: all test pytest signoff demo pending lock crossings plots blocks layout layout-plot $(BENCHES)
+.PHONY: all test pytest signoff demo pending lock crossings plots blocks layout layout-plot bias tgate $(BENCHES)
 
 all: test
 
@@ -22,14 +22,16 @@ signoff:
 	@cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run signoff/agolf_opamp.toml
+	signoff run signoff/agolf_bias.toml
+	signoff run signoff/agolf_tgate.toml
 
 # LAYOUT
 # Each drawn cell has its Magic script layout/CELL.tcl, which writes
 # build/layout/CELL.gds; a script that stops on an error leaves no GDS, which
 # fails the target. Cells with rppd resistors get their EXTBlock layer after.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := agolf_opamp
-RPPD_CELLS   := agolf_opamp
+LAYOUT_CELLS := agolf_opamp agolf_bias agolf_tgate
+RPPD_CELLS   := agolf_opamp agolf_bias
 layout:
 	mkdir -p build/layout
 	@for cell in $(LAYOUT_CELLS); do \
@@ -72,8 +74,10 @@ plots:
 # OUTSIDE CI
 blocks: layout
 	for c in tt ss_hot ss_cold ff_cold; do \
-	  signoff sim $(CONFIG) blk_opamp blk_opamp_cm blk_bias blk_capbank blk_tgate blk_atb --corner $$c || exit 1; \
+	  signoff sim $(CONFIG) blk_opamp blk_opamp_cm blk_capbank blk_atb --corner $$c || exit 1; \
 	done
+	signoff sim signoff/agolf_bias.toml bias --corner tt,ss_hot,ss_cold,ff_cold
+	signoff sim signoff/agolf_tgate.toml tgate --corner tt,ss_hot,ss_cold,ff_cold
 
 # Figures recorded in doc/crossings.md. The passive crossings have their own
 # corners in benches/crossings.toml, kept out of signoff/ because CI runs every
@@ -81,19 +85,22 @@ blocks: layout
 crossings: layout
 	signoff sim $(CONFIG) blk_opamp --corner ss_cold
 	signoff sim $(CONFIG) blk_opamp --corner ff_cold --at temp=85 --at vdd=1.14
-	signoff sim $(CONFIG) blk_bias --corner ss_cold
-	signoff sim $(CONFIG) blk_bias --corner ff_cold --at temp=85 --at vdd=1.14
+	signoff sim signoff/agolf_bias.toml bias --corner ss_cold
+	signoff sim signoff/agolf_bias.toml bias --corner ff_cold --at temp=85 --at vdd=1.14
 	signoff sim $(CONFIG) blk_capbank --corner ss_cold
-	signoff sim $(CONFIG) blk_tgate --corner ss_cold
+	signoff sim signoff/agolf_tgate.toml tgate --corner ss_cold
 	signoff sim $(CONFIG) tune stb iip3 --corner ff_cold --at temp=85 --at vdd=1.14 --samples 0
 	for c in ss_bcs_cold ff_wcs_hot; do \
-	  signoff sim benches/crossings.toml tune stb iip3 blk_opamp blk_bias blk_capbank blk_tgate --corner $$c || exit 1; \
+	  signoff sim benches/crossings.toml tune stb iip3 blk_opamp bias blk_capbank tgate --corner $$c || exit 1; \
 	done
 
 # ONE BENCH AT ONE CORNER (make noise CORNER=ss_hot)
 # The mismatch rows' samples run only in CI.
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+bias tgate:
+	signoff sim signoff/agolf_$@.toml $@ --corner $(CORNER)
 
 # CONTROLLER
 # Both benches have no corner; signoff runs each once at tt.

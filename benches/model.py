@@ -86,7 +86,7 @@ Xbias vdd 0 ib1 ib2 agolf_bias
 Xa vdd 0 inp inn outp outn vcm ib1 cms cms cmc lcs lcs agolf_opamp
 .nodeset v(outp)={vcm} v(outn)={vcm} v(inp)={vcm} v(inn)={vcm} v(cms)={vcm} v(cmc)=0.35 v(lcs)=0.33
 .nodeset v(xbias.nb)=0.34 v(xbias.pb)={vdd-0.59} v(xbias.nr)=0.07 v(xbias.ncas)=0.70 v(xbias.nx)=0
-.nodeset v(xbias.no1)=0.34 v(xbias.no2)=0.34 v(ib1)={vdd-0.47} v(ib2)={vdd-0.47}
+.nodeset v(ib1)={vdd-0.47} v(ib2)={vdd-0.47}
 """
 
 OPAMP_AC = """AGOLF model: op-amp Y matrix between input, X1 and output

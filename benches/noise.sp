@@ -15,26 +15,39 @@ foreach c 0 14 31
   echo "code $c"
 
   * LIVE STATE
+  * A dead op-amp leaves LCS and CMC near 0 V, and a live one holds both at 0.31 to
+  * 0.37 V over the corners, so each must lie between 0.2 and 0.5 V.
   op
-  let core_ua = @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]*1e6
-  let opamp1_ua = @n.xdut.xbias.xmoc1.nsg13_lv_nmos[ids]*1e6
-  let opamp2_ua = @n.xdut.xbias.xmoc2.nsg13_lv_nmos[ids]*1e6
+  let core_ua = i(vcore)*1e6
+  let supply_ma = -i(vvdd)*1e3
+  let lcs1_v = v(xdut.xbq.a1lcs)
+  let lcs2_v = v(xdut.xbq.a2lcs)
+  let cmc1_v = v(xdut.cmc1)
+  let cmc2_v = v(xdut.cmc2)
   let cm1_v = (v(xdut.xbq.v1p) + v(xdut.xbq.v1n))/2
   let cm2_v = (v(outp) + v(outn))/2
   echo "core_ua = $&core_ua"
-  echo "opamp1_ua = $&opamp1_ua"
-  echo "opamp2_ua = $&opamp2_ua"
+  echo "supply_ma = $&supply_ma"
+  echo "lcs1_v = $&lcs1_v"
+  echo "lcs2_v = $&lcs2_v"
+  echo "cmc1_v = $&cmc1_v"
+  echo "cmc2_v = $&cmc2_v"
   echo "cm1_v = $&cm1_v"
   echo "cm2_v = $&cm2_v"
   set live = 1
   if core_ua lt 5
     set live = 0
   end
-  if opamp1_ua lt 5
+  if supply_ma lt 0.2
     set live = 0
   end
-  if opamp2_ua lt 5
-    set live = 0
+  foreach port lcs1_v lcs2_v cmc1_v cmc2_v
+    if $port lt 0.2
+      set live = 0
+    end
+    if $port gt 0.5
+      set live = 0
+    end
   end
   if abs(cm1_v - v(vcm)) gt 0.02
     set live = 0

@@ -1,4 +1,4 @@
-AGOLF startup: core current, op-amp bias currents, supply current and output common modes after five supply events
+AGOLF startup: core current, supply current, each op-amp's LCS and CMC, and the output common modes after five supply events
 .param code=14 testen=0 atbsel=0
 .param up=0 t1=1u t2=100u t3=101u t4=102u t5=103u dip=0 force=0 tforce=5u held=0 tedge=1u
 .param vlow={vdd - dip*(vdd - 0.8)}
@@ -19,12 +19,14 @@ Sforcen outn vdd force 0 forcing
 .model forcing sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 * ZERO-CURRENT STATE
-* Without uic the .ic holds the bias core, its start-up node and both op-amp bias
-* pins at zero current through the operating point and releases them at t = 0,
-* with the supply up and every other node at rest, so no ramp or coupling helps
-* the core out of that state.
+* Without uic the .ic holds the bias core, its start-up node, both op-amp bias
+* pins and each op-amp's LCS and CMC at zero current through the operating point
+* and releases them at t = 0, with the supply up and every other node at rest, so
+* no ramp or coupling helps the core out of that state. Each net named is a cell
+* port or labelled in the drawn bias. The uic cases start from 0 V there anyway.
 .ic v(xdut.xbias.pb)={held*vdd} v(xdut.xbias.nb)=0 v(xdut.xbias.ncas)=0 v(xdut.xbias.nr)=0
 .ic v(xdut.xbias.nx)={held*vdd} v(xdut.ib1)={held*vdd} v(xdut.ib2)={held*vdd}
+.ic v(xdut.xbq.a1lcs)=0 v(xdut.xbq.a2lcs)=0 v(xdut.cmc1)=0 v(xdut.cmc2)=0
 
 .control
 set wr_singlescale
@@ -70,22 +72,23 @@ foreach event ramp10 ramp1 dip forced zero
     set tstop = 20u
   end
   reset
-  save vvdd#branch v(outp) v(outn) v(xdut.xbq.v1p) v(xdut.xbq.v1n)
-  save @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
-  save @n.xdut.xbias.xmoc1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmoc2.nsg13_lv_nmos[ids]
+  save vvdd#branch vcore#branch v(outp) v(outn) v(xdut.xbq.v1p) v(xdut.xbq.v1n)
+  save v(xdut.xbq.a1lcs) v(xdut.xbq.a2lcs) v(xdut.cmc1) v(xdut.cmc2)
   if $zero = 0
     tran 10n $tstop 0 20n
   else
     tran 10n $tstop 0 20n uic
   end
 
-  let core = @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
-  let opamp1 = @n.xdut.xbias.xmoc1.nsg13_lv_nmos[ids]
-  let opamp2 = @n.xdut.xbias.xmoc2.nsg13_lv_nmos[ids]
+  let core = vcore#branch
   let supply = -vvdd#branch
+  let lcs1 = v(xdut.xbq.a1lcs)
+  let lcs2 = v(xdut.xbq.a2lcs)
+  let cmc1 = v(xdut.cmc1)
+  let cmc2 = v(xdut.cmc2)
   let cm1 = (v(xdut.xbq.v1p) + v(xdut.xbq.v1n))/2
   let cm2 = (v(outp) + v(outn))/2
-  wrdata startup_{$event}.txt core opamp1 opamp2 supply cm1 cm2
+  wrdata startup_{$event}.txt core supply lcs1 lcs2 cmc1 cmc2 cm1 cm2
 end
 .endc
 .end

@@ -28,19 +28,24 @@ READY = "@@ready@@"
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 OFFSET_SAME_MV = 0.01          # one mismatch draw gives one offset at every code
-FLOOR_UA = 5.0
-CURRENTS = ("core_ua", "opamp1_ua", "opamp2_ua")
+CORE_FLOOR_UA = 5.0
+SUPPLY_FLOOR_MA = 0.2
+PORTS = ("lcs1_v", "lcs2_v", "cmc1_v", "cmc2_v")
+PORT_WINDOW_V = (0.2, 0.5)     # a dead op-amp leaves LCS and CMC near 0 V
 CM_WINDOW_V = 0.02
 
 STATE = """op
-let core_ua = @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]*1e6
-let opamp1_ua = @n.xdut.xbias.xmoc1.nsg13_lv_nmos[ids]*1e6
-let opamp2_ua = @n.xdut.xbias.xmoc2.nsg13_lv_nmos[ids]*1e6
+let core_ua = i(vcore)*1e6
+let supply_ma = -i(vvdd)*1e3
+let lcs1_v = v(xdut.xbq.a1lcs)
+let lcs2_v = v(xdut.xbq.a2lcs)
+let cmc1_v = v(xdut.cmc1)
+let cmc2_v = v(xdut.cmc2)
 let cm1_v = (v(xdut.xbq.v1p) + v(xdut.xbq.v1n))/2
 let cm2_v = (v(outp) + v(outn))/2
 let offset_mv = (v(outp) - v(outn))*1e3
 let vcm_v = v(vcm)
-print core_ua opamp1_ua opamp2_ua cm1_v cm2_v offset_mv vcm_v"""
+print core_ua supply_ma lcs1_v lcs2_v cmc1_v cmc2_v cm1_v cm2_v offset_mv vcm_v"""
 
 
 def deck():
@@ -106,10 +111,13 @@ def state(session, code, testen, atbsel):
     """Sets code and mode, solves the operating point and reports whether it is live."""
     found = session.values(f"alterparam code = {code}\nalterparam testen = {testen}\n"
                            f"alterparam atbsel = {atbsel}\nreset\n{STATE}",
-                           [*CURRENTS, "cm1_v", "cm2_v", "offset_mv", "vcm_v"])
-    for name in (*CURRENTS, "cm1_v", "cm2_v"):
+                           ["core_ua", "supply_ma", *PORTS, "cm1_v", "cm2_v", "offset_mv", "vcm_v"])
+    for name in ("core_ua", "supply_ma", *PORTS, "cm1_v", "cm2_v"):
         print(f"{name} = {found[name]:.5g}")
-    live = (min(found[name] for name in CURRENTS) >= FLOOR_UA
+    low, high = PORT_WINDOW_V
+    live = (found["core_ua"] >= CORE_FLOOR_UA
+            and found["supply_ma"] >= SUPPLY_FLOOR_MA
+            and all(low <= found[name] <= high for name in PORTS)
             and abs(found["cm1_v"] - found["vcm_v"]) <= CM_WINDOW_V
             and abs(found["cm2_v"] - found["vcm_v"]) <= CM_WINDOW_V)
     if not live:

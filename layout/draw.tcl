@@ -93,7 +93,8 @@ proc dummy {xs w cy ys} {
 }
 
 # A row of units centred on x = 0. codes: A, B or X (dummy); map: code ->
-# {drain offset, gate side}. Returns the stripe lists, unit by unit.
+# {drain offset, gate side, source offset (default 0)}. Returns the stripe
+# lists, unit by unit.
 proc row {type w l nf cy codes map {dummynf 2}} {
     set total 0
     foreach c $codes { set total [expr {$total + [unitwidth [expr {$c eq "X" ? $dummynf : $nf}] $l] + 0.6}] }
@@ -106,8 +107,9 @@ proc row {type w l nf cy codes map {dummynf 2}} {
         if {$c eq "X"} {
             dummy $xs $w $cy $cy
         } else {
-            lassign [dict get $map $c] dy side
-            hook $xs $w $cy [expr {$cy + $dy}] $cy $side
+            lassign [dict get $map $c] dy side sy
+            if {$sy eq ""} { set sy 0 }
+            hook $xs $w $cy [expr {$cy + $dy}] [expr {$cy + $sy}] $side
         }
         lappend all $xs
         set x [expr {$x + $uw + 0.6}]

@@ -2,8 +2,10 @@
 
 * CORE
 XMn1 nb nb VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u   ; 10 uA diode, moderate inversion
-XMn2 pb nb nr VSS sg13_lv_nmos w=32u l=2u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.72u   ; K = 4, 78 mV across XRb at tt
-XRb nr VSS VSS rppd w=1u l=30u b=0   ; 7.8 kohm sets 10 uA at tt
+XMn2 pb nb nr VSS sg13_lv_nmos w=32u l=2u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.72u   ; K = 4, 78 mV across XRb1..3 at tt
+XRb1 nr rb1 VSS rppd w=1u l=9.82u b=0   ; 7.8 kohm in three unit bars sets 10 uA at tt
+XRb2 rb1 rb2 VSS rppd w=1u l=9.82u b=0
+XRb3 rb2 VSS VSS rppd w=1u l=9.82u b=0
 XMp2 pb pb VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u   ; L = 2 um for mirror accuracy
 XMp1 ncas pb VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMn1c ncas ncas nb VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u   ; cascode gate 0.67 V at tt
@@ -23,12 +25,4 @@ XMoc1 IB1 ncas no1 VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u p
 XMo2 no2 nb VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMoc2 IB2 ncas no2 VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
-* WIRE LOADS
-XWnb nb VSS cparasitic c=10f   ; estimates until drawn
-XWpb pb VSS cparasitic c=10f
-XWnr nr VSS cparasitic c=5f
-XWnx nx VSS cparasitic c=5f
-XWncas ncas VSS cparasitic c=10f
-XWo1 IB1 VSS cparasitic c=20f
-XWo2 IB2 VSS cparasitic c=20f
 .ends agolf_bias

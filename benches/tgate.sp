@@ -1,4 +1,4 @@
-AGOLF blk_tgate: tgate Ron at 0.30 V, test-bus bandwidth into the tester, open-bus loading, CMS and CMC readout dividers
+AGOLF tgate: Ron at 0.30 V, the output test path's roll-off into the tester, open-bus loading, CMS and CMC readout dividers
 .include ../spice/agolf_atbmux.spice
 
 * SUPPLY AND ENABLE
@@ -17,6 +17,8 @@ Xtg ra rb vhi vdd 0 agolf_tgate
 * the level of the NMOS second-stage gates.
 
 * OUTPUT PATH ON
+* A2's output through 0.5 kohm of rppd and the tgate onto ATBP, which also carries
+* the bus's other tgates, off, its wire and the tester.
 Vo1p o1p 0 dc {vcm} ac 1
 Vo1n o1n 0 dc {vcm}
 Xm1 vdd 0 a1p a1n o1p o1n s1 c1 s1 c1 vhi 0 0 agolf_atbmux
@@ -109,8 +111,11 @@ else
   let bandwidth = 0
 end
 echo "atb_bw_mhz = $&bandwidth"
-let loss = 100*(1 - response[100]/response[50])
-echo "atb_loss_1m_pct = $&loss"
+let freq_low = real(frequency[50])
+let freq_high = real(frequency[100])
+echo "roll-off read at $&freq_low and $&freq_high Hz"
+let rolloff = 100*(1 - response[100]/response[50])
+echo "rolloff_1m_pct = $&rolloff"
 
 * NODE LOADS AS CAPACITANCE
 let omega = 2*pi*frequency
