@@ -77,6 +77,9 @@ so w0 = 1/(R C), Q = RQ/R and H(0) = R3/Rin = 2 (6.02 dB).
   weak inversion (Vgs 0.33 V at tt), so V(nr) = 78 mV and R = 7.8 kohm.
 - The current is close to PTAT/R: 6.3 uA at ss_cold, 10.3 uA at ss_hot,
   9.6 uA at ff_cold and 10.05 uA at tt (blk_bias).
+- XRb is drawn as three 1 x 9.82 um bars in series (XRb1 to XRb3). Each bar
+  adds about 70 ohm of heads, so three 9.82 um bars give the 7.78 kohm of
+  the single 30 um bar at tt.
 - The start-up has no capacitor and re-arms on every event. A long PMOS
   (XMsu1) pulls the sense node nx up with 0.26 uA, and a half-size copy of
   XMn1 (XMsu2) sinks over ten times that while the core runs, so nx sits a
@@ -100,6 +103,72 @@ so w0 = 1/(R C), Q = RQ/R and H(0) = R3/Rin = 2 (6.02 dB).
   1.02 Mohm at ff_cold). The bars in series also model the resistor's
   distributed substrate capacitance. With the bus open, CMS carries about
   50 fF and CMC about 40 fF at 10 MHz.
+
+### Bias layout
+
+The bias (layout/agolf_bias.tcl) is 1805 um2, DRC clean and LVS matched
+(`signoff run signoff/agolf_bias.toml`, 2026-12-23, commit dfa1715). In the
+same run, extracted, the held case settles in 0.057 to 0.066 us at every
+corner at -40 and 85 C, and the ramps and the dip read 0 us, because both
+outputs are within 5% before the event ends.
+
+- The core and the output mirrors share one L = 2 um NMOS row. XMn1's unit
+  sits in the middle of XMn2's four, so the 1:4 pair is common-centroid,
+  and XMo1 and XMo2 sit at the two ends of that group, with dummies outside.
+  XMsu2 follows the right-hand dummy.
+- The cascodes form the L = 1 um row above in the order XMoc1, XMn1c, XMoc2
+  between dummies, with the kick device XMsu3 to their right.
+- XMp2 and XMp1 are interdigitated A B B A in the well, with the 40 um
+  XMsu1 across its top.
+- XRb is three 1 um bars at the left of the core row, drawn with guard 0
+  and bar 0. layout/extblock.py adds its EXTBlock layer.
+- nb, pb, nr, ncas and nx are labelled on Metal2 or Metal3 in the top cell,
+  and the extracted netlist keeps those names, so every .ic and .nodeset of
+  the benches lands on a node that exists.
+
+### Test switch layout
+
+The tgate (layout/agolf_tgate.tcl) is 69.3 um2, DRC clean and LVS matched
+(`signoff run signoff/agolf_tgate.toml`, 2026-12-23, commit dfa1715). In the
+same run, extracted, Ron at 0.30 V is 164 to 385 ohm and the test path's
+roll-off at 1 MHz 0.07 to 0.17%, both worst at ss_cold.
+XMn (two fingers, A on the outer stripes) sits under XMp, with the enable
+inverter beside them. A and B leave on Metal3, EN, VDD and VSS on Metal2.
+At L = 0.13 um the kit generator's gate contacts are wider than the gate,
+so the devices are placed bare and wired by hand rather than with the unit
+straps of layout/draw.tcl.
+
+### What the benches judge
+
+Once the bias is drawn no bench reads a device inside it.
+
+- The core current is V(nr) across a bench-side copy of the three XRb bars
+  (Ecore and XRcore1 to XRcore3 in benches/harness.inc and benches/bias.sp),
+  which follows the resistor corner and temperature as XRb does.
+- Each op-amp's life is read at its LCS and CMC ports. A dead op-amp leaves
+  both near 0 V. Live, they sit at 0.31 to 0.37 V over the four corners at
+  the operating point (noise, 2026-12-23, commit dfa1715, extracted op-amp,
+  bias and tgate).
+- stb, noise and tune refuse a case (-1, or 1000 for noise) unless the core
+  carries at least 5 uA, the supply at least 0.2 mA, each LCS and CMC lies
+  between 0.2 and 0.5 V and both output CMs lie within 20 mV of VCM.
+- startup takes its live values from the end of the 10 us ramp, where the
+  core and supply must carry at least 5 uA and each LCS and CMC must exceed
+  0.2 V. A case settles when the core and supply currents are within 5% of
+  those values, each LCS and CMC within 20 mV of them and both output CMs
+  within 20 mV of VCM.
+- The held case of startup and of bias counts only if its operating point
+  starts below 1% of the live currents. The core reads 0 there by
+  construction (nr itself is held), so the supply current is the evidence.
+  It is 2 nA to 7 uA over the corners and temperatures, against 0.44 to
+  3.4 mA live (startup, 2026-12-23, commit dfa1715, extracted bias and tgate).
+- bias loads each output with the op-amp's own XMpb (16/1 um, two fingers)
+  and the top's 60 fF bias line, and judges both output currents within 5%
+  of their values at the end of the 10 us ramp.
+- tgate judges the output test path (0.5 kohm of rppd, the tgate and the
+  bus's other tgates, off) into the tester's 10 pF and 1 Mohm. Its roll-off
+  at 1 MHz against 100 kHz moves the tester's search by about as much, and
+  the cut-off budget leaves 0.3% of it to the test bus.
 
 ### Controller
 
@@ -219,6 +288,15 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   reason in the script, so layout/extblock.py now adds 111/0 over each rppd's
   pSD outline after Magic has written the GDS, and the same six boxes come
   out whatever the script draws.
+- The first cut of layout/agolf_bias.tcl failed DRC on M1.d, V1.c and V1.c1
+  at XMsu1's stripes and on M1.a at the PMOS row's dummies
+  (`signoff run signoff/agolf_bias.toml --only drc,lvs`). A 0.3 um wide
+  device leaves a 0.26 x 0.16 um stripe, too short for a Via1, and the dummy
+  proc ties the gate to the middle stripe, which for one finger is an edge
+  stripe outside the gate strap. We lead XMsu1's stripes out in Metal1 to a
+  Via1 beside the device and draw the dummies with two fingers.
+- The first cut of layout/agolf_tgate.tcl failed M1.d on the two gate
+  contacts that nothing connects (0.08 um2 against 0.09). We widened them.
 - The extracted op-amp carries about 125 fF of wiring on each of X1P, X1N,
   OUTP and OUTN, where the schematic estimated 5 and 30 fF. Its GBW fell by 4
   to 11 MHz and its differential margin by 2.4 to 3.3 deg in blk_opamp. In
@@ -279,6 +357,19 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   noise of that probe's current in the extracted netlist. With abstol 1e-13 A
   the deck runs at every corner, and at tt it reads 21.03 dBV against
   20.93 dBV before.
+- startup at ss_cold and -40 C with the extracted bias and tgate read 1000
+  for the held case (`signoff sim signoff/agolf.toml startup --corner
+  ss_cold`). Its operating point failed gmin and source stepping on a
+  singular matrix in A1's first-stage CM strings, and the transient fallback
+  returned the live state, 6.39 uA in the core at t = 0. The new start check
+  refused it, where before it would have read 0. We hold each op-amp's LCS
+  and CMC at 0 V as well, and the held operating point now converges
+  directly, with 2.1 nA of supply at t = 0.
+- A test copy of benches/bias.sp whose .ic named nets that the extracted
+  bias lacks stopped with ".ic syntax error" and no figure. So on this
+  machine a missing top-cell path in an .ic voids the run, and the start
+  check of the held case guards the subtler miss where a node exists but is
+  not held.
 - A noise figure of -1 for a case off its live state passed the noise row,
   which has only a maximum. The noise bench prints 1000 for such a case; stb
   and tune keep -1 against their minimums.
