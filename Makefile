@@ -2,12 +2,12 @@ CONFIG  := signoff/agolf.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := tune iip3 noise stb startup idd main offset cosim \
-           blk_opamp blk_opamp_cm blk_bias blk_capbank blk_tgate blk_atb response
+           blk_opamp blk_opamp_cm blk_bias blk_tgate blk_atb response
 COSIM_LIB := build/cosim/agolf_ctrl_cosim.so
 COSIM_RTL := rtl/agolf_ctrl_cosim.sv rtl/agolf_ctrl.sv
 VLNGGEN   := $(dir $(shell which ngspice))../share/ngspice/scripts/vlnggen
 
-.PHONY: all test pytest signoff demo pending lock crossings plots blocks layout layout-plot $(BENCHES)
+.PHONY: all test pytest signoff demo pending lock crossings plots blocks layout layout-plot capbank $(BENCHES)
 
 all: test
 
@@ -22,13 +22,14 @@ signoff:
 	@cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run signoff/agolf_opamp.toml
+	signoff run signoff/agolf_capbank.toml
 
 # LAYOUT
 # Each drawn cell has its Magic script layout/CELL.tcl, which writes
 # build/layout/CELL.gds; a script that stops on an error leaves no GDS, which
 # fails the target. Cells with rppd resistors get their EXTBlock layer after.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := agolf_opamp
+LAYOUT_CELLS := agolf_opamp agolf_capbank
 RPPD_CELLS   := agolf_opamp
 layout:
 	mkdir -p build/layout
@@ -72,7 +73,8 @@ plots:
 # OUTSIDE CI
 blocks: layout
 	for c in tt ss_hot ss_cold ff_cold; do \
-	  signoff sim $(CONFIG) blk_opamp blk_opamp_cm blk_bias blk_capbank blk_tgate blk_atb --corner $$c || exit 1; \
+	  signoff sim $(CONFIG) blk_opamp blk_opamp_cm blk_bias blk_tgate blk_atb --corner $$c || exit 1; \
+	  signoff sim signoff/agolf_capbank.toml capbank --corner $$c || exit 1; \
 	done
 
 # Figures recorded in doc/crossings.md. The passive crossings have their own
@@ -83,17 +85,21 @@ crossings: layout
 	signoff sim $(CONFIG) blk_opamp --corner ff_cold --at temp=85 --at vdd=1.14
 	signoff sim $(CONFIG) blk_bias --corner ss_cold
 	signoff sim $(CONFIG) blk_bias --corner ff_cold --at temp=85 --at vdd=1.14
-	signoff sim $(CONFIG) blk_capbank --corner ss_cold
+	signoff sim signoff/agolf_capbank.toml capbank --corner ss_cold
 	signoff sim $(CONFIG) blk_tgate --corner ss_cold
 	signoff sim $(CONFIG) tune stb iip3 --corner ff_cold --at temp=85 --at vdd=1.14 --samples 0
 	for c in ss_bcs_cold ff_wcs_hot; do \
-	  signoff sim benches/crossings.toml tune stb iip3 blk_opamp blk_bias blk_capbank blk_tgate --corner $$c || exit 1; \
+	  signoff sim benches/crossings.toml tune stb iip3 blk_opamp blk_bias blk_tgate --corner $$c || exit 1; \
 	done
 
 # ONE BENCH AT ONE CORNER (make noise CORNER=ss_hot)
 # The mismatch rows' samples run only in CI.
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# The bank alone has its own configuration.
+capbank: layout
+	signoff sim signoff/agolf_capbank.toml capbank --corner $(CORNER) --samples 0
 
 # CONTROLLER
 # Both benches have no corner; signoff runs each once at tt.

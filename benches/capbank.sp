@@ -1,4 +1,4 @@
-AGOLF blk_capbank: capacitance from A to B at every code, largest step, rise with code, branch Ron C
+AGOLF capbank: capacitance from A to B at every code, each step, the range and the switches' Ron C
 
 * SUPPLY AND LEVELS
 Vdd vdd 0 {vdd}
@@ -77,70 +77,44 @@ Xcb31 a b31 hi hi hi hi hi vdd 0 agolf_capbank
 .control
 ac lin 1 1meg 1meg
 let omega = 2*pi*1e6
+let cnom = 1/(omega*1e4)
+let rc_nom = 1e4*cnom
 
 * CAPACITANCE PER CODE
-let previous = 0
-let step_max = 0
-let rises = 1
-let count = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let admittance = i(vb$code)
-  let cap = abs(imag(admittance))/omega
-  let c_$code = cap
-  if count gt 0
-    let step_pct = 100*(cap - previous)/previous
-    if step_pct le 0
-      let rises = 0
-    end
-    if abs(step_pct) gt step_max
-      let step_max = abs(step_pct)
-    end
-  end
-  let previous = cap
-  let count = count + 1
+  let c_$code = imag(i(vb$code))/omega
+  let cap_pf = c_$code*1e12
+  echo "code $code: c = $&cap_pf pF"
+end
+
+* STEPS
+let previous = c_0
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let step = 100*(c_$code - previous)/previous
+  echo "step_pct = $&step"
+  let previous = c_$code
 end
 
 * BRANCH SWITCHES
 * A branch alone is Y(2^k) - Y(0), read as Ron in series with its capacitance.
-let admittance_0 = i(vb0)
-let ron_c_max = 0
+let rc_max = 0
 foreach k 1 2 4 8 16
-  let branch = 1/(i(vb$k) - admittance_0)
-  let ron = abs(real(branch))
-  let branch_c = 1/(omega*abs(imag(branch)))
-  let tau = ron*branch_c*1e9
-  echo "branch $k: ron = $&ron ohm cb = $&branch_c F tau = $&tau ns"
-  if tau gt ron_c_max
-    let ron_c_max = tau
+  let branch = 1/(i(vb$k) - i(vb0))
+  let ron = real(branch)
+  let branch_c = -1/(omega*imag(branch))
+  let tau_ns = ron*branch_c*1e9
+  echo "branch $k: ron = $&ron ohm cb = $&branch_c F tau = $&tau_ns ns"
+  if ron*branch_c gt rc_max
+    let rc_max = ron*branch_c
   end
 end
+let rc_pct = 100*rc_max/rc_nom
+echo "switch_rc_pct = $&rc_pct"
 
-* FIGURES
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let cap_pf = c_$code*1e12
-  echo "code $code: c = $&cap_pf pF"
-end
-let c0 = c_0*1e12
-let c1 = c_1*1e12
-let c14 = c_14*1e12
-let c15 = c_15*1e12
-let c16 = c_16*1e12
-let c30 = c_30*1e12
-let c31 = c_31*1e12
-let cnom = 1e12/(2*pi*1e6*1e4)
-let ratio0 = c0/cnom
-let ratio31 = c31/cnom
-echo "c_code0_pf = $&c0"
-echo "c_code1_pf = $&c1"
-echo "c_code14_pf = $&c14"
-echo "c_code15_pf = $&c15"
-echo "c_code16_pf = $&c16"
-echo "c_code30_pf = $&c30"
-echo "c_code31_pf = $&c31"
-echo "c0_over_cnom = $&ratio0"
-echo "c31_over_cnom = $&ratio31"
-echo "step_max_pct = $&step_max"
-echo "c_rises = $&rises"
-echo "roncmax_ns = $&ron_c_max"
+* RANGE
+let c0_rel = c_0/cnom
+let c31_rel = c_31/cnom
+echo "c0_rel = $&c0_rel"
+echo "c31_rel = $&c31_rel"
 .endc
 .end
