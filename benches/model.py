@@ -438,12 +438,7 @@ module model_codes_tb;
     real vout [0:31];
     integer file, k;
 
-    genvar c;
-    generate
-        for (c = 0; c < 32; c++) begin : code
-            agolf_model #({params}) filter (.vin(vin), .code(c[4:0]), .vout(vout[c]));
-        end
-    endgenerate
+{instances}
 
     initial begin
         file = $fopen("model_codes.txt", "w");
@@ -467,14 +462,22 @@ endmodule
 """
 
 
-def model_codes(work, p):
+def model_codes(work, p, cbank):
     """Cut-off in Hz of the model at each code."""
+    # The drawn bank is not quite a sum of its branches (an off branch couples
+    # into B through the on ones), so each code's model takes the bank's own C
+    # at that code through its CFIX.
+    instances = []
+    for c in range(32):
+        branches = sum(p[f"CBIT{k}"] for k in range(5) if (c >> k) & 1)
+        own = dict(p, CFIX=cbank[c] - branches)
+        instances.append(f"    agolf_model #({param_list(own)}) filter{c} (.vin(vin), .code(5'd{c}), .vout(vout[{c}]));")
     tones = " + ".join(f"$sin(2.0 * PI * {f:.1f} * t + {0.7 * k * k:.4f})" for k, f in enumerate(CODE_FREQS))
     end = CODE_T0 + 1 / CODE_FBASE
     run_icarus(work, "model_codes_tb", CODES_TB.format(
-        params=param_list(p), steps=int(round(end * 1e9)) + 2, tones=f"{CODE_PEAK:.6e} * ({tones})",
+        instances="\n".join(instances), steps=int(round(end * 1e9)) + 2, tones=f"{CODE_PEAK:.6e} * ({tones})",
         start_ns=int(CODE_T0 * 1e9) - 10,
-        nonconverged=" + ".join(f"code[{c}].filter.nonconverged" for c in range(32))))
+        nonconverged=" + ".join(f"filter{c}.nonconverged" for c in range(32))))
     data = np.loadtxt(work / "model_codes.txt")
     t = data[:, 0]
     freqs = np.array(CODE_FREQS)
@@ -526,7 +529,7 @@ def main():
     if part == "codes":
         p, ops, cbank, misfit = model_params(work)
         print_params(p, ops, misfit)
-        fc = model_codes(work, p)
+        fc = model_codes(work, p, cbank)
         steps = 100 * (fc[:-1] / fc[1:] - 1)
         for c in range(32):
             print(f"detail code {c}: C {cbank[c] * 1e12:.4f} pF, model fc {fc[c] / 1e6:.5f} MHz"
