@@ -25,22 +25,58 @@ so w0 = 1/(R C), Q = RQ/R and H(0) = R3/Rin = 2 (6.02 dB).
 
 ### Capacitor bank
 
-- C(code) = Cfix + code x Cu with Cfix = 0.72 Cnom = 11.46 pF and
-  Cu = 0.63 Cnom/31 = 0.3235 pF. Codes 0 to 31 span 0.72 to 1.35 Cnom, and
-  the largest step is Cu/Cfix = 2.8%.
+- C(code) = Cfix + code x Cu, built from one unit: the fixed part is 34
+  units and branch k is 2^k units, so the range and every step are ratios
+  of units and follow the process together. The unit is a 14.79 um square
+  cap_cmim, 330.5 fF from the kit's model (1.5 fF/um2 of area and 40 aF/um
+  of edge), below the 30 um that Magic's generator draws.
+- The drawn bank adds wiring to the units. Each top plate with its
+  TopMetal1 bridges carries about 1.7 fF to its own bottom plate, which acts
+  as a slightly larger unit, and A-B carries 55 fF. An off branch also
+  couples into B through its bottom plate, its tracks and its switch
+  (108 fF over the five branches). That coupling counts at code 0 and
+  vanishes as the branches switch on, so it raises C(0) without adding to
+  C(31).
+- The unit was sized on the extracted bank. For both range rows the
+  effective unit must lie between 330.6 and 333.2 fF, a window 0.8% wide.
+  At tt the bank reads C(0) = 11.397 pF (0.7161 Cnom) and C(31) = 21.594 pF
+  (1.3568 Cnom), with steps of 1.48 to 2.94%.
+- The largest step is the first, Cu over C(0). With 34 fixed units it
+  cannot fall below 1.35/(0.72 x 65) = 2.885% even with both range rows
+  exactly at their limits. The model's cut-off step reads 2.96% at tt and
+  2.995% at ss_cold, against 3%.
 - Each switch must keep Ron x C of its branch under 1% of R x Cnom (1.59 ns)
   at ss_cold, with its gate at VDD and its source at 0.30 V (Vgs 0.84 V). The
   NMOS gives about 2 kohm um there at L = 0.13 um, so we use 1 um of switch
-  per Cu in binary widths of 1 to 16 um.
-- Plates are sized at 1.5 fF/um2 plus 40 aF/um of edge. The unit Cu is a
-  14.63 um square (323.4 fF), and branch k repeats it 2^k times for ratio
-  matching. Cfix is four 43.65 um squares of 2.865 pF, under the kit's 8 pF a
-  device.
+  per Cu in binary widths of 1 to 16 um. The extracted bank reads 0.88 ns
+  for branch 0 and 0.75 to 0.76 ns for the others at ss_cold (switch_rc
+  0.55%).
 - The bottom plate, which has the larger substrate capacitance, faces the
   switch. Its parasitic then loads only the op-amp output (switch off) or the
   virtual ground (switch on), never the path from A to B.
 - Each bit drives its switch through two inverters, the second sized for the
-  switch, so branch k conducts when Dk = 1 and C rises with the code.
+  switch, so branch k conducts when Dk = 1 and C rises with the code. No
+  driver device is narrower than 0.6 um (see the layout failures).
+
+Figures here are from the extracted layout (capbank and model_codes,
+2026-12-23, commit cd28d37).
+
+### Capacitor bank layout
+
+- layout/agolf_capbank.tcl places the 65 units in a 5 x 13 array at a
+  16.59 um pitch, which leaves 0.6 um between Metal5 plates. The 32 edge
+  positions and the two beside them at mid-height hold the fixed units in
+  place of dummies. The 31 branch units fill the centre, each branch
+  point-symmetric about branch 0 in the middle.
+- Each bottom plate drops through Via4 and Via3 in its Metal5 margin onto a
+  Metal3 track, with one slot a net under each column. Metal2 buses under
+  the bottom row take the tracks to the switches. TopMetal1 bridges join the
+  top plates (A).
+- The switches and their drivers sit in one strip below the array: the
+  switches with their gate straps down, a substrate tap, the driver NMOS,
+  the driver PMOS in one well and a well tap.
+- The cell is 215 x 94 um, 0.0202 mm2 (agolf_capbank.area_um2), of which the
+  driver strip is 11.5 um high.
 
 ### Op-amp
 
@@ -123,7 +159,9 @@ so w0 = 1/(R C), Q = RQ/R and H(0) = R3/Rin = 2 (6.02 dB).
   10 kHz, 1 MHz and 10 MHz gives GM1, G1, C1, GM2, G2, C2, Cc and Rz. A
   21 x 21 DC sweep of X1 (+-30 mV) against OUT (+-0.3 V) gives the second
   stage's odd cubic. An AC run of agolf_capbank at each code gives Cfix and
-  the five branch weights, which match every code within 0.025 fF.
+  the five branch weights for the model's C(code). The drawn bank is not
+  quite a sum of its branches (39 fF at worst at tt), so model_codes gives
+  each code's model the bank's own C through its Cfix.
 - The tones out of band are -26 dBV each, as in band, because no level is
   set for them.
 
@@ -159,6 +197,17 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   against 1.93 kohm scaled from the wider branches. The 1 um device is about
   14% weaker per um (narrow-width effect). We kept the binary widths, because
   0.82 ns is about half the 1.59 ns bound.
+- With 35 fixed units of 14.69 um (326.0 fF), the first drawn bank read
+  c0_rel 0.7291 and c31_rel 1.3592 at tt (capbank, extracted). The off
+  branches coupled 135 fF into B, which counts in C(0) but not in C(31),
+  and with 35 units both range rows need it under 65 fF. Lateral coupling
+  between Metal5 plates is 1.36 fF a shared edge at 0.6 um, and B's tracks
+  pass under branch plates, the branches' tracks under the ring. A 1.4 um
+  gap brought the coupling only to 107 fF, and shielding the gaps and
+  routing around the plates would cost about 10% of area for a window of
+  about 0.2%. We took 34 fixed units in a 5 x 13 array, where the coupling
+  is 108 fF and the window is 0.8% wide. The price is the first step, 2.94%
+  on the bank and 2.995% on the model at ss_cold.
 
 ### Op-amp
 
@@ -224,6 +273,16 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   to 11 MHz and its differential margin by 2.4 to 3.3 deg in blk_opamp. In
   the filter, A2's loop at ss_cold fell from 66.6 to 63.5 deg (stb, code 31,
   ATB_SEL 2), which is the smallest margin over the four corners.
+- The first cut of layout/agolf_capbank.tcl drew its drivers at the
+  schematic's 0.3 um and failed the kit's DRC on M1.b, M1.d, M2.b, M2.d and
+  V1.b (`signoff run signoff/agolf_capbank.toml --only drc,lvs`). Magic's
+  generator draws a device under 0.6 um with its stripes and gate pad too
+  close, and its drain pads below the minimum area. Every driver device is
+  now 0.6 um or wider, the drain stripes are lengthened in Metal2, and DRC
+  is clean.
+- In the same run LVS found no label for A, because the label sat on the
+  top plate inside the generator's cell. A port's label must lie on a shape
+  of the top cell, so A is labelled on a TopMetal1 bridge.
 
 ### Benches
 
@@ -317,6 +376,11 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   23.2 dBV against 18.6 dBV on the transistors (4.6 dB). That corner has the
   least headroom, and we take the gap to be higher-order terms of the output
   swing that a cubic misses. It is recorded here and not judged.
+- With the drawn bank, the model's Cfix and branch weights missed the bank
+  by up to 39 fF at tt, and model_codes read a largest step of 2.867%
+  against 2.94% for the bank's own first step. The linear fit smoothed the
+  code 0 to 1 step, which is the largest. model_codes now gives each code's
+  model the bank's own C and reads 2.962% at tt and 2.995% at ss_cold.
 
 ### Measurement code
 
