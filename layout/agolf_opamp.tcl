@@ -16,7 +16,7 @@ set xt(PB2) 25;    set xt(LCS) 27
 set xt(VDD) 40;    set xt(VSS) 34
 
 # SECOND-STAGE LOADS, two rows in a checkerboard (A = XMp2p, B = XMp2n)
-tap n -42.5 42.5 -0.7
+tap n -42.5 51 -0.7
 set map {A {2 1} B {-2 1}}
 foreach {name cy codes} {p2a -5.75 {A B A B A B A B A B A B A} p2b -15.65 {B A B A B A B A B A B A B}} {
     set rows [row pmos 8 1 4 $cy $codes $map]
@@ -27,7 +27,17 @@ foreach {name cy codes} {p2a -5.75 {A B A B A B A B A B A B A} p2b -15.65 {B A B
     set p2($name) $cy
 }
 
-# BIAS ROW: XMeat, XMtail, XMpb, XMpr2, sources on one strap at the row centre
+# XMpr2: six load fingers past the upper row's end, drain strap joined to the gate strap
+set cy $p2(p2a)
+set xs [unit pmos 8 1 6 [expr {[right $rows] + 0.55 + [unitwidth 6 1] / 2.0}] $cy]
+hook $xs 8 $cy [expr {$cy + 2}] $cy 1
+set xe [expr {[lindex $xs end] + 0.2}]
+hw m2 [right $rows] $xe [gy $cy 8 1]
+hw m2 [right $rows] $xe $cy
+hw m2 [expr {[lindex $xs 0] - 0.2}] $xe [expr {$cy + 2}]
+vw m2 [lindex $xs end] [expr {$cy + 2}] [gy $cy 8 1]
+
+# BIAS ROW: XMeat, XMtail, XMpb, sources on one strap at the row centre
 set cy -26.45
 set xs [unit pmos 8 1 4 -21.12 $cy];   hook $xs 8 $cy [expr {$cy + 2}] $cy 1
 set eat $xs
@@ -35,20 +45,17 @@ set xs [unit pmos 8 1 24 0 $cy];       hook $xs 8 $cy [expr {$cy + 2}] $cy 1
 set tail $xs
 set xs [unit pmos 8 1 2 19.74 $cy];    hook $xs 8 $cy [expr {$cy + 2}] $cy 1
 set pb $xs
-set xs [unit pmos 9.75 1 2 25 $cy];    hook $xs 9.75 $cy [expr {$cy + 2}] $cy 1
-set pr2 $xs
 hw m2 -40.2 40.2 $cy
 hw m2 [expr {[lindex $eat 0] - 0.2}] [expr {[lindex $pb end] + 0.2}] [gy $cy 8 1]
-foreach xs [list $eat $tail $pb $pr2] {
+foreach xs [list $eat $tail $pb] {
     hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy + 2}]
 }
-hw m2 [expr {[lindex $pr2 0] - 0.2}] [expr {[lindex $pr2 end] + 0.2}] [gy $cy 9.75 1]
 vw m3 19.74 [expr {$cy + 2}] [gy $cy 8 1]
 via 2 19.74 [expr {$cy + 2}]
 via 2 19.74 [gy $cy 8 1]
 set sgl $cy
 tap n -42.5 42.5 -33.1
-r nwell -44 -34.0 44 0.2
+r nwell -44 -34.0 52.5 0.2
 
 # INPUT PAIR (A = XMinp, B = XMinn), dummies at the row ends, an n ring (TAIL)
 # inside its well and a p ring (VSS) round it
@@ -115,9 +122,15 @@ hw m2 [left $rows] [right $rows] [gy $cy 9 -1]
 hw m2 [left $rows] [right $rows] [expr {$cy + 2}]
 hw m2 [left $rows] [right $rows] [expr {$cy - 2}]
 hw m2 -34.2 34.2 $cy
+
+# XMr2: one driver finger past the row's end
+set xs [unit nmos 9 0.5 1 [expr {[right $rows] + 0.55 + [unitwidth 1 0.5] / 2.0}] $cy]
+hook $xs 9 $cy [expr {$cy + 2}] $cy 1
+hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {$xt(PB2) + 0.2}] [expr {$cy + 2}]
+hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {$xt(LCS) + 0.2}] [gy $cy 9 1]
 set drv $cy
 
-# CMFB DEVICES (A = XMc2p, B = XMc2n), XMead and XMeao, XMr2
+# CMFB DEVICES (A = XMc2p, B = XMc2n), XMead and XMeao
 set cy -109.95
 set rows [row nmos 12 1 1 $cy {A B B A} {A {2.5 1} B {-2.5 1}}]
 hw m2 [expr {$xt(CMC) - 0.2}] [right $rows] [gy $cy 12 1]
@@ -129,9 +142,6 @@ hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy +
 set xs [unit nmos 2.5 1 1 $xt(CMC) $cy];  hook $xs 2.5 $cy [expr {$cy + 0.8}] $cy 1
 hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy + 0.8}]
 hw m2 [expr {[lindex $ead 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [gy $cy 2.5 1]
-set xs [unit nmos 4.5 0.5 1 $xt(PB2) $cy]; hook $xs 4.5 $cy [expr {$cy + 1.2}] $cy 1
-hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy + 1.2}]
-hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {$xt(LCS) + 0.2}] [gy $cy 4.5 1]
 hw m2 -34.2 34.2 $cy
 set c2 $cy
 tap p -40 40 -117.3
@@ -153,8 +163,8 @@ foreach x [list -$xt(TAIL) $xt(TAIL)] {
 trunk $xt(EAT) [list [expr {$sgl + 2}] -65.4 $ea]
 trunk $xt(EAD) [list [expr {$ea + 2.5}] [expr {$c2 + 0.8}] [gy $c2 2.5 1]]
 trunk $xt(CMC) [list [expr {$ea - 2.5}] [gy $c2 12 1] [expr {$c2 + 0.8}]]
-trunk $xt(PB2) [list [gy $p2(p2a) 8 1] [gy $p2(p2b) 8 1] [expr {$sgl + 2}] [gy $sgl 9.75 1] [expr {$c2 + 1.2}]]
-trunk $xt(LCS) [list [gy $c2 4.5 1] -119 -101]
+trunk $xt(PB2) [list [gy $p2(p2a) 8 1] [gy $p2(p2b) 8 1] [expr {$drv + 2}]]
+trunk $xt(LCS) [list [gy $drv 9 1] -119 -101]
 foreach s {-1 1} {
     trunk [expr {$s * $xt(VDD)}] [list -0.7 $p2(p2a) $p2(p2b) $sgl -33.1]
     trunk [expr {$s * $xt(VSS)}] [list -35.25 -63.4 -80.1 $ld $drv $c2 -117.3]

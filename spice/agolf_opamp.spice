@@ -34,10 +34,11 @@ XMd2n OUTN X1N VSS VSS sg13_lv_nmos w=72u l=0.5u ng=8 as=13.77p ad=13.77p ps=84.
 XMc2p OUTP CMC VSS VSS sg13_lv_nmos w=24u l=1u ng=2 as=6.12p ad=6.12p ps=37.02u pd=37.02u   ; 28-101 uA over corners, pulls OUTP to 0.03 V alone
 XMc2n OUTN CMC VSS VSS sg13_lv_nmos w=24u l=1u ng=2 as=6.12p ad=6.12p ps=37.02u pd=37.02u
 
-* The second-stage loads copy a 1/16 replica of the driver, not IBIAS, so the load
+* The second-stage loads copy a replica of the driver, not IBIAS, so the load
 * current follows the L = 0.5 um driver at every corner and the CMFB device takes the rest.
-XMr2 PB2 LCS VSS VSS sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u   ; 1/16 of XMd2, 12.5 uA at tt
-XMpr2 PB2 PB2 VDD VDD sg13_lv_pmos w=19.5u l=1u ng=2 as=4.97p ad=4.97p ps=30.27u pd=30.27u   ; load 1.28-1.56 x driver over corners
+* The replica is drawn from the drivers' and the loads' own fingers, in their rows.
+XMr2 PB2 LCS VSS VSS sg13_lv_nmos w=9u l=0.5u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u   ; one driver finger, 1/8 of XMd2
+XMpr2 PB2 PB2 VDD VDD sg13_lv_pmos w=48u l=1u ng=6 as=9.52p ad=9.52p ps=58.38u pd=58.38u   ; six load fingers, load 1.44 x driver at tt as before
 
 * COMPENSATION
 XCcp1 ZP OUTP cap_cmim w=28.85u l=28.85u   ; 2.5 pF in two plates, GBW 75 MHz at ss_hot
