@@ -86,6 +86,7 @@ crossings: layout
 	signoff sim $(CONFIG) blk_capbank --corner ss_cold
 	signoff sim $(CONFIG) blk_tgate --corner ss_cold
 	signoff sim $(CONFIG) tune stb iip3 --corner ff_cold --at temp=85 --at vdd=1.14 --samples 0
+	signoff sim $(CONFIG) offset --corner ff_cold --at temp=85 --at vdd=1.14 --samples 20 -j 2
 	for c in ss_bcs_cold ff_wcs_hot; do \
 	  signoff sim benches/crossings.toml tune stb iip3 blk_opamp blk_bias blk_capbank blk_tgate --corner $$c || exit 1; \
 	done

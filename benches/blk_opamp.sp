@@ -2,9 +2,15 @@ AGOLF blk_opamp: agolf_opamp as a lossy integrator with A2's loads (DC gain, GBW
 .param rf=100k cint=16p rtgate=1e12 drive_p=0 drive_n=0 drive_i=0
 
 * SUPPLY AND BIAS
+* The op-amp has a supply source of its own, so idd_ua is its current alone.
+* IB2 feeds a copy of the other op-amp's bias diode, as in the IP.
 Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
 Vcm vcm 0 {vcm}
-Ibias ibias 0 dc 10u
+Xbias vdd 0 ibias ib2 agolf_bias
+Xwib ibias 0 cparasitic c=60f   ; bias line from the top level
+XMpb2 ib2 ib2 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
+Xwib2 ib2 0 cparasitic c=60f
 
 * DIFFERENTIAL SOURCE
 Vd vd 0 dc 0 ac 0
@@ -48,14 +54,14 @@ Rtsp atbp 0 1meg noisy=0
 Rtsn atbn 0 1meg noisy=0
 
 * DEVICE UNDER TEST
-Xdut vdd 0 inp inn outp outn vcm ibias cms cms cmc lcs lcs agolf_opamp
+Xdut vdda 0 inp inn outp outn vcm ibias cms cms cmc lcs lcs agolf_opamp
 
 .control
 set noaskquit
 
 * OPERATING POINT
 op
-let supply_ua = -i(vdd)*1e6
+let supply_ua = -i(vdda)*1e6
 echo "idd_ua = $&supply_ua"
 let out_cm = (v(outp)+v(outn))/2
 let in_cm = (v(inp)+v(inn))/2

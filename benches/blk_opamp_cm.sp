@@ -2,9 +2,13 @@ AGOLF blk_opamp_cm: agolf_opamp output CM loop phase margin (broken at CMS-CMI),
 .param rf=100k cint=16p rtgate=1e12 drive_v=0 drive_i=0
 
 * SUPPLY AND BIAS
+* IB2 feeds a copy of the other op-amp's bias diode, as in the IP.
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
-Ibias ibias 0 dc 10u
+Xbias vdd 0 ibias ib2 agolf_bias
+Xwib ibias 0 cparasitic c=60f   ; bias line from the top level
+XMpb2 ib2 ib2 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
+Xwib2 ib2 0 cparasitic c=60f
 
 * DIFFERENTIAL SOURCE
 Vd vd 0 dc 0 ac 0
@@ -52,7 +56,9 @@ Xdut vdd 0 inp inn outp outn vcm ibias cms cmi cmc lcs lcs agolf_opamp
 
 * SIGN CHECK
 * CMI is tied to VDD, so CMC must go to its pull-down end and take the outputs low.
-Ibchk ibchk 0 dc 10u
+* This op-amp and the next each have an agolf_bias of their own.
+Xbchk vdd 0 ibchk ibchk2 agolf_bias
+XMpbchk ibchk2 ibchk2 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 Xchk vdd 0 vcm vcm ochkp ochkn vcm ibchk cmschk vdd cmcchk lcschk lcschk agolf_opamp
 Rchkp ochkp vcm 5k noisy=0
 Rchkn ochkn vcm 5k noisy=0
@@ -62,7 +68,8 @@ Vicm icm 0 0.38
 Vidm idm 0 dc 0 ac 1
 Eicp icp icm idm 0 0.5
 Eicn icn icm idm 0 -0.5
-Ibicm ibicm 0 dc 10u
+Xbicm vdd 0 ibicm ibicm2 agolf_bias
+XMpbicm ibicm2 ibicm2 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
 Xicm vdd 0 icp icn oicp oicn vcm ibicm cmsicm cmsicm cmcicm lcsicm lcsicm agolf_opamp
 Ricp oicp vcm 5k noisy=0   ; A2's DC load, open loop
 Ricn oicn vcm 5k noisy=0

@@ -1,10 +1,17 @@
-AGOLF opamp_loop: phase margin of agolf_opamp in A2's lossless integrator by Tian's method, codes 0 and 31
-.param rsw=1e12 dmv=0 dmvn=0 dmi=0
+AGOLF opamp_loop: phase margins of agolf_opamp in A2's lossless integrator by Tian's method, differential and both CM loops, codes 0 and 31
+.param rsw=1e12 dmv=0 dmvn=0 dmi=0 cmv=0 cmi=0 lcv=0 lci=0
 
 * SUPPLY AND BIAS
+* The op-amp has a supply source of its own, so idd_ua is its current alone.
+* IB2 feeds a copy of the other op-amp's bias diode, as in the IP.
 Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
 Vcm vcm 0 {vcm}
-Ibias ibias 0 dc 10u
+Xbias vdd 0 ib1 ib2 agolf_bias
+Vib ibias ib1 dc 0   ; reads the op-amp's IBIAS current
+Xwib ibias 0 cparasitic c=60f   ; bias line from the top level
+XMpb2 ib2 ib2 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
+Xwib2 ib2 0 cparasitic c=60f
 
 * INPUT RESISTORS from A1's outputs, held at VCM
 XR2p vcm vgn 0 rppd w=2u l=77.12u b=0
@@ -32,7 +39,7 @@ Rswn swn vgp {rsw}
 Lfp outp vgn 1meg
 Lfn outn vgp 1meg
 
-* TIAN PROBES between each virtual ground and its op-amp input
+* DIFFERENTIAL PROBES between each virtual ground and its op-amp input
 Vap jp vgp dc 0
 Vtp bp jp dc 0 ac {dmv}
 Vbp bp inp dc 0
@@ -42,6 +49,18 @@ Vtn bn jn dc 0 ac {dmvn}
 Vbn bn inn dc 0
 Itn 0 jn dc 0 ac {-dmi}
 
+* OUTPUT CM PROBE, CMS to CMI
+Vcs jc cms dc 0
+Vct bc jc dc 0 ac {cmv}
+Vci bc cmi dc 0
+Ici 0 jc dc 0 ac {cmi}
+
+* FIRST-STAGE CM PROBE, LCS to LCG
+Vls jl lcs dc 0
+Vlt bl jl dc 0 ac {lcv}
+Vlg bl lcg dc 0
+Ilg 0 jl dc 0 ac {lci}
+
 * LOADS: R3 to A1's virtual ground, the next stage (10 kohm to its virtual ground, 1 pF)
 XR3p outp vcm 0 rppd w=2u l=77.12u b=0
 XR3n outn vcm 0 rppd w=2u l=77.12u b=0
@@ -50,7 +69,12 @@ XRln outn vcm 0 rppd w=2u l=77.12u b=0
 Clp outp 0 1p
 Cln outn 0 1p
 
-Xdut vdd 0 inp inn outp outn vcm ibias cms cms cmc lcs lcs agolf_opamp
+Xdut vdda 0 inp inn outp outn vcm ibias cms cmi cmc lcs lcg agolf_opamp
+
+* OPERATING-POINT GUESS on ports and the bias's labelled nets
+.nodeset v(outp)={vcm} v(outn)={vcm} v(cms)={vcm} v(cmc)=0.35 v(lcs)=0.33
+.nodeset v(ibias)={vdd-0.47} v(ib2)={vdd-0.47}
+.nodeset v(xbias.nb)=0.34 v(xbias.pb)={vdd-0.59} v(xbias.nr)=0.07 v(xbias.ncas)=0.70 v(xbias.nx)=0
 
 .control
 set noaskquit
@@ -63,70 +87,134 @@ foreach code 0 31
   alterparam dmv = 0
   alterparam dmvn = 0
   alterparam dmi = 0
+  alterparam cmv = 0
+  alterparam cmi = 0
+  alterparam lcv = 0
+  alterparam lci = 0
   reset
 
-  * operating point: a case off its live state gets no margin
+  * LIVE STATE
+  * The window scales with the IBIAS current that agolf_bias gives at the corner:
+  * the first stage and the error amplifier alone draw 15 times IBIAS.
   op
-  let supply_ua = -i(vdd)*1e6
+  let supply_ua = -i(vdda)*1e6
+  let bias_ua = i(vib)*1e6
+  let supply_ratio = supply_ua/bias_ua
   let out_cm = (v(outp)+v(outn))/2
   let out_dm = v(outp)-v(outn)
   let in_cm = (v(inp)+v(inn))/2
-  echo "case code $code: idd_ua = $&supply_ua, out_cm_v = $&out_cm, out_dm_v = $&out_dm, in_cm_v = $&in_cm"
+  echo "case code $code: idd_ua = $&supply_ua, ibias_ua = $&bias_ua, idd/ibias = $&supply_ratio, out_cm_v = $&out_cm, out_dm_v = $&out_dm, in_cm_v = $&in_cm, lcs_v = $&v(lcs), cmc_v = $&v(cmc)"
   echo "idd_ua = $&supply_ua"
+  echo "ibias_ua = $&bias_ua"
   echo "vout_cm_v = $&out_cm"
   set live = 1
+  if bias_ua lt 1
+    set live = 0
+  end
+  if supply_ratio lt 20
+    set live = 0
+  end
+  if supply_ratio gt 150
+    set live = 0
+  end
   if abs(out_cm - v(vcm)) gt 0.05
     set live = 0
   end
   if abs(out_dm) gt 0.02
     set live = 0
   end
-  if supply_ua lt 300
-    set live = 0
-  end
-  if supply_ua gt 2000
-    set live = 0
-  end
 
-  * run 1: voltage injection, antiphase on the two halves
-  alterparam dmv = 0.5
-  alterparam dmvn = -0.5
-  alterparam dmi = 0
-  reset
-  ac dec 40 10k 2g
-  let tv = -(v(jp)-v(jn))/(v(bp)-v(bn))
-  set vplot = $curplot
+  foreach loop 1 2 3
 
-  * run 2: current injection
-  alterparam dmv = 0
-  alterparam dmvn = 0
-  alterparam dmi = 0.5
-  reset
-  ac dec 40 10k 2g
-  let ti = (i(vap)-i(van))/(i(vbp)-i(vbn))
-  let loop_gain = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-  let loop_db = db(loop_gain)
-  let loop_ph = 180/pi*cph(loop_gain)
-  let ugf = -1
-  let ph_ugf = 0
-  meas ac ugf when loop_db=0 fall=last
-  meas ac ph_ugf find loop_ph at=ugf
-  let pm = -1
-  if ugf gt 0
-    let pm = 180 + ph_ugf
-    if pm gt 180
-      let pm = pm - 360
+    * VOLTAGE INJECTION
+    if $loop = 1
+      alterparam dmv = 0.5
+      alterparam dmvn = -0.5
     end
-    let ugf_mhz = ugf/1e6
-    echo "case code $code: unity at $&ugf_mhz MHz"
-  else
-    echo "case code $code: no unity crossing of the loop gain, printed as -1"
-  end
-  if $live = 0
-    echo "case code $code: operating point off its live state, printed as -1"
+    if $loop = 2
+      alterparam cmv = 1
+    end
+    if $loop = 3
+      alterparam lcv = 1
+    end
+    reset
+    ac dec 40 10k 2g
+    if $loop = 1
+      let tv = -(v(jp)-v(jn))/(v(bp)-v(bn))
+    end
+    if $loop = 2
+      let tv = -v(jc)/v(bc)
+    end
+    if $loop = 3
+      let tv = -v(jl)/v(bl)
+    end
+    set vplot = $curplot
+    alterparam dmv = 0
+    alterparam dmvn = 0
+    alterparam cmv = 0
+    alterparam lcv = 0
+
+    * CURRENT INJECTION
+    if $loop = 1
+      alterparam dmi = 0.5
+    end
+    if $loop = 2
+      alterparam cmi = 1
+    end
+    if $loop = 3
+      alterparam lci = 1
+    end
+    reset
+    ac dec 40 10k 2g
+    if $loop = 1
+      let ti = (i(vap)-i(van))/(i(vbp)-i(vbn))
+    end
+    if $loop = 2
+      let ti = i(vcs)/i(vci)
+    end
+    if $loop = 3
+      let ti = i(vls)/i(vlg)
+    end
+    alterparam dmi = 0
+    alterparam cmi = 0
+    alterparam lci = 0
+
+    * MARGIN
+    * T = (Tv Ti - 1)/(Tv + Ti + 2); a case with no crossing, or off its live state, prints -1.
+    let loop_gain = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+    let loop_db = db(loop_gain)
+    let loop_ph = 180/pi*cph(loop_gain)
+    let loop_low_db = loop_db[0]
+    let ugf = -1
+    let ph_ugf = 0
+    meas ac ugf when loop_db=0 fall=last
+    meas ac ph_ugf find loop_ph at=ugf
     let pm = -1
+    if ugf gt 0
+      let pm = 180 + ph_ugf
+      if pm gt 180
+        let pm = pm - 360
+      end
+      let ugf_mhz = ugf/1e6
+      echo "case code $code loop $loop: unity at $&ugf_mhz MHz, $&loop_low_db dB at 10 kHz"
+    else
+      echo "case code $code loop $loop: no unity crossing of the loop gain, printed as -1"
+    end
+    if $live = 0
+      echo "case code $code loop $loop: operating point off its live state, printed as -1"
+      let pm = -1
+    end
+    if $loop = 1
+      echo "pm_deg = $&pm"
+    end
+    if $loop = 2
+      echo "pm_cm_deg = $&pm"
+    end
+    if $loop = 3
+      echo "pm_lcm_deg = $&pm"
+    end
+    destroy all
   end
-  echo "pm_deg = $&pm"
 end
 .endc
 .end
