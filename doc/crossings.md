@@ -86,6 +86,25 @@ filter pm_int2 falls to 61.3 deg. At fast and hot the DC gain is 58.5 and
 swing edge. No row reads either figure, and the rows that depend on them
 (gain, cutoff and iip3) are met there.
 
+## Offset with mismatch (offset)
+
+The second stage's current is largest at fast and hot with a low supply,
+where the output CM device carries its smallest share of the load current
+(24% in a schematic run of the op-amp at its own bias). We run the offset
+bench there over 20 mismatch samples with
+`signoff sim signoff/agolf.toml offset --corner ff_cold --at temp=85 --at vdd=1.14 --samples 20 -j 2`
+(run of 2026-12-23 at commit 6d8e2d3, extracted op-amp, the other blocks
+schematic).
+
+| figure | ff, 85 C, 1.14 V | row |
+|---|---|---|
+| output offset sigma, 20 samples (mV) | 1.27 | at most 8 (stretch) |
+| output offset, least and greatest sample (mV) | -1.78, 2.35 | |
+| output common mode, least and greatest sample (V) | 0.2958, 0.3043 | |
+
+Every sample keeps its output common mode within 4.3 mV of VCM, so the CM
+device stays in control with mismatch at the crossing.
+
 ## Bias (blk_bias)
 
 | figure | ss_cold | ff, 85 C, 1.14 V | ss_bcs_cold | ff_wcs_hot |

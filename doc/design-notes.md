@@ -48,26 +48,65 @@ so w0 = 1/(R C), Q = RQ/R and H(0) = R3/Rin = 2 (6.02 dB).
   pole gm2/CL. Cc = 2.5 pF gives 101 MHz at tt and 75 MHz at ss_hot.
   Rz = 1.2 kohm (3.7/gm2 at tt) puts the zero at 73 MHz.
 - The PMOS input pair is 400/0.5 um (200 um2 a device) for 1/f noise, with
-  gm 1.47 mS at tt and 1.25 mS at ss_hot from a 120 uA tail. The NMOS loads
+  gm 1.48 mS at tt and 1.28 mS at ss_hot from a tail of 12 times IBIAS
+  (122 uA at tt). The NMOS loads
   are 60/4 um (240 um2), gm_n/gm_p = 0.46.
 - The loads' gates take the average of X1P and X1N through 500 kohm of rppd
   a side with 0.15 pF across each. That node leaves the cell as LCS and comes
   back as LCG through the biquad's probe, so stb can break the loop. The
   loads' Vgs (0.33 V at tt) also biases the drivers.
-- A small cross-coupled NMOS pair (2.5/4 um) cancels 67 to 72% of the first
-  stage's output conductance over the corners, for about 10 dB of DC gain.
-- The drivers are 72/0.5 um, 193 uA and gm2 3.1 mS at tt, Vov 0.072 V at tt
-  and 0.085 V at ss_hot.
-- The second-stage loads (416/1 um) mirror a 1/16 replica of the driver with
-  its gate at LCS. Each load then carries 1.28 to 1.56 times its driver's
-  current at every corner, and the output CM device takes the rest (22 to
-  36%).
+- A small cross-coupled NMOS pair (2.5/4 um) cancels 73 to 79% of the device
+  conductance at X1 over the four corners, for 10.7 dB of DC gain at tt.
+- The drivers are 72/0.5 um, 194 uA and gm2 3.1 mS at tt, Vov 0.072 V at tt
+  and 0.088 V at ss_hot.
+- The second-stage loads (416/1 um) mirror a replica of the driver with its
+  gate at LCS. XMr2 is one 9/0.5 um driver finger at the end of the drivers'
+  row, and XMpr2 six 8/1 um load fingers past the end of the upper load row,
+  so the replica matches the devices it copies. By area each load is 1.08
+  times its driver. The replica's drain sits near 0.72 V against 0.3 V at the
+  output, which brings the load to 1.47 times its driver at tt (285 uA) and
+  1.32 to 1.65 times over the corners. The output CM device takes the rest,
+  from 24% of the load current at ff, 85 C and 1.14 V to 39% at ss_cold.
 - The output CM is sensed through 100 kohm a side (10 uS against a 210 uS
   load) with 0.73 pF across each resistor. The error amplifier runs on a
-  20 uA tail with its PMOS pair near weak inversion, so a 0.30 V gate leaves
-  the tail 0.3 V at ss_cold. Its NMOS mirror has L = 1 um to keep the pole at
-  CMC high. The 24/1 um device on CMC pulls each output to about 0.03 V by
-  itself when CMS is at VDD.
+  tail of twice IBIAS with its PMOS pair near weak inversion, so a 0.30 V
+  gate leaves 0.38 V across the tail device at ss_cold. Its NMOS mirror has
+  L = 1 um to keep the pole at CMC high. The 24/1 um device on CMC pulls each
+  output to 0.011 to 0.043 V by itself when CMS is at VDD.
+
+### Op-amp alone
+
+- opamp_loop, blk_opamp and blk_opamp_cm bias the op-amp from agolf_bias,
+  with IB2 into a copy of the other op-amp's bias diode (XMpb, 16/1 um), as
+  in the IP. The op-amp has a supply source of its own there, so idd_ua is
+  its current alone, and opamp_loop prints it with ibias_ua at every corner.
+- The first stage and the error amplifier draw 15 times IBIAS, and the second
+  stage follows the drivers, so the supply current runs from 40 times IBIAS at
+  ss_cold to 77 times at ff_cold. opamp_loop takes a case as live when IBIAS
+  is above 1 uA, the supply current is 20 to 150 times IBIAS and the output
+  CM is within 50 mV of VCM. The window moves with the corner's bias, and an
+  op-amp whose second stage is dead (15 times IBIAS) is refused.
+- opamp_loop breaks three loops by Tian's method in A2's lossless integrator
+  at codes 0 and 31: the differential loop (pm_deg, the locked pm_loop), the
+  output CM loop at CMS-CMI (pm_cm_deg) and the first-stage CM loop at
+  LCS-LCG (pm_lcm_deg). The project's row pm_cm_loop in
+  signoff/agolf_opamp.toml holds pm_cm_deg to 55 deg. The planted fault
+  cmfb_lead_caps (XCavp and XCavn removed) reads 29.4 deg there at ss_cold
+  and 23.7 deg at tt, so it is caught by a bench of about 20 s a corner
+  instead of stb. No row reads pm_lcm_deg.
+
+The extracted op-amp with the schematic bias (`signoff run
+signoff/agolf_opamp.toml`, RUNREF) gives:
+
+| corner | IBIAS (uA) | op-amp supply (uA) | pm_loop (deg) | pm_cm_loop (deg) | first-stage CM loop (deg) |
+|---|---|---|---|---|---|
+TABLEROWS
+
+An ideal 10 uA source had put the op-amp (still with its 1/16 replica) at
+406 uA and pm_loop at 68.5 deg at ss_cold. agolf_bias gives 6.27 uA there,
+and the same op-amp drew 214 uA, its loop crossed at 42 MHz instead of
+94 MHz, and pm_loop read 63.2 deg. pm_loop at ss_cold is the least margin of
+the three loops at any corner.
 
 ### Bias
 
@@ -203,6 +242,15 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   budget. With 0.5 kohm, A2's loop has at least 66.6 deg (71.6 deg with the
   output on the bus), its output CM loop 68.7 deg, and the bus pole is
   17 MHz with 0.17% roll-off at ss_cold.
+- We first drew the replica as one 9/0.5 um driver finger and five 8/1 um
+  load fingers, the 1.33 area ratio of the 1/16 replica it replaced.
+  opamp_loop (extracted, at the op-amp's own bias) then read 862 uA at tt
+  against 723 uA, and 279 against 214 uA at ss_cold. The old replica's single
+  4.5 um finger carried 21% less current per um than a 9 um finger at tt (the
+  kit's narrow-width effect), so its real ratio had been 1.44. Six load
+  fingers give 1.47 at tt and 754 uA. At ss_cold the load still rises from
+  59 to 74 uA, since the width effect is larger there, and the CM device's
+  share of the load current goes from 23 to 39%.
 
 ### Layout
 
