@@ -91,22 +91,58 @@ so w0 = 1/(R C), Q = RQ/R and H(0) = R3/Rin = 2 (6.02 dB).
   output CM loop at CMS-CMI (pm_cm_deg) and the first-stage CM loop at
   LCS-LCG (pm_lcm_deg). The project's row pm_cm_loop in
   signoff/agolf_opamp.toml holds pm_cm_deg to 55 deg. The planted fault
-  cmfb_lead_caps (XCavp and XCavn removed) reads 29.4 deg there at ss_cold
-  and 23.7 deg at tt, so it is caught by a bench of about 20 s a corner
-  instead of stb. No row reads pm_lcm_deg.
+  cmfb_lead_caps (XCavp and XCavn removed) reads 13.2 to 26.2 deg there over
+  the corners, so it is caught by a bench of about 20 s a corner instead of
+  stb. No row reads pm_lcm_deg.
 
-The extracted op-amp with the schematic bias (`signoff run
-signoff/agolf_opamp.toml`, RUNREF) gives:
+The extracted op-amp with the schematic bias gives, worst of codes 0 and 31
+(`signoff run signoff/agolf_opamp.toml`, run of 2026-12-23 at commit
+cbbf9bb):
 
-| corner | IBIAS (uA) | op-amp supply (uA) | pm_loop (deg) | pm_cm_loop (deg) | first-stage CM loop (deg) |
-|---|---|---|---|---|---|
-TABLEROWS
+| corner | IBIAS (uA) | op-amp supply (uA) | loop crossing (MHz) | pm_loop (deg) | pm_cm_loop (deg) | first-stage CM loop (deg) |
+|---|---|---|---|---|---|---|
+| tt | 10.06 | 754 | 94 to 99 | 77.1 | 68.5 | 96.9 |
+| ss_hot | 10.28 | 751 | 76 to 80 | 82.2 | 69.9 | 96.0 |
+| ss_cold | 6.27 | 250 | 42 to 43 | 63.5 | 66.3 | 95.9 |
+| ff_cold | 9.63 | 737 | 117 to 124 | 70.1 | 66.8 | 98.0 |
+
+Both rows stand on signoff/pending until agolf_bias has its layout, since a
+row judged with a schematic cell is not signed off.
 
 An ideal 10 uA source had put the op-amp (still with its 1/16 replica) at
 406 uA and pm_loop at 68.5 deg at ss_cold. agolf_bias gives 6.27 uA there,
 and the same op-amp drew 214 uA, its loop crossed at 42 MHz instead of
 94 MHz, and pm_loop read 63.2 deg. pm_loop at ss_cold is the least margin of
 the three loops at any corner.
+
+The redrawn replica changes the op-amp inside the filter. The filter's rows
+before (commit 980d385) and after (commit fb8ded3), each
+`signoff sim signoff/agolf.toml BENCH --corner C` on 2026-12-23 with the
+extracted op-amp, worst case of each bench:
+
+| row | corner | before | after | limit |
+|---|---|---|---|---|
+| pm_int1 (deg) | ss_cold | 73.48 | 73.78 | at least 60 |
+| pm_int2 (deg) | ss_cold | 63.54 | 63.88 | at least 60 |
+| pm_cmfb1 (deg) | ss_cold | 78.03 | 73.97 | at least 55 |
+| pm_cmfb2 (deg) | ss_cold | 67.52 | 64.12 | at least 55 |
+| pm_int1 (deg) | tt | 86.70 | 86.75 | at least 60 |
+| pm_int2 (deg) | tt | 78.46 | 78.50 | at least 60 |
+| pm_cmfb1 (deg) | tt | 75.56 | 73.64 | at least 55 |
+| pm_cmfb2 (deg) | tt | 67.04 | 65.25 | at least 55 |
+| iip3 (dBV) | ss_hot | 16.53 | 16.50 | at least 0 |
+| iip3 (dBV) | tt | 21.03 | 20.80 | at least 0 |
+| noise (nV/rtHz) | ss_hot | 34.79 | 34.79 | at most 40 |
+| idd (mA) | tt | 1.467 | 1.528 | at most 2.0 |
+| startup (us) | tt | 0.839 | 0.789 | at most 20 |
+| cutoff (MHz) | tt | 0.99705 | 0.99703 | 0.97 to 1.03 |
+| gain (dB) | tt | 5.9295 | 5.9294 | 5.5 to 6.5 |
+| rejection (dB) | tt | 39.981 | 39.982 | at least 34 |
+
+Every row holds. The CM margins fell by 2 to 4 deg, since the CM device now
+carries more of the load current (39% against 23% at ss_cold). The supply
+rose 61 uA at tt, 19 uA an op-amp in the replica branch and about 6 uA in
+each load.
 
 ### Bias
 
