@@ -94,6 +94,7 @@ crossings: layout
 	signoff sim signoff/agolf_capbank.toml capbank --corner ss_cold
 	signoff sim signoff/agolf_tgate.toml tgate --corner ss_cold
 	signoff sim $(CONFIG) tune stb iip3 --corner ff_cold --at temp=85 --at vdd=1.14 --samples 0
+	signoff sim $(CONFIG) offset --corner ff_cold --at temp=85 --at vdd=1.14 --samples 20 -j 2
 	for c in ss_bcs_cold ff_wcs_hot; do \
 	  signoff sim benches/crossings.toml tune stb iip3 blk_opamp bias capbank tgate --corner $$c || exit 1; \
 	done
