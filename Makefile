@@ -75,13 +75,12 @@ plots:
 	$(PYTHON) doc/plot_twotone.py
 
 # OUTSIDE CI
+CORNERS := tt,ss_hot,ss_cold,ff_cold
 blocks: layout
-	for c in tt ss_hot ss_cold ff_cold; do \
-	  signoff sim $(CONFIG) blk_opamp blk_opamp_cm blk_atb --corner $$c || exit 1; \
-	  signoff sim signoff/agolf_capbank.toml capbank --corner $$c || exit 1; \
-	done
-	signoff sim signoff/agolf_bias.toml bias --corner tt,ss_hot,ss_cold,ff_cold
-	signoff sim signoff/agolf_tgate.toml tgate --corner tt,ss_hot,ss_cold,ff_cold
+	signoff sim $(CONFIG) blk_opamp blk_opamp_cm blk_atb --corner $(CORNERS)
+	signoff sim signoff/agolf_capbank.toml capbank --corner $(CORNERS)
+	signoff sim signoff/agolf_bias.toml bias --corner $(CORNERS)
+	signoff sim signoff/agolf_tgate.toml tgate --corner $(CORNERS)
 
 # Figures recorded in doc/crossings.md. The passive crossings have their own
 # corners in benches/crossings.toml, kept out of signoff/ because CI runs every

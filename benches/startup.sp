@@ -75,9 +75,9 @@ foreach event ramp10 ramp1 dip forced zero
   save vvdd#branch vcore#branch v(outp) v(outn) v(xdut.xbq.v1p) v(xdut.xbq.v1n)
   save v(xdut.xbq.a1lcs) v(xdut.xbq.a2lcs) v(xdut.cmc1) v(xdut.cmc2)
   if $zero = 0
-    tran 10n $tstop 0 20n
+    tran 10n $tstop 0 100n
   else
-    tran 10n $tstop 0 20n uic
+    tran 10n $tstop 0 100n uic
   end
 
   let core = vcore#branch

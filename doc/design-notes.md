@@ -516,6 +516,19 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
 - A noise figure of -1 for a case off its live state passed the noise row,
   which has only a maximum. The noise bench prints 1000 for such a case; stb
   and tune keep -1 against their minimums.
+- With every leaf drawn, iip3 at ss_hot gave no figure in the signoff run
+  of 2026-12-23 (commit e0d17be, the leaves merged), and the model's
+  transistor two-tone stopped the same way: timestep too small at the
+  initial time point, on the branch of an ATB_EN source. Each held logic pin
+  was a PWL with a second point at 1 ps, so every transient began with a
+  breakpoint 1 ps in. With tedge = 0 the second point now lies at 1 s, far
+  past any run, and iip3 at ss_hot reads 16.50 dBV with every leaf
+  extracted (`signoff sim signoff/agolf.toml iip3 --corner ss_hot`).
+- With all four leaves extracted one startup run (five cases, one corner and
+  temperature) took about 90 s, and the planted fault opamp_bias_open reruns
+  eight of them. A largest time step of 100 ns instead of 20 ns brought a run
+  to about 60 s at tt and moved no settling time by more than 0.02 us
+  (0.961 against 0.941 us, the worst case at tt).
 
 ### Controller and d_cosim
 
