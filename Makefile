@@ -78,9 +78,9 @@ plots:
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 blocks: layout
 	signoff sim $(CONFIG) blk_opamp blk_opamp_cm blk_atb --corner $(CORNERS)
-	signoff sim signoff/agolf_capbank.toml capbank --corner $(CORNERS)
-	signoff sim signoff/agolf_bias.toml bias --corner $(CORNERS)
-	signoff sim signoff/agolf_tgate.toml tgate --corner $(CORNERS)
+	signoff sim signoff/agolf_capbank.toml capbank
+	signoff sim signoff/agolf_bias.toml bias
+	signoff sim signoff/agolf_tgate.toml tgate
 
 # Figures recorded in doc/crossings.md. The passive crossings have their own
 # corners in benches/crossings.toml, kept out of signoff/ because CI runs every
@@ -103,9 +103,10 @@ crossings: layout
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-# The bank, the bias and the test switch alone, each in its own configuration.
+# The bank, the bias and the test switch alone, each in its own configuration at
+# the corners of its rows, which take seconds.
 capbank bias tgate: layout
-	signoff sim signoff/agolf_$@.toml $@ --corner $(CORNER) --samples 0
+	signoff sim signoff/agolf_$@.toml $@
 
 # CONTROLLER
 # Both benches have no corner; signoff runs each once at tt.

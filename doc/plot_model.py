@@ -1,5 +1,5 @@
 # Generator of doc/model_vs_transistors.png from the model bench's run at tt (make model-plot).
-"""Output spectra of the in-band two-tone: the real-number model against the extracted op-amp's filter."""
+"""Output spectra of the in-band two-tone: the real-number model against the filter with its leaf cells extracted."""
 import math
 import sys
 from pathlib import Path
@@ -31,7 +31,7 @@ def main():
     floor = min(min(model_db), min(spice_db)) - 10
 
     fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
-    ax.vlines(freq - 8, floor, spice_db, color="tab:blue", lw=4, label="transistors (extracted op-amp)")
+    ax.vlines(freq - 8, floor, spice_db, color="tab:blue", lw=4, label="transistors (extracted leaf cells)")
     ax.vlines(freq + 8, floor, model_db, color="tab:orange", lw=4, label="model")
     ax.set_ylim(floor, 0)
     ax.set_xlabel("frequency (kHz)")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws doc/noise_tt.png from the response bench's noise sweep at tt (extracted op-amp, make plots)."""
+"""Draws doc/noise_tt.png from the response bench's noise sweep at tt (extracted leaf cells, make plots)."""
 import sys
 from pathlib import Path
 
@@ -30,7 +30,7 @@ def main():
     ax.set_ylabel("input-referred noise (nV/rtHz)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(loc="upper right")
-    ax.set_title("AGOLF input noise, extracted op-amp, tt 1.2 V 27 C (bench response)", fontsize=9)
+    ax.set_title("AGOLF input noise, extracted leaf cells, tt 1.2 V 27 C (bench response)", fontsize=9)
     fig.tight_layout()
     fig.savefig(ROOT / "doc/noise_tt.png")
 

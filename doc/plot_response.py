@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws doc/response_tt.png from the response bench's run at tt (extracted op-amp, make plots)."""
+"""Draws doc/response_tt.png from the response bench's run at tt (extracted leaf cells, make plots)."""
 import sys
 from pathlib import Path
 
@@ -29,7 +29,7 @@ def main():
     ax.set_ylim(-40, 10)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(loc="lower left")
-    ax.set_title("AGOLF main path, extracted op-amp, tt 1.2 V 27 C (bench response)")
+    ax.set_title("AGOLF main path, extracted leaf cells, tt 1.2 V 27 C (bench response)")
     fig.tight_layout()
     fig.savefig(ROOT / "doc/response_tt.png")
 

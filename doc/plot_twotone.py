@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws doc/twotone_tt.png from the iip3 bench's run at tt (extracted op-amp, make plots)."""
+"""Draws doc/twotone_tt.png from the iip3 bench's run at tt (extracted leaf cells, make plots)."""
 import sys
 from pathlib import Path
 
@@ -41,7 +41,7 @@ def main():
     ax.set_ylabel("differential output (dBV rms)")
     ax.set_ylim(-140, 0)
     ax.grid(True, lw=0.3)
-    ax.set_title("AGOLF two tones of -26 dBV at 300 and 500 kHz, extracted op-amp, tt (bench iip3)",
+    ax.set_title("AGOLF two tones of -26 dBV at 300 and 500 kHz, extracted leaf cells, tt (bench iip3)",
                  fontsize=9)
     fig.tight_layout()
     fig.savefig(ROOT / "doc/twotone_tt.png")
