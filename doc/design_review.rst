@@ -2,8 +2,11 @@ AGOLF design review
 ===================
 
 The plan was reviewed before any circuit existed (R1 to R12), read again for
-three more cases (S1 to S3), and the first working filter was reviewed on its
-netlists and benches (V1 to V7). Each finding had a concrete failing case.
+three more cases (S1 to S3), the first working filter was reviewed on its
+netlists and benches (V1 to V7), the signed-off filter on its netlists,
+benches, RTL, model and documents (V8 to V17), and the change that draws
+every leaf cell and adds the I/Q pair before it was built (D1 to D5). Each
+finding had a concrete failing case.
 The table gives that case, its severity, what we changed, and the run or test
 that covers it. A finding still open is marked pending, with its reason.
 
@@ -13,9 +16,15 @@ circuit may be sound, and low for records and form.
 
 Runs are named as follows. "signoff run" is ``signoff run signoff/agolf.toml``,
 whose worst figures are in the README. A bench named alone is that bench in
-that run, at every corner. The signoff run of 2026-12-22 simulates both
-op-amps as the extracted netlist of the drawn op-amp, with the other blocks
-schematic, and every figure from it here is of that kind.
+that run, at every corner. The entries R1 to V7 quote the signoff run of
+2026-12-22, which simulated both op-amps as the extracted netlist of the
+drawn op-amp with the other blocks schematic. R1, V1 and the entries from V8
+on quote the signoff run of 2026-12-23 (``make test`` on a clean clone,
+commit @RUN@), in which every leaf cell (op-amp, capacitor bank, bias and
+test switch) is its extracted netlist and the parents are schematic. Every
+row met in the first run is met in the second. The configurations of the
+blocks alone (signoff/agolf_opamp.toml, agolf_capbank.toml, agolf_bias.toml
+and agolf_tgate.toml) ran in the same ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -37,9 +46,11 @@ schematic, and every figure from it here is of that kind.
      - stb: pm_int1/2 from the input probes and pm_cmfb1/2 from the CMS-CMI
        breaks, every corner, with the extracted op-amp (signoff run). The
        planted fault tests/faults/cmfb_lead_caps.patch removes the output CM
-       loop's lead capacitors from the layout script and the schematic alike
-       and fails pm_cmfb2 (25.1 deg at tt, extracted), caught by the signoff
-       run's faults check. Closed.
+       loop's lead capacitors from the layout script and the schematic alike.
+       It failed pm_cmfb2 in the run of 2026-12-22 (25.1 deg at tt) and now
+       fails the row pm_cm_loop of the op-amp alone
+       (signoff/agolf_opamp.toml, 13.2 to 26.2 deg over the corners against
+       55), caught by that configuration's faults check. Closed.
    * - R2
      - The tester's 10 pF and 1 Mohm on CMS and CMC put a pole inside the
        output CM loop, about 0 to 15 deg of margin with ATB_SEL = 2 or 3.
@@ -181,11 +192,13 @@ schematic, and every figure from it here is of that kind.
        bias in its zero-current state through the operating point (.ic on
        the bias nodes, nx and both bias pins) and releases it with the supply
        up.
-     - startup at every corner, -40 and 85 C, five cases each (signoff run,
-       extracted op-amp). The planted faults startup_kick_removed and
-       opamp_bias_open both fail the row in the faults check, the first
-       at -40 C, where the core cannot leave the zero state without the kick.
-       Closed.
+     - startup at every corner, -40 and 85 C, five cases each (signoff run).
+       Since the bias is drawn, the core current is V(nr) over a bench copy
+       of XRb and each op-amp's life is its LCS and CMC (D2). The planted
+       fault opamp_bias_open fails the row in the faults check.
+       startup_kick_removed now fails the bias's own row bias_startup
+       (signoff/agolf_bias.toml) at -40 C, where the core cannot leave the
+       zero state without the kick. Closed.
    * - V2
      - stb at ss_cold fell back to ngspice's transient operating point, and
        tune at ss_hot needed gmin stepping, so an analysis could linearise a
@@ -245,3 +258,130 @@ schematic, and every figure from it here is of that kind.
        rewritten in the team's style, with the sizing derivations moved to
        doc/design-notes.md.
      - The files. Closed.
+   * - V8
+     - The op-amp alone was judged at an ideal 10 uA, while agolf_bias gives
+       6.26 uA at ss_cold. There the op-amp draws 213 uA, not 406, and
+       pm_loop reads 63 to 65 deg, not 68.5 to 70.7.
+     - high
+     - opamp_loop, blk_opamp and blk_opamp_cm take IBIAS from agolf_bias (IB2
+       into a copy of the other op-amp's bias diode), drawn, in
+       signoff/agolf_opamp.toml. A case is live when IBIAS is above 1 uA,
+       the op-amp's own supply current 20 to 150 times IBIAS and its output
+       CM within 50 mV of VCM, so the window follows the corner's bias.
+     - pm_loop in signoff/agolf_opamp.toml at every corner: @PMLOOP@.
+       opamp_loop prints IBIAS and the op-amp's current at each corner.
+       Closed.
+   * - V9
+     - The switch rule (Ron x C of each branch under 1% of the nominal RC
+       product at ss_cold) was printed and judged by nothing, so a switch ten
+       times too weak passed every row.
+     - medium
+     - The locked rows switch_rc, code_step, range_low and range_high on the
+       drawn bank alone, in signoff/agolf_capbank.toml with bench capbank.
+     - switch_rc @SWRC@. The planted fault capbank_switch_narrow draws the
+       largest switch at a quarter of its width in the layout script and the
+       schematic, and fails switch_rc (1.89% at ss_cold). Closed.
+   * - V10
+     - model_code_step passes a reversed or flat bank, since a step of zero
+       or less only prints a line.
+     - medium
+     - Pending: the model's rows are the next piece of work. On the bank
+       itself the locked row code_step already fails a falling step
+       (at least 0).
+     - Open.
+   * - V11
+     - The model's out-of-band IIP3 leaves out the input pair, and the
+       transistors read more than 10 dB below it at tt and ss_cold.
+     - high
+     - Pending, with the model's rows.
+     - Open.
+   * - V12
+     - The model misses the transistors by 4.6 dB at ss_cold, a corner that
+       model_agreement does not name.
+     - medium
+     - Pending, with the model's rows.
+     - Open.
+   * - V13
+     - The model fails silently on an X code, never clips, and counts
+       unconverged steps without a word.
+     - medium
+     - Pending, with the model's rows.
+     - Open.
+   * - V14
+     - The second stage's current has no reference, and its replica devices
+       XMr2 and XMpr2 were drawn unlike the drivers and loads they copy.
+     - medium
+     - XMr2 is one 9/0.5 um driver finger at the end of the drivers' row and
+       XMpr2 six 8/1 um load fingers in the load row, so each copies its
+       devices' own finger (each load is 1.47 times its driver at tt). Setting
+       the second stage's current by a ratio to the bias is a later op-amp
+       revision and stays open.
+     - offset with 20 mismatch samples at ff, 85 C, 1.14 V (``make crossings``,
+       doc/crossings.md): sigma 1.27 mV. opamp_loop prints the op-amp's supply
+       current at every corner, 250 uA at ss_cold to 754 uA at tt. The drawn
+       replica is closed, the ratio to the bias open.
+   * - V15
+     - ``make demo`` failed on a clean clone, with no layout built.
+     - low
+     - demo depends on layout.
+     - ``make demo`` on a clean clone: @DEMO@. Closed.
+   * - V16
+     - An integrator cannot use the IP from the documents alone.
+     - medium
+     - Pending: the documents are the next piece of work.
+     - Open.
+   * - V17
+     - CI took 35 to 37 minutes on 8 cores, 18 of them planted faults
+       rerunning stb and startup at every corner.
+     - low
+     - Each fault on the shortest row that catches it: startup_kick_removed
+       on the bias alone, cmfb_lead_caps on the op-amp alone, the bank's
+       faults on the bank alone. startup's largest time step is 100 ns.
+       .ci/run prints its own elapsed time.
+     - .ci/run on a clean clone: @CI@. Closed.
+   * - D1
+     - The bank could not meet both range rows with the plan's unit (each
+       missed by 0.7 fF).
+     - high
+     - One unit of 14.79 um (330.5 fF) for the whole bank: 34 fixed units and
+       binary branches of 1 to 16 units, sized on the extracted bank with its
+       A-B parasitic and the off branches' coupling into B counted. 35 fixed
+       units missed range_low on the drawn bank (doc/design-notes.md).
+     - capbank: @RANGE@. model_code_step reads at most @MSTEP@ against 3%.
+       Closed.
+   * - D2
+     - Drawing the bias broke the benches: device reads inside it void a run,
+       and .ic or .nodeset on unlabelled nets is dropped, so the zero-current
+       case starts live.
+     - high
+     - nb, pb, nr, ncas and nx are labelled on metal in the bias's top cell,
+       and no bench reads a device inside a drawn cell. The benches judge
+       V(nr) over a bench copy of XRb, each op-amp's LCS and CMC, and the
+       supply current. The held case counts only if its supply current at
+       t = 0 is under 1% of the live one.
+     - startup at every corner and bias in signoff/agolf_bias.toml at -40 and
+       85 C (bias_startup @BIASSU@). Both faults on start-up are caught.
+       Closed.
+   * - D3
+     - With every leaf drawn, faults that patch only a schematic change
+       nothing that is simulated and stop being caught.
+     - high
+     - Every circuit fault in a drawn cell patches its layout script and its
+       schematic, with build = "make layout": startup_kick_removed,
+       capbank_branch_short, capbank_switch_narrow and cmfb_lead_caps.
+     - The faults checks of the signoff runs: all caught. Closed.
+   * - D4
+     - The pair's rows as first planned cost at least 5 more minutes of CI.
+     - medium
+     - Pending: the pair is not built yet (signoff/pending, agolf_iq).
+     - Open.
+   * - D5
+     - Four banks drawn with a dummy ring take at least 0.029 mm2 each, far
+       over the area budget.
+     - low
+     - The fixed units form the array's ring in place of dummies.
+     - agolf_capbank.area_um2 = @AREA@ um2 (0.0202 mm2 against about 0.018
+       planned). The leaf cells of one filter come to 0.141 mm2 (two
+       op-amps, four banks, the bias and eight test switches) against the
+       plan's 0.14 mm2, before the biquad's resistors and wiring are drawn.
+       No row bounds the area. Closed for the bank.

@@ -29,7 +29,7 @@ def main():
     ax.set_ylim(-40, 10)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(loc="lower left")
-    ax.set_title("AGOLF main path, extracted leaf cells, tt 1.2 V 27 C (bench response)")
+    ax.set_title("AGOLF main path, extracted leaf cells, tt 1.2 V 27 C (bench response)", fontsize=10)
     fig.tight_layout()
     fig.savefig(ROOT / "doc/response_tt.png")
 

@@ -29,10 +29,10 @@ for the loop's sign. The cells, one a file in spice/:
 
 | cell | what it is |
 |---|---|
-| agolf_opamp | two-stage Miller op-amp (PMOS pair, NMOS second stage, RC nulling), its own CMFB with an error amp; the output CM loop splits at CMS/CMI and the first stage's CM loop at LCS/LCG; drawn in layout/ |
-| agolf_bias | beta multiplier on rppd with a re-arming start-up, two 10 uA sinks |
-| agolf_capbank | 11.46 pF fixed plus 31 x 0.3235 pF in binary branches, an NMOS switch at the virtual-ground side of each branch, conducting when its bit is 1 |
-| agolf_tgate | CMOS transmission gate with its own enable inverter |
+| agolf_opamp | two-stage Miller op-amp (PMOS pair, NMOS second stage, RC nulling), its own CMFB with an error amp; the output CM loop splits at CMS/CMI and the first stage's CM loop at LCS/LCG; drawn |
+| agolf_bias | beta multiplier on rppd with a re-arming start-up, two 10 uA sinks; drawn |
+| agolf_capbank | one 330.5 fF cap_cmim unit: 34 fixed units and 31 in binary branches, an NMOS switch at the virtual-ground side of each branch, conducting when its bit is 1; drawn |
+| agolf_tgate | CMOS transmission gate with its own enable inverter; drawn |
 | agolf_biquad | the two integrators: 2 op-amps, 4 capbanks, rppd Rin, RQ, R2, R3, the loop-break probes |
 | agolf_atbmux | the analog test bus |
 | agolf_top | the IP: bias, biquad, test switches, test bus |
@@ -122,15 +122,18 @@ LCS in the layout script (fails LVS).
 ## Commands
 
     make demo     # the filter at typical: the tester's code search, then cut-off, gain and rejection
-    make test     # what CI runs: the layout, the d_cosim library, pytest, the open items, then signoff run on both configurations
+    make test     # what CI runs: the layout, the d_cosim library, pytest, the open items, then signoff run on every configuration
 
-`make BENCH CORNER=ss_hot` runs one bench at one corner. `make blocks` runs
-every block bench at the four corners, and `make crossings` the corners'
-crossings; their figures are in doc/datasheet.md and doc/crossings.md.
+`make BENCH CORNER=ss_hot` runs one bench of the filter at one corner, and
+`make capbank`, `make bias` and `make tgate` a block alone at its rows'
+corners. `make blocks` runs every block bench at the four corners, and
+`make crossings` the corners' crossings; their figures are in
+doc/datasheet.md and doc/crossings.md.
 `make logic`, `make flow` and `make cosim` run the controller's benches,
 `make model CORNER=C` the model's. `make plots` redraws doc/response_tt.png,
 doc/noise_tt.png and doc/twotone_tt.png, `make model-plot`
-doc/model_vs_transistors.png and `make layout-plot` doc/layout_opamp.png.
+doc/model_vs_transistors.png and `make layout-plot` doc/layout_opamp.png and
+doc/layout_capbank.png.
 
 ## What the project needs
 
@@ -147,13 +150,15 @@ doc/model_vs_transistors.png and `make layout-plot` doc/layout_opamp.png.
 
 ## Files
 
-- spice/: the cells. layout/: the Magic script of the op-amp and the step
-  that adds the rppd's EXTBlock layer. rtl/: the controller, its d_cosim
+- spice/: the cells. layout/: the Magic script of each leaf cell, their
+  shared drawing primitives (draw.tcl) and the step that adds the rppd's
+  EXTBlock layer. rtl/: the controller, its d_cosim
   wrapper and the model. tb/: the controller's testbench and reset test.
   flow/: the controller's OpenROAD script, configuration and SDC. benches/: the ngspice decks, with their
   post steps, the tune command and the crossings configuration. meas/: the measurement code. tests/: its tests, with
   cases in tests/cases/.
-- signoff/: the two configurations, their locked limits and the open items.
+- signoff/: the configurations (the filter and each drawn block alone), the
+  locked limits and the open items.
   tests/faults/: the planted faults.
 - doc/: datasheet, design notes (sizing, and each design failure with its
   run, cause and fix), the review table (doc/design_review.rst), the
