@@ -20,7 +20,7 @@ that run, at every corner. The entries R1 to V7 quote the signoff run of
 2026-12-22, which simulated both op-amps as the extracted netlist of the
 drawn op-amp with the other blocks schematic. R1, V1 and the entries from V8
 on quote the signoff run of 2026-12-23 (``make test`` on a clean clone,
-commit @RUN@), in which every leaf cell (op-amp, capacitor bank, bias and
+commit 13c83e5), in which every leaf cell (op-amp, capacitor bank, bias and
 test switch) is its extracted netlist and the parents are schematic. Every
 row met in the first run is met in the second. The configurations of the
 blocks alone (signoff/agolf_opamp.toml, agolf_capbank.toml, agolf_bias.toml
@@ -268,7 +268,8 @@ and agolf_tgate.toml) ran in the same ``make test``.
        signoff/agolf_opamp.toml. A case is live when IBIAS is above 1 uA,
        the op-amp's own supply current 20 to 150 times IBIAS and its output
        CM within 50 mV of VCM, so the window follows the corner's bias.
-     - pm_loop in signoff/agolf_opamp.toml at every corner: @PMLOOP@.
+     - pm_loop in signoff/agolf_opamp.toml at every corner: 63.5 deg at ss_cold (IBIAS 6.27 uA, the op-amp
+       250 uA), 70.2 at ff_cold, 77.1 at tt and 82.1 at ss_hot.
        opamp_loop prints IBIAS and the op-amp's current at each corner.
        Closed.
    * - V9
@@ -278,7 +279,8 @@ and agolf_tgate.toml) ran in the same ``make test``.
      - medium
      - The locked rows switch_rc, code_step, range_low and range_high on the
        drawn bank alone, in signoff/agolf_capbank.toml with bench capbank.
-     - switch_rc @SWRC@. The planted fault capbank_switch_narrow draws the
+     - switch_rc 0.554% at ss_cold (0.88 ns against 1.59 ns), at most 0.522%
+       at the other corners. The planted fault capbank_switch_narrow draws the
        largest switch at a quarter of its width in the layout script and the
        schematic, and fails switch_rc (1.89% at ss_cold). Closed.
    * - V10
@@ -338,7 +340,9 @@ and agolf_tgate.toml) ran in the same ``make test``.
        on the bias alone, cmfb_lead_caps on the op-amp alone, the bank's
        faults on the bank alone. startup's largest time step is 100 ns.
        .ci/run prints its own elapsed time.
-     - .ci/run on a clean clone: @CI@. Closed.
+     - .ci/run on a clean clone: 23 min 46 s, of which signoff/agolf.toml took 21 min 22 s
+       (16 min the rows, 5 min the faults) and the four block
+       configurations about 2 min. Closed.
    * - D1
      - The bank could not meet both range rows with the plan's unit (each
        missed by 0.7 fF).
@@ -347,7 +351,8 @@ and agolf_tgate.toml) ran in the same ``make test``.
        binary branches of 1 to 16 units, sized on the extracted bank with its
        A-B parasitic and the off branches' coupling into B counted. 35 fixed
        units missed range_low on the drawn bank (doc/design-notes.md).
-     - capbank: @RANGE@. model_code_step reads at most @MSTEP@ against 3%.
+     - capbank: c0_rel 0.7161 and c31_rel 1.3568 at tt, steps 1.48 to 2.94% at
+       every corner. model_code_step reads at most 2.995% at ss_cold against 3%.
        Closed.
    * - D2
      - Drawing the bias broke the benches: device reads inside it void a run,
@@ -360,7 +365,7 @@ and agolf_tgate.toml) ran in the same ``make test``.
        supply current. The held case counts only if its supply current at
        t = 0 is under 1% of the live one.
      - startup at every corner and bias in signoff/agolf_bias.toml at -40 and
-       85 C (bias_startup @BIASSU@). Both faults on start-up are caught.
+       85 C (bias_startup at most 0.066 us). Both faults on start-up are caught.
        Closed.
    * - D3
      - With every leaf drawn, faults that patch only a schematic change
@@ -380,7 +385,7 @@ and agolf_tgate.toml) ran in the same ``make test``.
        over the area budget.
      - low
      - The fixed units form the array's ring in place of dummies.
-     - agolf_capbank.area_um2 = @AREA@ um2 (0.0202 mm2 against about 0.018
+     - agolf_capbank.area_um2 = 20,184 um2 (0.0202 mm2 against about 0.018
        planned). The leaf cells of one filter come to 0.141 mm2 (two
        op-amps, four banks, the bias and eight test switches) against the
        plan's 0.14 mm2, before the biquad's resistors and wiring are drawn.

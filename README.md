@@ -49,49 +49,68 @@ Pins, the serial frame, the tuning procedure and block figures: [doc/datasheet.m
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/agolf.toml`
-(`make test` on a clean clone, 2026-12-22). The op-amp is drawn
-(layout/agolf_opamp.tcl, built by `make layout`), so every figure is
-simulated with both op-amps as its **extracted** netlist; the bias, the
-capacitor banks, the switches and the test bus are **schematic** with
-estimated wire loads. signoff's table calls such a run "schematic", because
-not every cell is drawn. Each figure is the worst over the four corners of
-the specification (tt; ss at 1.14 V and 85 C; ss at 1.14 V and -40 C; ff at
-1.32 V and -40 C), unless the row names one corner.
+Every figure below comes from one run of `make test` on a clean clone
+(2026-12-23, commit 13c83e5), which runs `signoff run` on each configuration
+in signoff/. Every leaf cell is drawn (layout/, built by `make layout`): the
+op-amp, the capacitor bank, the bias and the test switch are simulated as
+their **extracted** netlists in every figure, and the parents (biquad, test
+bus, top) are **schematic** with their rppd resistors and estimated wire
+loads. signoff's table marks the rows of the benches with the controller
+(function, function_typical, function_mismatch, cosim_shift) "met on the
+schematic", because those decks hold the kit's sg13g2_buf_1 as its SPICE
+netlist between d_cosim and the pins. Each figure is the worst over the four
+corners of the specification (tt; ss at 1.14 V and 85 C; ss at 1.14 V and
+-40 C; ff at 1.32 V and -40 C), unless the row names one corner.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| cutoff, -3 dB after tuning | 0.97..1.03 MHz | 0.99705 MHz (all corners 0.9971..0.9987) | tt |
+| cutoff, -3 dB after tuning | 0.97..1.03 MHz | 1.0083 MHz (all corners 0.9923..1.0083) | ff_cold |
 | gain at 100 kHz, tuned | 5.5..6.5 dB | 5.913 dB | ff_cold |
-| iip3, two tones of -26 dBV | >= 0 dBV | 16.53 dBV | ss_hot |
+| iip3, two tones of -26 dBV | >= 0 dBV | 16.50 dBV | ss_hot |
 | noise at 200 kHz, input-referred | <= 40 nV/rtHz | 34.79 nV/rtHz | ss_hot, code 31 |
-| rejection at 10 MHz | >= 34 dB | 38.76 dB | ss_cold |
-| pm_int1 (A1's loop) | >= 60 deg | 73.5 deg | ss_cold |
-| pm_int2 (A2's loop) | >= 60 deg | 63.5 deg | ss_cold, code 31, ATB_SEL 2 |
-| pm_cmfb1 (A1's two CM loops) | >= 55 deg | 74.0 deg | ff_cold |
-| pm_cmfb2 (A2's two CM loops) | >= 55 deg | 64.8 deg | ff_cold, code 0, output on the bus |
-| startup, five cases at -40 and 85 C | <= 20 us | 0.98 us | ss, -40 C, from the held zero-current state |
-| idd | <= 2.0 mA | 1.467 mA | tt only |
-| function_typical, the whole IP from power-up with the controller through d_cosim, released by RSTN, -26 dBV at 200 kHz beside a -20 dBV blocker at 10 MHz | 5.5..6.5 dB | 5.935 dB | tt |
-| function, the same at every corner, code from the controller's reset through d_cosim | 5.5..6.5 dB | 5.918 dB | ff_cold |
-| function_mismatch, 20 mismatch samples (own row) | 5.5..6.5 dB | 5.910 dB (5.910..5.979) | tt |
-| cutoff_mismatch, the tester's search in each of 20 samples (own row) | 0.97..1.03 MHz | 0.99224 MHz (0.9922..0.9985) | tt |
-| offset_sigma (stretch) | <= 8 mV | 1.39 mV, sigma of 20 samples | tt |
-| model_agreement, the model's in-band IIP3 less the transistors', magnitude | <= 3 dB | 0.80 dB (model 26.71, transistors 25.92 dBV) | ff_cold; tt 0.02, ss_hot 0.30 |
+| rejection at 10 MHz | >= 34 dB | 38.75 dB | ss_cold |
+| pm_int1 (A1's loop) | >= 60 deg | 72.7 deg | ss_cold |
+| pm_int2 (A2's loop) | >= 60 deg | 63.1 deg | ss_cold, code 31, ATB_SEL 2 |
+| pm_cmfb1 (A1's two CM loops) | >= 55 deg | 71.7 deg | ff_cold |
+| pm_cmfb2 (A2's two CM loops) | >= 55 deg | 62.9 deg | ff_cold, code 0, output on the bus |
+| startup, five cases at -40 and 85 C | <= 20 us | 1.10 us | ss_hot, 85 C, from the held zero-current state |
+| idd | <= 2.0 mA | 1.527 mA | tt only |
+| function_typical, the whole IP from power-up with the controller through d_cosim, released by RSTN, -26 dBV at 200 kHz beside a -20 dBV blocker at 10 MHz | 5.5..6.5 dB | 5.939 dB | tt |
+| function, the same at every corner, code from the controller's reset through d_cosim | 5.5..6.5 dB | 5.919 dB | ff_cold |
+| function_mismatch, 20 mismatch samples (own row) | 5.5..6.5 dB | 5.900 dB (5.900..5.958) | tt |
+| cutoff_mismatch, the tester's search in each of 20 samples (own row) | 0.97..1.03 MHz | 1.0110 MHz (0.9907..1.0110) | tt |
+| offset_sigma (stretch) | <= 8 mV | 1.41 mV, sigma of 20 samples | tt |
+| model_agreement, the model's in-band IIP3 less the transistors', magnitude | <= 3 dB | 0.66 dB (model 26.12, transistors 25.46 dBV) | ff_cold; tt 0.01, ss_hot 0.33 |
 | iip3_oob (stretch), the model, tones at 10 and 20.2 MHz | >= 20 dBV | 29.02 dBV | ss_cold |
-| model_code_step, the model's largest cut-off step between adjacent codes (own row) | <= 3% | 2.874% | ss_cold |
-| cosim_shift, codes 0 and 31 written over the serial port through d_cosim | >= 4.5 dB | 5.627 dB (5.056 less -0.570 dB) | tt only |
+| model_code_step, the model's largest cut-off step between adjacent codes (own row) | <= 3% | 2.995% | ss_cold |
+| cosim_shift, codes 0 and 31 written over the serial port through d_cosim | >= 4.5 dB | 5.719 dB (5.080 less -0.639 dB) | tt only |
 | logic_bench, the controller's testbench with the model | 0 failures | 0 of 131 checks | RTL, Icarus |
 | logic_reset, output bits unknown after reset | 0 | 0 | RTL, Icarus |
 | flow_setup, routed controller, slow and fast, 5% derate | >= 0 ns | 39.87 ns | routed, OpenROAD |
 | flow_hold, the same | >= 0 ns | 0.174 ns | routed, OpenROAD |
 | flow_route, violations left by the router | 0 | 0 | routed, OpenROAD |
 
+The drawn blocks alone, each in its own configuration in the same run:
+
+| configuration | row | limit | worst figure | where |
+|---|---|---|---|---|
+| agolf_opamp | pm_loop, the op-amp in a lossless integrator of the filter at codes 0 and 31, biased by agolf_bias | >= 60 deg | 63.5 deg | ss_cold (IBIAS 6.27 uA) |
+| agolf_opamp | pm_cm_loop, its output CM loop in the same integrator (own row) | >= 55 deg | 66.3 deg | ss_cold |
+| agolf_capbank | switch_rc, largest branch Ron x C over the nominal RC product | <= 1% | 0.554% | ss_cold |
+| agolf_capbank | code_step, each of the 31 steps | 0..3% | 1.48..2.94% | every corner |
+| agolf_capbank | range_low, C(0) over Cnom | <= 0.72 | 0.7161 | tt |
+| agolf_capbank | range_high, C(31) over Cnom | >= 1.35 | 1.3568 | tt |
+| agolf_bias | bias_startup, four cases at -40 and 85 C | <= 20 us | 0.066 us | ss, -40 C, from the held zero-current state |
+| agolf_tgate | tgate_rolloff, the output test path at 1 MHz against 100 kHz (own row) | <= 0.3% | 0.170% | ss_cold |
+
+Each drawn cell is DRC clean and LVS matched: agolf_opamp 28,961 um2,
+agolf_capbank 20,184 um2, agolf_bias 1,805 um2 and agolf_tgate 69 um2.
+
 The model rows are **model** figures, with the model's parameters from block
-runs of the extracted op-amp, the schematic capacitor bank and the resistors
+runs of the extracted op-amp, the extracted capacitor bank and the resistors
 at the same corner. The transistors' figure in model_agreement is the same
-run's two-tone on the filter with the extracted op-amp. At ss_cold, which the
-row does not name, the model reads 23.23 dBV against 18.64 dBV (4.6 dB). The
+run's two-tone on the filter with every leaf extracted. At ss_cold, which the
+row does not name, the model reads 22.45 dBV against 18.93 dBV (3.5 dB). The
 logic rows are from the RTL and the routed controller. The flow's own
 `make lvs` fails as installed on this machine and is not run.
 
@@ -101,23 +120,26 @@ loop broken at CMS-CMI and the first stage's own loop broken at LCS-LCG, and
 both count under its pm_cmfb row. The noise row covers codes 0, 14 and 31.
 The startup cases are a 10 us ramp, a 1 us ramp, a dip to 0.8 V, outputs
 forced to VDD and a start from the bias's held zero-current state. Each
-judges the core current, each op-amp's bias current, the supply current and
-both output common modes.
+judges the core current (V(nr) over a copy of the bias resistor), each
+op-amp's LCS and CMC, the supply current and both output common modes.
 
-The drawn op-amp alone is judged by `signoff run signoff/agolf_opamp.toml`
-(same run): DRC clean, LVS matched, 28,961 um2, and pm_loop (the op-amp in a
-lossless integrator of the filter at codes 0 and 31) at least 68.5 deg at
-ss_cold against 60 deg. Its layout:
+The layouts of the op-amp and of the capacitor bank:
 
 ![agolf_opamp](doc/layout_opamp.png)
 
+![agolf_capbank](doc/layout_capbank.png)
+
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy,
-all caught in the same run: the start-up kick device removed and A1's bias
-pin left open (both fail startup), the output CM loop's lead capacitors
-removed from layout and schematic (fails pm_cmfb2), a capacitor-bank branch
-one unit short (the model's step reaches 4.88% and fails model_code_step), ATB_EN
-decoded without TEST_EN (fails logic_bench, 9 failures), and a missing via on
-LCS in the layout script (fails LVS).
+all caught in the same run. On the filter: A1's bias pin left open (fails
+startup, 1000 us), a capacitor-bank branch one unit short in the layout
+script and the schematic (the model's step reaches 5.16% and fails
+model_code_step) and ATB_EN decoded without TEST_EN (fails logic_bench, 9
+failures). On the op-amp alone: the output CM loop's lead capacitors removed
+from layout and schematic (pm_cm_loop 13.3 deg) and a missing via on LCS
+(fails LVS). On the bank alone: a unit's via missing (fails LVS) and the
+largest switch drawn at a quarter of its width (switch_rc 1.89%). On the bias
+alone: the start-up kick device removed (fails bias_startup at -40 C). The
+whole `.ci/run` took 23 min 46 s on 8 cores.
 
 ## Commands
 

@@ -19,131 +19,122 @@ The last two have their own corners in benches/crossings.toml, which
 includes the locked limits and adds the corners, the library and the benches
 they need. It stays out of signoff/ because CI runs every configuration
 there whole. Each run is `signoff sim CONFIG BENCH --corner C` with the
-configuration above, from the runs of 2026-12-22. The op-amp is extracted
-from its layout (layout/agolf_opamp.tcl, `make layout`) in every figure that
-contains it, and the other blocks are schematic with estimated wire loads.
+configuration above, all from one `make crossings` of 2026-12-23 on commit
+13c83e5. Every leaf cell (op-amp, capacitor bank, bias, test switch) is its
+extracted netlist, and the parents are schematic. The ss_cold figures of the
+blocks are from `make blocks` on the same circuits (commit 4913910), and the
+filter's rows at ss_cold are judged in the signoff run itself (README).
 
 ## Filter rows
 
 The tune bench (benches/tune.py with one ngspice session a search) runs the
 tester's search through the test path and then measures the main path at the
-chosen code. stb and iip3 are the benches of the signoff run. At ss_cold
-these rows are judged in the signoff run itself.
+chosen code. stb and iip3 are the benches of the signoff run.
 
 | figure | ff, 85 C, 1.14 V | ss_bcs_cold | ff_wcs_hot | row |
 |---|---|---|---|---|
 | code chosen | 24 | 26 | 5 | |
-| test-path ratio at that code (dB) | -2.941 | -3.017 | -3.055 | |
-| fc (MHz) | 1.0083 | 0.99969 | 0.99566 | 0.97 to 1.03 |
-| gain at 100 kHz (dB) | 5.913 | 5.911 | 5.940 | 5.5 to 6.5 |
-| rejection at 10 MHz (dB) | 39.90 | 39.14 | 40.39 | >= 34 |
-| pm_int1, worst case (deg) | 75.4 | 71.6 | 69.6 | >= 60 |
-| pm_int2, worst case (deg) | 71.4 | 61.3 | 69.0 | >= 60 |
-| pm_cmfb1, worst case (deg) | 74.4 | 74.8 | 77.1 | >= 55 |
-| pm_cmfb2, worst case (deg) | 67.4 | 65.2 | 69.6 | >= 55 |
-| iip3 (dBV) | 11.97 | 24.13 | 11.45 | >= 0 |
-| lowest op-amp output in the two-tone window (V) | 0.171 | 0.167 | 0.174 | |
+| fc (MHz) | 1.0017 | 0.9922 | 0.9976 | 0.97 to 1.03 |
+| gain at 100 kHz (dB) | 5.914 | 5.910 | 5.940 | 5.5 to 6.5 |
+| rejection at 10 MHz (dB) | 40.00 | 39.23 | 40.35 | >= 34 |
+| pm_int1, worst case (deg) | 75.4 | 70.5 | 69.7 | >= 60 |
+| pm_int2, worst case (deg) | 71.5 | 60.6 | 69.1 | >= 60 |
+| pm_cmfb1, worst case (deg) | 72.3 | 71.6 | 74.9 | >= 55 |
+| pm_cmfb2, worst case (deg) | 65.5 | 62.8 | 67.5 | >= 55 |
+| iip3 (dBV) | 12.87 | 24.37 | 12.42 | >= 0 |
+| lowest op-amp output in the two-tone window (V) | 0.170 | 0.168 | 0.173 | |
+| supply current of the IP (mA) | 2.86 | 0.71 | 2.54 | 2.0 at tt only |
 
-Every figure holds its row. iip3 at ss_bcs_cold first gave no figure with
-the extracted op-amp, because ngspice stopped at 2.18 us with the timestep
-too small at the probe between A2's LCS and LCG. The iip3 deck now holds its
-logic pins from the operating point and runs with abstol 1e-13 A
-(doc/design-notes.md), and the three iip3 figures above are from that deck,
-rerun on 2026-12-22.
+Every figure holds its row. pm_int2 at ss_bcs_cold is 60.6 deg, 0.6 deg above
+its row, the least margin of any row at any crossing. With the same slow
+transistors the fastest passives need the largest code (26), so A2 carries
+the least capacitance with the weakest op-amp. Each stb figure is the worst
+over codes 0 and 31, normal mode and test mode with ATB_SEL 0 to 3, and the
+op-amps' first-stage CM loops are counted under pm_cmfb1 and pm_cmfb2. No
+operating point fell back to ngspice's transient solution.
 
 The code range has five codes to spare at each end. The lowest R and C
-(ss_bcs_cold) need code 26, as at ff_cold, and the highest (ff_wcs_hot) need
-code 5, as at ss_hot. At ff, 85 C and 1.14 V the search kept code 24
-(-2.941 dB) over code 25 (-3.093 dB), so fc is 0.8% high. signoff/agolf.toml
-also holds the cut-off over 20 mismatch samples, so that run tuned each
-sample too, with codes 24 and 25 and fc from 0.9925 to 1.0089 MHz.
+(ss_bcs_cold) need code 26, and the highest (ff_wcs_hot) need code 5. At
+ff, 85 C and 1.14 V the search kept code 24 (-3.001 dB) over codes 23
+(-2.852 dB) and 25 (-3.157 dB).
 
-Each stb figure is the worst over codes 0 and 31, normal mode and test mode
-with ATB_SEL 0 to 3, and the op-amps' first-stage CM loops are counted under
-pm_cmfb1 and pm_cmfb2. pm_int2 at ss_bcs_cold is 61.3 deg at code 31 with
-ATB_SEL = 2, only 1.3 deg above its row. No operating point fell back to
-ngspice's transient solution. iip3 at fast and hot is about 5 dB under its
-ss_hot figure in the signoff run (16.53 dBV, extracted op-amp), and that is also
-where the op-amp loses the most gain at the swing edge (below).
+At fast and hot the IP draws 2.5 to 2.9 mA, because the second stage's
+current has no reference to the bias and each op-amp takes 1.26 to 1.42 mA
+there (below). The supply row holds only at typical, where the IP draws
+1.53 mA.
 
 ## Op-amp (blk_opamp)
 
 | figure | ss_cold | ff, 85 C, 1.14 V | ss_bcs_cold | ff_wcs_hot | planned |
 |---|---|---|---|---|---|
-| output CM (V) | 0.297 | 0.300 | 0.297 | 0.301 | |
-| DC gain (dB) | 61.6 | 58.5 | 61.2 | 58.7 | >= 60 |
-| GBW, loaded (MHz) | 97 | 79 | 87 | 96 | >= 50 |
-| differential loop PM, worst case (deg) | 69.4 | 81.5 | 63.6 | 82.7 | |
-| input noise at 200 kHz (nV/rtHz) | 6.69 | 9.09 | 6.69 | 9.06 | |
-| gain drop at 0.15 V out (dB) | -0.03 | 4.30 | -0.03 | 5.03 | |
-| supply current (uA) | 405 | 989 | 405 | 1067 | |
+| IBIAS from agolf_bias (uA) | 6.27 | 14.23 | 8.01 | 11.90 | |
+| output CM (V) | 0.298 | 0.299 | 0.298 | 0.300 | |
+| DC gain (dB) | 58.6 | 58.3 | 59.8 | 58.8 | >= 60 |
+| GBW, loaded (MHz) | 42 | 149 | 62 | 141 | >= 50 |
+| differential loop PM, worst case (deg) | 64.3 | 68.5 | 59.7 | 68.2 | |
+| input noise at 200 kHz (nV/rtHz) | 7.40 | 8.39 | 6.99 | 8.70 | |
+| gain drop at 0.15 V out (dB) | -1.25 | 5.97 | -0.39 | 5.54 | |
+| supply current (uA) | 250 | 1417 | 345 | 1259 | |
 
-The op-amp keeps its output common mode at every crossing. With the same
-slow transistors, the fastest passives (ss_bcs_cold) give a worst
-differential margin of 63.6 deg against 69.4 deg at ss_cold, and in the
-filter pm_int2 falls to 61.3 deg. At fast and hot the DC gain is 58.5 and
-58.7 dB, under the 60 dB planned, and the gain falls 4.3 to 5.0 dB at the
-swing edge. No row reads either figure, and the rows that depend on them
-(gain, cutoff and iip3) are met there.
+The op-amp keeps its output common mode at every crossing. At ss_bcs_cold
+the op-amp alone in blk_opamp has a worst differential margin of 59.7 deg,
+and in the filter pm_int2 is 60.6 deg there.
 
 ## Offset with mismatch (offset)
 
 The second stage's current is largest at fast and hot with a low supply,
-where the output CM device carries its smallest share of the load current
-(24% in a schematic run of the op-amp at its own bias). We run the offset
-bench there over 20 mismatch samples with
-`signoff sim signoff/agolf.toml offset --corner ff_cold --at temp=85 --at vdd=1.14 --samples 20 -j 2`
-(run of 2026-12-23 at commit 6d8e2d3, extracted op-amp, the other blocks
-schematic).
+where the output CM device carries its smallest share of the load current.
+We run the offset bench there over 20 mismatch samples with
+`signoff sim signoff/agolf.toml offset --corner ff_cold --at temp=85 --at vdd=1.14 --samples 20 -j 2`.
 
 | figure | ff, 85 C, 1.14 V | row |
 |---|---|---|
-| output offset sigma, 20 samples (mV) | 1.27 | at most 8 (stretch) |
-| output offset, least and greatest sample (mV) | -1.78, 2.35 | |
-| output common mode, least and greatest sample (V) | 0.2958, 0.3043 | |
+| output offset sigma, 20 samples (mV) | 1.35 | at most 8 (stretch) |
+| output offset, least and greatest sample (mV) | -1.98, 3.29 | |
 
-Every sample keeps its output common mode within 4.3 mV of VCM, so the CM
-device stays in control with mismatch at the crossing.
-
-## Bias (blk_bias)
+## Bias (bench bias)
 
 | figure | ss_cold | ff, 85 C, 1.14 V | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|
-| IB1 = IB2 (uA) | 6.26 | 14.23 | 8.04 | 11.85 |
-| supply current (uA) | 25.4 | 57.1 | 32.6 | 47.5 |
-| settling from the zero-current state (us) | 0.09 | 0.11 | 0.07 | 0.10 |
+| IB1 = IB2 (uA) | 6.27 | 14.23 | 8.01 | 11.90 |
+| supply current (uA) | 25.5 | 57.1 | 32.5 | 47.7 |
+| settling from the zero-current state (us) | 0.066 | 0.056 | 0.066 | 0.063 |
 | settling after the ramps and the dip (us) | 0 | 0 | 0 | 0 |
 
-## Capacitor bank (blk_capbank)
+## Capacitor bank (bench capbank)
 
 | figure | ss_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|
-| codes 0 and 31 against Cnom | 0.792, 1.484 | 0.648, 1.215 | 0.792, 1.485 |
-| largest step (%) | 2.82 | 2.82 | 2.82 |
-| C rises with every code step (c_rises) | 1 | 1 | 1 |
-| largest Ron x C of a branch (ns) | 0.82 | 0.67 | 0.37 |
+| codes 0 and 31 against Cnom | 0.786, 1.490 | 0.646, 1.223 | 0.786, 1.491 |
+| largest step (%) | 2.938 | 2.937 | 2.938 |
+| largest Ron x C of a branch over 159.2 ns (%) | 0.554 | 0.460 | 0.249 |
 
-The switch bound is 1.59 ns. It binds at ss_cold, with the largest
-capacitors and the weakest switches.
+The switch bound is 1%. It binds at ss_cold, with the largest capacitors and
+the weakest switches.
 
-## Test switches and bus (blk_tgate)
+## Test switch and bus (bench tgate)
 
 | figure | ss_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|
 | tgate Ron at 0.30 V (ohm) | 385 | 385 | 189 |
 | tgate Ron, worst over the rail (kohm) | 17.1 | 17.1 | 1.05 |
-| output path bandwidth into the tester (MHz) | 17.0 | 18.9 | 21.4 |
+| output path bandwidth into the tester (MHz) | 17.1 | 18.9 | 21.4 |
 | roll-off at 1 MHz (%) | 0.17 | 0.14 | 0.11 |
 | ATBP / CMS, ATBN / CMC | 0.797, 0.445 | 0.827, 0.495 | 0.794, 0.441 |
 | leakage from OUTP into the open bus (nA) | 0.0001 | 0.0001 | 3.3 |
 
 ## Misses
 
-- The op-amp's DC gain is 58.5 dB at ff, 85 C, 1.14 V and 58.7 dB at
-  ff_wcs_hot, against 60 dB planned. This is not a row.
-- The op-amp's gain drop at 0.15 V out is 4.3 and 5.0 dB there, against
-  2.4 dB at ss_hot, the worst judged corner. This is not a row, and iip3 is
-  11.97 and 11.45 dBV there.
+None of these is a row.
 
-pm_int2 at ss_bcs_cold (61.3 deg) is met, with the least margin of any row
-at any crossing.
+- The op-amp alone in blk_opamp has a differential margin of 59.7 deg at
+  ss_bcs_cold, under the 60 deg that pm_loop asks of it at the four corners.
+  In the filter at the same crossing pm_int2 holds at 60.6 deg.
+- The op-amp's DC gain is 58.3 to 59.8 dB at every crossing against 60 dB
+  planned, and its GBW at ss_cold is 42 MHz against 50 MHz planned.
+- The op-amp's gain drop at 0.15 V out is 6.0 and 5.5 dB at fast and hot,
+  against 2.6 dB at ss_hot, the worst judged corner, and iip3 is 12.87 and
+  12.42 dBV there.
+- The IP draws 2.86 mA at ff, 85 C and 1.14 V and 2.54 mA at ff_wcs_hot.
+  The supply row holds at typical only, and the second stage's current is not
+  yet set by a ratio to the bias.

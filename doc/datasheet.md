@@ -8,15 +8,15 @@ from 1.14 to 1.32 V and -40 to 85 C. A test mode lets the production tester
 put a tone on the input and read the output, or either op-amp's common-mode
 nodes, on an analog test bus.
 
-The op-amp is drawn, and every figure with an op-amp in it comes from its
-extracted netlist (layout/agolf_opamp.tcl, built by `make layout`) unless it
-is marked schematic. The other blocks are schematic with estimated wire
-loads. The rows of the specification are judged by
-`signoff run signoff/agolf.toml` (`make test`), and the README gives their
-worst figures. The block figures come from `make blocks` (run of
-2026-12-22), which runs
-`signoff sim signoff/agolf.toml blk_opamp blk_opamp_cm blk_bias blk_capbank blk_tgate blk_atb --corner C`
-at each corner:
+Every leaf cell is drawn (layout/, built by `make layout`): the op-amp, the
+capacitor bank, the bias and the test switch. Every figure here comes from
+their extracted netlists, with the parents (biquad, test bus, top) schematic
+with their rppd resistors and estimated wire loads. The rows of the
+specification are judged by `signoff run signoff/agolf.toml` (`make test`),
+and the README gives their worst figures. The block figures come from
+`make blocks` (run of 2026-12-23, commit 4913910), which runs the op-amp's
+and the test bus's benches of signoff/agolf.toml and the benches capbank,
+bias and tgate of the blocks' own configurations at each corner:
 
 | corner | process | VDD | temperature | R and C |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ at each corner:
 | INP, INN | in | differential input at 0.30 V common mode, 5 kohm (Rin) to A1's virtual ground |
 | OUTP, OUTN | out | differential output at 0.30 V common mode, for a next stage of 10 kohm to its virtual ground and 1 pF |
 | VCM | in | 0.30 V reference for both common-mode loops, and INN's level in test mode |
-| D0..D4 | in | tuning code at VDD levels with D0 the LSB, C = 11.46 pF + code x 0.3235 pF at typical (a larger code gives a lower cut-off) |
+| D0..D4 | in | tuning code at VDD levels with D0 the LSB, C from 11.40 pF at code 0 to 21.59 pF at code 31 at typical, 0.329 pF a code on average (a larger code gives a lower cut-off) |
 | TEST_EN | in | 1 connects TONE to INP and VCM to INN through a tgate each |
 | TONE | in | the tester's tone, on a pad (2 pF) |
 | ATB_EN0..2 | in | one-hot test-bus select, all 0 in normal use (table below) |
@@ -108,20 +108,21 @@ A tester that wants to check the common-mode loops writes 0xC0 + code (A1)
 or 0xE0 + code (A2) and reads CMS and CMC on the bus through the dividers in
 the test-bus table. The last frame must always be 0x00 + code.
 
-Codes chosen by the tune bench in the signoff run of the README (extracted
-op-amp), with the main path measured at that code in normal mode:
+Codes chosen by the tune bench in the signoff run of the README (every leaf
+extracted), with the main path measured at that code in normal mode:
 
 | corner | code | fc | gain at 100 kHz | rejection at 10 MHz |
 |---|---|---|---|---|
-| tt | 14 | 0.99705 MHz | 5.930 dB | 39.98 dB |
-| ss_hot | 5 | 0.99735 MHz | 5.942 dB | 40.06 dB |
-| ss_cold | 6 | 0.99823 MHz | 5.938 dB | 38.76 dB |
-| ff_cold | 26 | 0.99873 MHz | 5.913 dB | 39.89 dB |
+| tt | 14 | 0.99232 MHz | 5.929 dB | 40.05 dB |
+| ss_hot | 5 | 0.99915 MHz | 5.942 dB | 40.03 dB |
+| ss_cold | 6 | 0.99902 MHz | 5.937 dB | 38.75 dB |
+| ff_cold | 25 | 1.00825 MHz | 5.913 dB | 39.73 dB |
 
-Over 20 mismatch samples at tt, each tuned by its own search, every sample
-chose code 14 and fc lay between 0.9922 and 0.9985 MHz (same run).
+Over 20 mismatch samples at tt, each tuned by its own search, 16 samples
+chose code 14 and 4 code 13, and fc lay between 0.9907 and 1.0110 MHz (same
+run).
 
-The test path's own roll-off at 1 MHz is 0.07 to 0.17% (blk_tgate below),
+The test path's own roll-off at 1 MHz is 0.07 to 0.17% (bench tgate below),
 inside the 0.3% share of the cut-off budget. The rppd drift over temperature
 after a trim at 27 C (about 1.1% either way over -40 to 85 C, estimated) is
 not a row and is not simulated.
@@ -131,90 +132,107 @@ not a row and is not simulated.
 
 Every row of the specification, with its worst figure over the corners it
 names, from one run of `signoff run signoff/agolf.toml` (`make test` on a
-clean clone, 2026-12-22). "Extracted" means the filter on transistors with
-both op-amps as the drawn op-amp's extracted netlist and the other blocks
-schematic. "Model" means rtl/agolf_model.sv with its parameters from block
-runs at that corner. The logic rows are from the RTL in Icarus and from the
-routed controller.
+clean clone, 2026-12-23, commit 13c83e5). "Extracted" means the filter on
+transistors with every leaf cell (op-amp, capacitor bank, bias, test switch)
+as its extracted netlist and the parents schematic. "Model" means
+rtl/agolf_model.sv with its parameters from block runs at that corner. The
+logic rows are from the RTL in Icarus and from the routed controller.
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| cutoff, -3 dB after tuning | 0.97..1.03 MHz | 0.99705 MHz | tt | extracted |
+| cutoff, -3 dB after tuning | 0.97..1.03 MHz | 1.0083 MHz | ff_cold | extracted |
 | gain at 100 kHz | 5.5..6.5 dB | 5.913 dB | ff_cold | extracted |
-| iip3, in band | >= 0 dBV | 16.53 dBV | ss_hot | extracted |
+| iip3, in band | >= 0 dBV | 16.50 dBV | ss_hot | extracted |
 | noise at 200 kHz, input-referred | <= 40 nV/rtHz | 34.79 nV/rtHz | ss_hot, code 31 | extracted, .noise |
-| rejection at 10 MHz | >= 34 dB | 38.76 dB | ss_cold | extracted |
-| pm_int1 | >= 60 deg | 73.5 deg | ss_cold | extracted |
-| pm_int2 | >= 60 deg | 63.5 deg | ss_cold, code 31, ATB_SEL 2 | extracted |
-| pm_cmfb1 | >= 55 deg | 74.0 deg | ff_cold | extracted |
-| pm_cmfb2 | >= 55 deg | 64.8 deg | ff_cold | extracted |
-| startup, at -40 and 85 C | <= 20 us | 0.98 us | ss, -40 C | extracted |
-| idd | <= 2.0 mA | 1.467 mA | tt | extracted |
-| function_typical | 5.5..6.5 dB | 5.935 dB | tt | extracted, controller through d_cosim |
-| function | 5.5..6.5 dB | 5.918 dB | ff_cold | extracted, controller through d_cosim |
+| rejection at 10 MHz | >= 34 dB | 38.75 dB | ss_cold | extracted |
+| pm_int1 | >= 60 deg | 72.7 deg | ss_cold | extracted |
+| pm_int2 | >= 60 deg | 63.1 deg | ss_cold, code 31, ATB_SEL 2 | extracted |
+| pm_cmfb1 | >= 55 deg | 71.7 deg | ff_cold | extracted |
+| pm_cmfb2 | >= 55 deg | 62.9 deg | ff_cold, code 0, ATB_SEL 1 | extracted |
+| startup, at -40 and 85 C | <= 20 us | 1.10 us | ss_hot, 85 C | extracted |
+| idd | <= 2.0 mA | 1.527 mA | tt | extracted |
+| function_typical | 5.5..6.5 dB | 5.939 dB | tt | extracted, controller through d_cosim |
+| function | 5.5..6.5 dB | 5.919 dB | ff_cold | extracted, controller through d_cosim |
 | iip3_oob (stretch) | >= 20 dBV | 29.02 dBV | ss_cold | model |
-| offset_sigma (stretch) | <= 8 mV | 1.39 mV | tt, 20 samples | extracted |
-| model_agreement | <= 3 dB | 0.80 dB | ff_cold | model against extracted |
-| cosim_shift | >= 4.5 dB | 5.63 dB | tt | extracted, controller through d_cosim |
+| offset_sigma (stretch) | <= 8 mV | 1.41 mV | tt, 20 samples | extracted |
+| model_agreement | <= 3 dB | 0.66 dB | ff_cold | model against extracted |
+| cosim_shift | >= 4.5 dB | 5.72 dB | tt | extracted, controller through d_cosim |
 | logic_bench | 0 failures | 0 in 131 checks | | RTL |
 | logic_reset | 0 unknown bits | 0 | | RTL |
 | flow_setup | >= 0 ns | 39.87 ns | slow and fast, 5% derate | routed |
 | flow_hold | >= 0 ns | 0.174 ns | slow and fast, 5% derate | routed |
 | flow_route | 0 violations | 0 | | routed |
 
-The project adds its own rows in the same run: function_mismatch (5.910 dB
-at worst over 20 samples at tt), cutoff_mismatch (0.99224 MHz at worst over
+The project adds its own rows in the same run: function_mismatch (5.900 dB
+at worst over 20 samples at tt), cutoff_mismatch (1.0110 MHz at worst over
 20 samples, each tuned by its own search) and model_code_step (the model's
-largest cut-off step between adjacent codes, 2.874% at ss_cold against 3%).
+largest cut-off step between adjacent codes, 2.995% at ss_cold against 3%).
+The blocks alone are judged in their own configurations in the same
+`make test`:
+
+| block | row | limit | worst | corner |
+|---|---|---|---|---|
+| op-amp | pm_loop | >= 60 deg | 63.5 deg | ss_cold |
+| op-amp | pm_cm_loop (own row) | >= 55 deg | 66.3 deg | ss_cold |
+| capacitor bank | switch_rc | <= 1% | 0.554% | ss_cold |
+| capacitor bank | code_step | 0..3% | 2.938% | ss_hot |
+| capacitor bank | range_low | <= 0.72 | 0.7161 | tt |
+| capacitor bank | range_high | >= 1.35 | 1.3568 | tt |
+| bias | bias_startup | <= 20 us | 0.066 us | ss, -40 C |
+| test switch | tgate_rolloff (own row) | <= 0.3% | 0.170% | ss_cold |
 
 The model against the transistors, in-band IIP3 at code 14 (same run):
 
 | corner | model | transistors | difference |
 |---|---|---|---|
-| tt | 21.01 dBV | 21.03 dBV | 0.02 dB |
-| ss_hot | 16.23 dBV | 16.53 dBV | 0.30 dB |
-| ff_cold | 26.71 dBV | 25.92 dBV | 0.80 dB |
-| ss_cold (not judged) | 23.23 dBV | 18.64 dBV | 4.59 dB |
+| tt | 20.72 dBV | 20.71 dBV | 0.01 dB |
+| ss_hot | 16.18 dBV | 16.50 dBV | 0.33 dB |
+| ff_cold | 26.12 dBV | 25.46 dBV | 0.66 dB |
+| ss_cold (not judged) | 22.45 dBV | 18.93 dBV | 3.52 dB |
 
-At ss_cold the model is 4.6 dB optimistic. We use the model for records out
+At ss_cold the model is 3.5 dB optimistic. We use the model for records out
 of band and for the code sweep, and the transistors for every in-band row.
 
 The controller moves the filter as written (bench cosim, tt, extracted). Over
 the serial port it writes code 0, code 31, the test mode with the output on
 the bus, and normal mode again, while a 1 MHz tone runs. The 1 MHz gain is
-5.056 dB at code 0 and -0.570 dB at code 31, and both op-amps' output common
-modes stay at 0.2987 V (VCM 0.30 V) in every state.
+5.080 dB at code 0 and -0.639 dB at code 31, and both op-amps' output common
+modes stay at 0.2989 V (VCM 0.30 V) in every state.
 
 ### Curves
 
-Response at typical for codes 0, 14 and 31 (bench response at tt,
-extracted, `make plots`):
+The curves come from runs of 2026-12-23 at commit 4913910, with every leaf
+cell extracted (`make plots`, `make model-plot`, `make layout-plot`).
+
+Response at typical for codes 0, 14 and 31 (bench response at tt):
 
 ![response](response_tt.png)
 
-Input-referred noise at code 14 (bench response at tt, extracted, .noise,
-`make plots`):
+Input-referred noise at code 14 (bench response at tt, .noise):
 
 ![noise](noise_tt.png)
 
 Output spectrum for two tones of -26 dBV at 300 and 500 kHz (bench iip3 at
-tt, extracted, `make plots`):
+tt):
 
 ![two tones](twotone_tt.png)
 
-The model against the transistors for the same two tones (bench model at tt,
-`make model-plot`):
+The model against the transistors for the same two tones (bench model at
+tt):
 
 ![model](model_vs_transistors.png)
 
-The drawn op-amp (layout/agolf_opamp.tcl, `make layout-plot`):
+The drawn op-amp (layout/agolf_opamp.tcl) and capacitor bank
+(layout/agolf_capbank.tcl):
 
-![layout](layout_opamp.png)
+![op-amp layout](layout_opamp.png)
+
+![capacitor bank layout](layout_capbank.png)
 
 ## Test bus
 
 With ATB_SEL = 1 the output reaches the pads through 0.5 kohm of rppd and a
-tgate into the tester's 10 pF and 1 Mohm (blk_tgate):
+tgate into the tester's 10 pF and 1 Mohm (bench tgate):
 
 | corner | -3 dB bandwidth | roll-off at 1 MHz against 100 kHz |
 |---|---|---|
@@ -225,7 +243,7 @@ tgate into the tester's 10 pF and 1 Mohm (blk_tgate):
 
 With ATB_SEL = 2 or 3 the tester reads an op-amp's CMS and CMC at DC through
 the series rppd into its 1 Mohm. The pad voltage is the node's voltage times
-the divider below (blk_tgate):
+the divider below (bench tgate):
 
 | corner | ATBP / CMS | ATBN / CMC | tgate Ron at 0.30 V |
 |---|---|---|---|
@@ -239,33 +257,40 @@ node inside a common-mode loop. The tester's 1 Mohm still draws about
 0.24 uA from CMS, and that current flows from the outputs through the two
 100 kohm averaging resistors. While CMS is read, the loop holds CMS itself
 within 0.9 mV of its open-bus value and the op-amp's output common mode
-rises by 11.6 to 13.9 mV. The readout is therefore the loaded CMS, which looks
+rises by 11.7 to 13.9 mV. The readout is therefore the loaded CMS, which looks
 healthy, and not the outputs. The other op-amp moves by less than 0.04 mV.
 The table compares TEST_EN = 1 at code 14 with the bus open and with the
-op-amp on the bus, with the extracted op-amp
-(`signoff sim signoff/agolf.toml blk_atb --corner C`, run
-of 2026-12-22):
+op-amp on the bus (bench blk_atb in `make blocks`):
 
 | corner | A1 output CM, bus open | A1 output CM, ATB_SEL = 2 | A1 shift | A2 shift, ATB_SEL = 3 | loaded CMS1 | ATBP |
 |---|---|---|---|---|---|---|
-| tt | 0.2987 V | 0.3115 V | 12.8 mV | 12.8 mV | 0.2995 V | 0.2426 V |
+| tt | 0.2989 V | 0.3117 V | 12.8 mV | 12.8 mV | 0.2997 V | 0.2428 V |
 | ss_hot | 0.2981 V | 0.3120 V | 13.9 mV | 13.9 mV | 0.2990 V | 0.2372 V |
-| ss_cold | 0.2970 V | 0.3106 V | 13.5 mV | 13.4 mV | 0.2978 V | 0.2372 V |
-| ff_cold | 0.2992 V | 0.3108 V | 11.7 mV | 11.6 mV | 0.2999 V | 0.2481 V |
-
-With the schematic op-amp and its estimated wire loads the same bench gave
-12.7 mV at tt, 13.9 mV at ss_hot, 13.5 mV at ss_cold and 11.6 mV at ff_cold
-for A1.
+| ss_cold | 0.2980 V | 0.3117 V | 13.8 mV | 13.7 mV | 0.2989 V | 0.2381 V |
+| ff_cold | 0.2995 V | 0.3112 V | 11.7 mV | 11.7 mV | 0.3002 V | 0.2484 V |
 
 ## Supply current
 
-The IP draws 1.467 mA at typical (idd bench in the signoff run of the
-README, extracted op-amp, a transient from power-up at code 14, limit
-2.0 mA). Each
-op-amp draws 718 uA at tt in blk_opamp (706 uA at ss_hot, 405 uA at ss_cold,
-722 uA at ff_cold), and the bias block 40.5 uA.
+The IP draws 1.527 mA at typical (idd bench in the signoff run of the
+README, a transient from power-up at code 14, limit 2.0 mA). Each op-amp
+draws 753 uA at tt in blk_opamp (753 uA at ss_hot, 250 uA at ss_cold,
+733 uA at ff_cold), biased by agolf_bias, and the bias block 31 uA at tt
+and -40 C and 50 uA at 85 C (bench bias).
 
 ## Blocks
+
+Each drawn cell is DRC clean and LVS matched in its own configuration
+(same run as the README):
+
+| cell | area | wiring capacitance extracted | instances in the IP |
+|---|---|---|---|
+| agolf_opamp | 28,961 um2 | 1,231 fF | 2 |
+| agolf_capbank | 20,184 um2 (215 x 94 um) | 624 fF | 4 |
+| agolf_bias | 1,805 um2 | 108 fF | 1 |
+| agolf_tgate | 69 um2 | 7 fF | 8 |
+
+The leaf cells of one filter take 0.141 mm2, before the biquad's resistors
+and the wiring between the blocks are drawn.
 
 ### Op-amp (blk_opamp, blk_opamp_cm)
 
@@ -273,53 +298,60 @@ In blk_opamp the op-amp is an integrator with A2's loads. It has 10 kohm
 input resistors, a 16 pF integrating capacitor (11.5 and 21.5 pF for codes 0
 and 31) and a 100 kohm DC path, and it drives R3, the next stage and, in test
 mode, the tester. blk_opamp_cm breaks the output CM loop at CMS-CMI, and its
-first-stage CM loop is closed at LCS-LCG in both benches. The figures are
-from the extracted op-amp. The schematic with its estimated wire loads gave
-the same DC gain, noise, swing and current, a GBW 4 to 11 MHz higher,
-differential margins 2.4 to 3.3 deg higher and output CM margins about 1 deg
-higher.
+first-stage CM loop is closed at LCS-LCG in both benches. Both take IBIAS
+from agolf_bias, as the IP does (6.27 uA at ss_cold, 10.06 to 10.32 uA at
+tt and ss_hot, 9.58 uA at ff_cold).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | planned |
 |---|---|---|---|---|---|
-| DC gain (dB) | 61.2 | 59.1 | 61.6 | 62.7 | >= 60 |
-| GBW, loaded (MHz) | 94 | 71 | 97 | 130 | >= 50 |
-| differential loop PM, worst case (deg) | 77.2 | 83.8 | 69.4 | 67.5 | |
-| output CM loop PM, worst case (deg) | 65.9 | 66.5 | 66.4 | 65.7 | |
-| input noise at 200 kHz, differential (nV/rtHz) | 8.01 | 9.38 | 6.69 | 6.44 | <= 10.4 at ss_hot |
-| input noise at 2 kHz (nV/rtHz) | 53.3 | 61.3 | 47.0 | 44.0 | |
-| lowest output at the swing edge (V) | 0.150 | 0.150 | 0.148 | 0.150 | |
-| gain drop at 0.15 V out (dB) | 1.27 | 2.42 | -0.03 | 0.46 | |
-| outputs with CMS at VDD (V) | 0.031 | 0.042 | 0.015 | 0.022 | pulled down |
-| tail Vsd with the input CM at 0.38 V (V) | 0.46 | 0.40 | 0.32 | 0.59 | >= 0.15 |
-| supply current (uA) | 718 | 706 | 405 | 722 | <= 800 |
+| DC gain (dB) | 61.2 | 59.2 | 58.6 | 62.5 | >= 60 |
+| GBW, loaded (MHz) | 95 | 76 | 42 | 120 | >= 50 |
+| differential loop PM, worst case (deg) | 77.1 | 83.1 | 64.3 | 69.1 | |
+| output CM loop PM, worst case (deg) | 64.4 | 64.9 | 61.6 | 64.2 | |
+| input noise at 200 kHz, differential (nV/rtHz) | 8.00 | 9.31 | 7.40 | 6.50 | <= 10.4 at ss_hot |
+| input noise at 2 kHz (nV/rtHz) | 53.3 | 61.3 | 47.2 | 44.0 | |
+| lowest output at the swing edge (V) | 0.150 | 0.150 | 0.149 | 0.151 | |
+| gain drop at 0.15 V out (dB) | 1.35 | 2.57 | -1.25 | 0.46 | |
+| outputs with CMS at VDD (V) | 0.032 | 0.043 | 0.011 | 0.022 | pulled down |
+| tail Vsd with the input CM at 0.38 V (V) | 0.46 | 0.40 | 0.33 | 0.59 | >= 0.15 |
+| supply current (uA) | 753 | 753 | 250 | 733 | <= 800 |
 
-The DC gain at ss_hot is 59.1 dB, under the 60 dB planned. No row reads DC
-gain, and the rows it affects at ss_hot (gain, cutoff and iip3) are met.
-The drivers' overdrive is 0.072 V at tt, above the 0.05 to 0.06 V first
-planned, and iip3 at ss_hot is 16.53 dBV (signoff run of the README,
-extracted op-amp).
+The DC gain is 59.2 dB at ss_hot and 58.6 dB at ss_cold, under the 60 dB
+planned, and the GBW at ss_cold is 42 MHz, under the 50 MHz planned, because
+the bias gives 6.27 uA there. No row reads DC gain or GBW, and the rows they
+affect at those corners (gain, cutoff, rejection, iip3 and the integrator
+margins) are met. The drivers' overdrive is 0.072 V at tt, above the 0.05 to
+0.06 V first planned, and iip3 at ss_hot is 16.50 dBV (signoff run of the
+README).
 
-### Bias (blk_bias)
+### Bias (bench bias)
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| IB1 = IB2 (uA) | 10.05 | 10.27 | 6.26 | 9.62 |
-| supply current (uA) | 40.5 | 41.4 | 25.4 | 38.8 |
-| settling from the zero-current state (us) | 0.08 | 0.13 | 0.09 | 0.05 |
-
-### Capacitor bank (blk_capbank)
+The bench loads each output with the op-amp's own bias diode and runs at
+-40 and 85 C at each corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| C at code 0 (pF) | 11.46 | 12.61 | 12.60 | 10.31 |
-| C at code 14 (pF) | 15.99 | 17.58 | 17.58 | 14.39 |
-| C at code 31 (pF) | 21.49 | 23.63 | 23.62 | 19.34 |
-| codes 0 and 31 against Cnom = 15.92 pF | 0.720, 1.350 | 0.792, 1.485 | 0.792, 1.484 | 0.648, 1.215 |
-| largest step (%) | 2.82 | 2.82 | 2.82 | 2.82 |
-| C rises with every code step (c_rises) | 1 | 1 | 1 | 1 |
-| largest Ron x C of a branch (ns) | 0.46 | 0.77 | 0.82 | 0.26 |
+| IB1 = IB2 at -40 C (uA) | 7.69 | 6.27 | 6.27 | 9.58 |
+| IB1 = IB2 at 85 C (uA) | 12.42 | 10.32 | 10.32 | 15.26 |
+| supply current at -40 and 85 C (uA) | 31.1, 49.9 | 25.5, 41.6 | 25.5, 41.6 | 38.6, 61.2 |
+| settling from the zero-current state at -40 and 85 C (us) | 0.061, 0.065 | 0.066, 0.065 | 0.066, 0.065 | 0.057, 0.057 |
 
-The switch bound is 1.59 ns at ss_cold, 1% of the nominal RC.
+ss_hot and ss_cold differ only in temperature, so at the same temperature
+they read the same.
+
+### Capacitor bank (bench capbank)
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| C at code 0 (pF) | 11.40 | 12.52 | 12.51 | 10.28 |
+| C at code 14 (pF) | 16.06 | 17.64 | 17.63 | 14.48 |
+| C at code 31 (pF) | 21.59 | 23.73 | 23.72 | 19.46 |
+| codes 0 and 31 against Cnom = 15.92 pF | 0.716, 1.357 | 0.786, 1.491 | 0.786, 1.490 | 0.646, 1.223 |
+| steps from code to code (%) | 1.48..2.94 | 1.49..2.94 | 1.49..2.94 | 1.48..2.94 |
+| largest Ron x C of a branch over 159.2 ns (%) | 0.315 | 0.522 | 0.554 | 0.181 |
+
+The switch bound is 1%, 1.59 ns, at ss_cold. The largest step is the first,
+one unit over C(0).
 
 ## Crossings
 

@@ -131,19 +131,17 @@ Figures here are from the extracted layout (capbank and model_codes,
   the corners, so it is caught by a bench of about 20 s a corner instead of
   stb. No row reads pm_lcm_deg.
 
-The extracted op-amp with the schematic bias gives, worst of codes 0 and 31
-(`signoff run signoff/agolf_opamp.toml`, run of 2026-12-23 at commit
-cbbf9bb):
+The extracted op-amp with the drawn and extracted bias gives, worst of codes
+0 and 31 (`signoff run signoff/agolf_opamp.toml`, run of 2026-12-23 at commit
+e0d17be; the schematic bias at commit cbbf9bb gave the same margins to
+0.1 deg):
 
 | corner | IBIAS (uA) | op-amp supply (uA) | loop crossing (MHz) | pm_loop (deg) | pm_cm_loop (deg) | first-stage CM loop (deg) |
 |---|---|---|---|---|---|---|
-| tt | 10.06 | 754 | 94 to 99 | 77.1 | 68.5 | 96.9 |
-| ss_hot | 10.28 | 751 | 76 to 80 | 82.2 | 69.9 | 96.0 |
+| tt | 10.06 | 753 | 94 to 99 | 77.1 | 68.4 | 96.9 |
+| ss_hot | 10.32 | 754 | 76 to 80 | 82.1 | 69.9 | 96.0 |
 | ss_cold | 6.27 | 250 | 42 to 43 | 63.5 | 66.3 | 95.9 |
-| ff_cold | 9.63 | 737 | 117 to 124 | 70.1 | 66.8 | 98.0 |
-
-Both rows stand on signoff/pending until agolf_bias has its layout, since a
-row judged with a schematic cell is not signed off.
+| ff_cold | 9.58 | 733 | 116 to 123 | 70.2 | 66.8 | 97.9 |
 
 An ideal 10 uA source had put the op-amp (still with its 1/16 replica) at
 406 uA and pm_loop at 68.5 deg at ss_cold. agolf_bias gives 6.27 uA there,
