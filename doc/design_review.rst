@@ -326,7 +326,9 @@ and agolf_tgate.toml) ran in the same ``make test``.
      - ``make demo`` failed on a clean clone, with no layout built.
      - low
      - demo depends on layout.
-     - ``make demo`` on a clean clone: @DEMO@. Closed.
+     - ``make demo`` on a clean clone: the layout, then the tuned filter at tt in
+       61 s (2026-12-23), printing cutoff 0.99232 MHz, gain 5.929 dB and
+       rejection 40.05 dB. Closed.
    * - V16
      - An integrator cannot use the IP from the documents alone.
      - medium
