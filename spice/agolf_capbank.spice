@@ -43,7 +43,7 @@ XCu0_01 A n0 cap_cmim w=14.79u l=14.79u   ; unit Cu 0.330 pF, sized on the extra
 XMsw0 n0 g0 B VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; Ron*C 0.88 ns at ss_cold
 XMi1n0 db0 D0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; the narrowest device the generator draws DRC clean
 XMi1p0 db0 D0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMi2n0 g0 db0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; sized for the 8 um switch, the largest of the four it drives
+XMi2n0 g0 db0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; one size for branches 0 to 3, set by branch 3's 8 um switch
 XMi2p0 g0 db0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * BRANCH 1

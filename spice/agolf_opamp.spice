@@ -46,7 +46,7 @@ XCcp1 ZP OUTP cap_cmim w=28.85u l=28.85u   ; 2.5 pF in two plates, GBW 75 MHz at
 XCcp2 ZP OUTP cap_cmim w=28.85u l=28.85u
 XCcn1 ZN OUTN cap_cmim w=28.85u l=28.85u
 XCcn2 ZN OUTN cap_cmim w=28.85u l=28.85u
-XRzp X1P ZP VSS rppd w=2u l=9u b=0   ; 1.2 kohm, zero at 73 MHz, A2 PM 64 deg at ss_cold
+XRzp X1P ZP VSS rppd w=2u l=9u b=0   ; 1.2 kohm, zero at 73 MHz, A2 PM 63 deg at ss_cold
 XRzn X1N ZN VSS rppd w=2u l=9u b=0
 
 * OUTPUT COMMON MODE
