@@ -7,7 +7,7 @@ COSIM_LIB := build/cosim/agolf_ctrl_cosim.so
 COSIM_RTL := rtl/agolf_ctrl_cosim.sv rtl/agolf_ctrl.sv
 VLNGGEN   := $(dir $(shell which ngspice))../share/ngspice/scripts/vlnggen
 
-.PHONY: all test pytest signoff demo pending lock crossings plots blocks layout layout-plot bias tgate capbank $(BENCHES)
+.PHONY: all test pytest signoff demo pending lock crossings plots blocks layout layout-plot bias tgate capbank netlist example tester $(BENCHES)
 
 all: test
 
@@ -50,6 +50,18 @@ layout:
 layout-plot: layout
 	klayout -zz -r doc/plot_layout.py
 
+# EXTRACTED NETLISTS
+# signoff extract writes the netlists that the filter's rows simulate. Old copies
+# are removed first, so a cell that is not written fails the target.
+netlist: layout
+	mkdir -p build/extracted
+	rm -f $(LAYOUT_CELLS:%=build/extracted/%.spice)
+	signoff extract $(CONFIG) $(LAYOUT_CELLS)
+	@for cell in $(LAYOUT_CELLS); do \
+	  grep -q "^\.subckt $$cell " build/extracted/$$cell.spice 2>/dev/null \
+	    || { echo "netlist: no extracted netlist for $$cell"; exit 1; }; \
+	done
+
 # CONTROLLER FOR D_COSIM
 # vlnggen names its library after the first .v source, and ours are .sv, so it
 # writes '.so' and the library is renamed. It stops on a Verilator error without
@@ -66,6 +78,36 @@ cosim main: $(COSIM_LIB)
 # TYPICAL RUNS
 demo: layout
 	signoff sim $(CONFIG) tune --corner tt --samples 0
+
+# The integrator's example, plain ngspice in its own run folder. ngspice expands
+# $PDK_ROOT in the deck's paths, so the kit must be there.
+EXAMPLE_FIGURES := gain_100k_db fc_mhz rej_10m_db idd_ma
+example: netlist
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" \
+	  || { echo "example: no IHP SG13G2 kit under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
+	rm -rf build/example
+	mkdir -p build/example
+	cd build/example && ngspice -b $(CURDIR)/examples/agolf_top_tt.sp > agolf_top_tt.log 2>&1 \
+	  || { cat agolf_top_tt.log; echo "example: ngspice failed"; exit 1; }
+	@for name in $(EXAMPLE_FIGURES); do \
+	  grep -E "^$$name = [-+]?[0-9]" build/example/agolf_top_tt.log \
+	    || { echo "example: no figure $$name in build/example/agolf_top_tt.log"; exit 1; }; \
+	done
+
+# The tester's read in test mode at typical, the same way: about four minutes.
+TESTER_FIGURES := tone_atb_db tone_inp_db ratio_ac_db tone_atb_hiz_db tone_inp_hiz_db ratio_ac_hiz_db atb_100k_mv atb_1meg_mv ratio_tran_db settle_tone_us settle_frame_us
+tester: netlist
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" \
+	  || { echo "tester: no IHP SG13G2 kit under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
+	rm -rf build/tester
+	mkdir -p build/tester
+	cd build/tester && ngspice -b $(CURDIR)/examples/agolf_top_tester_tt.sp > agolf_top_tester_tt.log 2>&1 \
+	  || { cat agolf_top_tester_tt.log; echo "tester: ngspice failed"; exit 1; }
+	cd build/tester && $(PYTHON) $(CURDIR)/examples/tester_post.py >> agolf_top_tester_tt.log
+	@for name in $(TESTER_FIGURES); do \
+	  grep -E "^$$name = [-+]?[0-9]" build/tester/agolf_top_tester_tt.log \
+	    || { echo "tester: no figure $$name in build/tester/agolf_top_tester_tt.log"; exit 1; }; \
+	done
 
 plots:
 	signoff sim $(CONFIG) response --corner tt --samples 0

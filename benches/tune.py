@@ -132,7 +132,7 @@ def main():
     for old in work.glob("main_path.txt"):
         old.unlink()
     session = Session(work, "tune.sp", "tune.log")
-    lives, offsets = [], {}
+    lives, offsets, levels = [], {}, {}
 
     # TESTER'S SEARCH
     def ratio_db(code):
@@ -141,16 +141,23 @@ def main():
         found = session.values("alter vtone acmag = 1\nac dec 1 100k 1meg\n"
                                "let gain_db = vdb(atbp, atbn)\n"
                                "let low_hz = real(frequency[0])\nlet high_hz = real(frequency[1])\n"
-                               "let ratio_db = gain_db[1] - gain_db[0]\n"
-                               "print low_hz high_hz ratio_db", ["low_hz", "high_hz", "ratio_db"])
+                               "let ratio_db = gain_db[1] - gain_db[0]\nlet level_db = gain_db[0]\n"
+                               "print low_hz high_hz ratio_db level_db",
+                               ["low_hz", "high_hz", "ratio_db", "level_db"])
         if abs(found["low_hz"] - 1e5) > 1 or abs(found["high_hz"] - 1e6) > 1:
             raise MeasError(f"search run at code {code} gave {found['low_hz']} and {found['high_hz']} Hz")
+        levels[code] = found["level_db"]
         print(f"search: code {code} ratio {found['ratio_db']:.4f} dB, "
               f"output offset {offsets[code]:.6f} mV")
         return found["ratio_db"]
 
     code, ratio = tester_search(ratio_db)
     print(f"search: chosen code {code}, test-path ratio {ratio:.4f} dB")
+
+    # The search asks for each code once, so the codes with a level are the codes
+    # that the tester measures. tone_atb_db is ATBP-ATBN over TONE at 100 kHz.
+    print(f"codes_measured = {len(levels)}")
+    print(f"tone_atb_db = {levels[code]:.4f}")
     spread = max(offsets.values()) - min(offsets.values())
     if spread > OFFSET_SAME_MV:
         raise MeasError(f"the output offset moved by {spread:.4f} mV between codes of the "

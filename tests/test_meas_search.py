@@ -103,3 +103,16 @@ def test_nonfinite_ratio_fails(bad):
 def test_nonnumeric_ratio_fails():
     with pytest.raises(MeasError, match="not a number"):
         search.tester_search(lambda c: None)
+
+
+def test_codes_measured():
+    """Five trials, then the neighbours of the result: at most one of them is new."""
+    counts = []
+    for fc0 in np.linspace(0.60e6, 1.50e6, 181):
+        ratio = Counter(fc0)
+        search.tester_search(ratio)
+        counts.append(len(set(ratio.codes)))
+    assert max(counts) == 6 and min(counts) == 5
+    low, high = Counter(0.60e6), Counter(1.50e6)
+    assert search.tester_search(low)[0] == 0 and len(set(low.codes)) == 6      # 16, 8, 4, 2, 1, then 0
+    assert search.tester_search(high)[0] == 31 and len(set(high.codes)) == 5   # 16, 24, 28, 30, 31

@@ -47,6 +47,37 @@ The logic, one a file in rtl/:
 
 Pins, the serial frame, the tuning procedure and block figures: [doc/datasheet.md](doc/datasheet.md).
 
+## Using the IP
+
+The IP is agolf_top. Its netlist is the four drawn leaf cells as extracted
+from their layouts, then the schematic parents agolf_atbmux, agolf_biquad and
+agolf_top, in that order (no file includes another):
+
+    make netlist    # build/extracted/agolf_opamp.spice, agolf_bias, agolf_capbank and agolf_tgate
+    make example    # make netlist, then ngspice on examples/agolf_top_tt.sp in build/example/
+
+`make netlist` builds the layouts and writes each leaf's netlist with
+`signoff extract signoff/agolf.toml`, the same netlist that every row of the
+filter simulates, and fails when one is missing. examples/agolf_top_tt.sp is
+a plain ngspice deck: the kit's tt sections for MOS, resistors and
+capacitors, the kit's OSDI models, the netlist, the benches' source and loads,
+code 14 in normal mode, and the printed gain, cut-off, rejection and supply
+current. It loads the OSDI models itself, so it needs no .spiceinit, and it
+finds the kit through `$PDK_ROOT`, which ngspice expands in the deck's paths.
+Export PDK_ROOT before `make example` (the target stops when the kit is not
+under `$PDK_ROOT/ihp-sg13g2`). With an ngspice that does not expand it, put
+the kit's path in the deck's seven `$PDK_ROOT` paths instead. The deck's
+includes are relative to the deck itself, so it runs from any folder.
+
+agolf_biquad holds 16 ideal loop-break sources (0 V and 0 A, wires in every
+analysis), which the netlist keeps until the biquad is drawn. The datasheet
+gives the deck's figures, the source and load behind every gain figure, and
+the tester's conditions for tuning.
+
+The behavioural model is rtl/agolf_model.sv, with its parameters per corner
+in rtl/agolf_model_corners.svh, a file generated from the block runs at each
+corner. Its ports and parameters are in the datasheet.
+
 ## Results
 
 Every figure below comes from one run of `make test` on a clean clone
@@ -60,7 +91,12 @@ loads. signoff's table marks the rows of the benches with the controller
 schematic", because those decks hold the kit's sg13g2_buf_1 as its SPICE
 netlist between d_cosim and the pins. Each figure is the worst over the four
 corners of the specification (tt; ss at 1.14 V and 85 C; ss at 1.14 V and
--40 C; ff at 1.32 V and -40 C), unless the row names one corner.
+-40 C; ff at 1.32 V and -40 C), unless the row names one corner. Every bench
+drives the filter from a 100 ohm differential source (50 ohm a side) at
+0.30 V and loads each output with the next stage (10 kohm of rppd to a
+virtual ground at VCM and 1 pF). Each gain is from the source's open-circuit
+voltage to the outputs, so it includes the 0.09 dB that 50 ohm loses against
+the 5 kohm input resistor a side.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
@@ -144,6 +180,7 @@ whole `.ci/run` took 23 min 46 s on 8 cores.
 ## Commands
 
     make demo     # the filter at typical: the tester's code search, then cut-off, gain and rejection
+    make example  # the integrator's deck at typical in plain ngspice (Using the IP above)
     make test     # what CI runs: the layout, the d_cosim library, pytest, the open items, then signoff run on every configuration
 
 `make BENCH CORNER=ss_hot` runs one bench of the filter at one corner, and
@@ -172,7 +209,7 @@ doc/layout_capbank.png.
 
 ## Files
 
-- spice/: the cells. layout/: the Magic script of each leaf cell, their
+- spice/: the cells. examples/: the integrator's deck. layout/: the Magic script of each leaf cell, their
   shared drawing primitives (draw.tcl) and the step that adds the rppd's
   EXTBlock layer. rtl/: the controller, its d_cosim
   wrapper and the model. tb/: the controller's testbench and reset test.

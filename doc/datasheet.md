@@ -25,19 +25,25 @@ bias and tgate of the blocks' own configurations at each corner:
 | ss_cold | ss | 1.14 V | -40 C | wcs |
 | ff_cold | ff | 1.32 V | -40 C | bcs |
 
+Every bench drives the IP from a 100 ohm differential source (50 ohm a side)
+at 0.30 V common mode and loads each output with the next stage, 10 kohm of
+rppd into a virtual ground at VCM and 1 pF. Each gain in this datasheet is
+from the source's open-circuit voltage to OUTP-OUTN, so it includes the
+0.09 dB that the 50 ohm loses against the 5 kohm input resistor a side.
+
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.32 V |
-| INP, INN | in | differential input at 0.30 V common mode, 5 kohm (Rin) to A1's virtual ground |
-| OUTP, OUTN | out | differential output at 0.30 V common mode, for a next stage of 10 kohm to its virtual ground and 1 pF |
+| INP, INN | in | differential input at 0.30 V common mode, 5 kohm (Rin) a side to A1's virtual ground; driven in the benches from 50 ohm a side (100 ohm differential) |
+| OUTP, OUTN | out | differential output at 0.30 V common mode; loaded in the benches by the next stage, 10 kohm of rppd to a virtual ground at VCM and 1 pF a side |
 | VCM | in | 0.30 V reference for both common-mode loops, and INN's level in test mode |
 | D0..D4 | in | tuning code at VDD levels with D0 the LSB, C from 11.40 pF at code 0 to 21.59 pF at code 31 at typical, 0.329 pF a code on average (a larger code gives a lower cut-off) |
-| TEST_EN | in | 1 connects TONE to INP and VCM to INN through a tgate each |
-| TONE | in | the tester's tone, on a pad (2 pF) |
+| TEST_EN | in | 1 connects TONE to INP and VCM to INN through a tgate each; INP and INN stay connected to the stage that drives them (Tuning) |
+| TONE | in | the tester's tone, on a pad (2 pF), from a 50 ohm source in the benches |
 | ATB_EN0..2 | in | one-hot test-bus select, all 0 in normal use (table below) |
-| ATBP, ATBN | out | the analog test bus, on pads, read by the tester into 10 pF and 1 Mohm |
+| ATBP, ATBN | out | the analog test bus, on pads, read by the tester into 10 pF and 1 Mohm a side |
 
 | ATB_SEL | enable | ATBP | ATBN |
 |---|---|---|---|
@@ -60,9 +66,15 @@ IP. It drives D0..D4, TEST_EN and ATB_EN0..2 from a three-wire write port:
 ## Serial port
 
 A frame is exactly 8 bits, sent MSB first while SEN is high. The word is
-written at SEN's falling edge. A frame of any other length (0, 7, 9, 16 bits
-or a frame cut by a SEN glitch) writes nothing and leaves the last word in
-place. The next frame starts afresh, so no recovery sequence is needed.
+written at SEN's falling edge. A frame of any other length (0, 1, 7, 9, 16 or
+24 bits) writes nothing and leaves the last word in place. The next frame
+starts afresh, so no recovery sequence is needed.
+
+SEN alone frames a word, so a SEN glitch splits a frame in two, and each part
+counts as a frame of its own length. An 8-bit frame cut after bit 4 writes
+nothing, but a 9-bit frame cut by a glitch after bit 8 writes its first 8
+bits, as on any SEN-framed port. The controller counts SCLK edges while SEN
+is high and writes at SEN's fall only after exactly 8 (rtl/agolf_ctrl.sv).
 
 | bit | 7 | 6..5 | 4..0 |
 |---|---|---|---|
