@@ -55,24 +55,27 @@ agolf_top, in that order (no file includes another):
 
     make netlist    # build/extracted/agolf_opamp.spice, agolf_bias, agolf_capbank and agolf_tgate
     make example    # make netlist, then ngspice on examples/agolf_top_tt.sp in build/example/
+    make tester     # the tester's read in test mode at tt, examples/agolf_top_tester_tt.sp (about 4 min)
 
 `make netlist` builds the layouts and writes each leaf's netlist with
 `signoff extract signoff/agolf.toml`, the same netlist that every row of the
 filter simulates, and fails when one is missing. examples/agolf_top_tt.sp is
-a plain ngspice deck: the kit's tt sections for MOS, resistors and
-capacitors, the kit's OSDI models, the netlist, the benches' source and loads,
-code 14 in normal mode, and the printed gain, cut-off, rejection and supply
-current. It loads the OSDI models itself, so it needs no .spiceinit, and it
-finds the kit through `$PDK_ROOT`, which ngspice expands in the deck's paths.
-Export PDK_ROOT before `make example` (the target stops when the kit is not
-under `$PDK_ROOT/ihp-sg13g2`). With an ngspice that does not expand it, put
-the kit's path in the deck's seven `$PDK_ROOT` paths instead. The deck's
+a plain ngspice deck. It loads the kit's tt sections for MOS, resistors and
+capacitors and the kit's OSDI models, includes the netlist, holds agolf_top
+at code 14 in normal mode between the benches' source and loads, and prints
+the gain, cut-off, rejection and supply current. The deck loads the OSDI
+models itself and needs no .spiceinit. It finds the kit through
+`$PDK_ROOT`, which ngspice expands in the deck's paths, so PDK_ROOT must be
+exported (the targets stop when the kit is not under
+`$PDK_ROOT/ihp-sg13g2`). With an ngspice that does not expand it, put the
+kit's path in the deck's seven `$PDK_ROOT` paths instead. The deck's
 includes are relative to the deck itself, so it runs from any folder.
 
 agolf_biquad holds 16 ideal loop-break sources (0 V and 0 A, wires in every
 analysis), which the netlist keeps until the biquad is drawn. The datasheet
 gives the deck's figures, the source and load behind every gain figure, and
-the tester's conditions for tuning.
+the tester's conditions for tuning. The three targets run `make layout`
+first, so none of them may run beside a `signoff sim` in the same tree.
 
 The behavioural model is rtl/agolf_model.sv, with its parameters per corner
 in rtl/agolf_model_corners.svh, a file generated from the block runs at each

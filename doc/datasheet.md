@@ -94,34 +94,182 @@ rising edge and falls at least half a period after the last, and RSTN is
 released with SCLK and SEN idle. The port keeps no clock running, so it adds
 nothing to the filter's spectrum outside a frame.
 
+## Netlist and simulation
+
+The netlist of agolf_top is the four drawn leaf cells as extracted from their
+layouts, then the three schematic parents. A deck includes them in this
+order, and no file includes another:
+
+| order | files | what they are |
+|---|---|---|
+| 1 | build/extracted/agolf_opamp.spice, agolf_bias.spice, agolf_capbank.spice, agolf_tgate.spice | the leaves, written by `make netlist` with `signoff extract signoff/agolf.toml`, the netlists that every row of the filter simulates |
+| 2 | spice/agolf_atbmux.spice | the test bus |
+| 3 | spice/agolf_biquad.spice | the two integrators |
+| 4 | spice/agolf_top.spice | the IP |
+
+Ahead of the netlist the deck loads the kit:
+
+- cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib from
+  `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models`, sections mos_tt, res_typ
+  and cap_typ (mos_ss, res_wcs and cap_wcs at ss_hot and ss_cold, mos_ff,
+  res_bcs and cap_bcs at ff_cold).
+- The OSDI models psp103, psp103_nqs, r3_cmc and mosvar from
+  `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi`. The deck loads them itself,
+  because the kit's own .spiceinit builds these paths from `$PDK`, which can
+  name another kit.
+- `set num_threads=1` and `.option method=gear reltol=1e-4`, as in every
+  bench.
+
+Extraction renumbers the devices of a leaf. Only its ports and the nets
+labelled on metal in its top cell keep their names.
+
+agolf_biquad holds 16 ideal loop-break sources until it is drawn. At each of
+its eight loop breaks (both inputs of each op-amp, CMS to CMI and LCS to LCG
+of each op-amp) a 0 V source lies in series and a 0 A source feeds the
+amplifier's side, both dc 0 and ac 0 (Vpd1n, Vpd1p, Vpd2n, Vpd2p, Vpc1,
+Vpc2, Vpl1, Vpl2 and the matching I sources). They are wires in every
+analysis, and only the stb bench gives them an AC value to open a loop. An
+integrator's netlist keeps them as they are, because each 0 V source is the
+only connection between its two nets.
+
+examples/agolf_top_tt.sp is such a deck for plain ngspice. It holds agolf_top
+at typical with the benches' source and loads (TONE from 50 ohm with its 2 pF
+pad, ATBP and ATBN into 10 pF and 1 Mohm), code 14 and TEST_EN = 0, and
+prints the response and the supply current. ngspice expands `$PDK_ROOT` in
+the deck's paths, and the deck's includes are relative to the deck, so it
+runs from any folder with PDK_ROOT exported. With an ngspice that does not
+expand it, the kit's absolute path goes in place of `$PDK_ROOT`. It runs in
+about 12 s:
+
+    make example    # make netlist, then ngspice on the deck in build/example/
+
+Its figures against the tune bench at tt, which chose code 14 there
+(extracted leaves, schematic parents):
+
+| figure | example deck | tune at tt | idd at tt |
+|---|---|---|---|
+| gain at 100 kHz | 5.92944 dB | 5.9294 dB | |
+| -3 dB cut-off | 0.992386 MHz | 0.99232 MHz | |
+| rejection at 10 MHz | 40.052 dB | 40.052 dB | |
+| supply current | 1.5273 mA | | 1.527 mA |
+
+The deck's figures come from `make example` on a fresh clone (2026-12-23,
+commit ec76f21), and the tune and idd figures from `make test` on a clean
+clone (2026-12-23, commit 13c83e5). Bench response reads the same
+5.92944 dB and 0.992386 MHz at code 14 (`signoff sim` at tt, 2026-12-23,
+commit ec76f21), because it measures the cut-off as the deck does. The tune
+bench interpolates its cut-off in log frequency on the same 100 points a
+decade, where ngspice's `meas` interpolates linearly, which leaves
+0.007% between them. The deck's current is from its operating point and the
+idd row's from a transient.
+
 ## Tuning
 
 The tester tunes each part once. The tune bench runs the same procedure, and
 `make demo` runs it at typical.
 
-1. Power up with RSTN low, then release it. The filter runs at code 14 in
-   normal mode.
+1. Power up with RSTN low, then release it (conditions below). The filter
+   runs at code 14 in normal mode.
 2. Write the frame 0xA0 + code (TEST_EN = 1, ATB_SEL = 1) with code 16, the
    first trial of the search. TONE then reaches INP, INN rests at VCM, and
    OUTP/OUTN reach ATBP/ATBN.
-3. Drive TONE at 100 kHz and then at 1 MHz, each settled for at least 20 us,
-   and read the differential amplitude on ATBP/ATBN. The ratio
+3. Drive TONE at 100 kHz and then at 1 MHz, and read the differential
+   amplitude on ATBP/ATBN after each has settled. The ratio
    |ATB(1 MHz)| / |ATB(100 kHz)| in dB is the figure for that code.
 4. Search the code by successive approximation, MSB first. Each trial sets
    one more bit, writes 0xA0 + code and measures the ratio, and keeps the bit
    while the ratio is still above -3.01 dB (a larger code gives more
    capacitance and a lower ratio). After five trials, the code found and its
    two neighbours are compared, and the one whose ratio is nearest -3.01 dB is
-   kept. That is at most 8 codes measured.
-5. Write the chosen code alone (frame 0x00 + code: TEST_EN = 0, ATB_SEL = 0),
-   which opens the bus and both input tgates.
+   kept. A code is measured once, and at most one of the three compared
+   codes is not already a trial, so the search measures 5 or 6 codes. The tune bench prints the
+   count as codes_measured (5 at tt, `signoff sim` on 2026-12-23, commit
+   ec76f21), and tests/test_meas_search.py finds 5 or 6 over the whole
+   range.
+5. Check the chosen code (end cases below), then write it alone (frame
+   0x00 + code: TEST_EN = 0, ATB_SEL = 0), which opens the bus and both input
+   tgates.
 
 A tester that wants to check the common-mode loops writes 0xC0 + code (A1)
 or 0xE0 + code (A2) and reads CMS and CMC on the bus through the dividers in
 the test-bus table. The last frame must always be 0x00 + code.
 
-Codes chosen by the tune bench in the signoff run of the README (every leaf
-extracted), with the main path measured at that code in normal mode:
+### Tester conditions
+
+| condition | value | from |
+|---|---|---|
+| TONE | 0.30 V DC (VCM), 50 mV peak, from 50 ohm into the 2 pF pad | tune holds TONE at VCM and measures small-signal; make tester reads the ratio at 50 mV peak within 0.004 dB of it |
+| stage driving INP and INN | held at VCM with no signal, 50 ohm a side, or high impedance | the tune bench keeps the benches' source with its signal off (below) |
+| bus load | at most 10 pF and at least 1 Mohm a side | every bench; tgate_rolloff 0.170% at worst |
+| bus level at 100 kHz, code 14 | 14.02 mV peak for 50 mV at TONE (-11.01 dB small-signal), +5.52 dB from TONE with the driving stage at high impedance | make tester; tune prints tone_atb_db |
+| RSTN | low until VDD is within 1.14 to 1.32 V, released at least 1 us later with SCLK and SEN idle | bench main (rows function and function_typical): 2 us ramp, release at 3 us |
+| first read after power-up | at least 20 us after VDD is in range | startup: 1.10 us at worst, against the specification's 20 us |
+| settling after each frame | 5 us before the read window | make tester: 0.55 us to 0.1% from code 14 to 15 |
+| settling after each tone change | 5 us before the read window | make tester: 1.45 us to 0.1% after the 1 MHz tone starts |
+| read window | whole periods of both tones, rectangular, at least 1 ms | the filter's own noise, below |
+| accuracy of each read | 0.1% (0.009 dB), so 0.02 dB on the ratio | a tenth of the 0.19 dB between codes 13 and 14 at tt |
+
+The tester's figures come from `make tester` (examples/agolf_top_tester_tt.sp
+at tt, code 14, with extracted leaves, 2026-12-23, commit ec76f21), and
+the startup and tgate_rolloff figures from `make test` (2026-12-23, commit
+13c83e5). The tune figures (tone_atb_db -11.009 dB, the ratios of codes 13
+and 14) are from the tune bench at tt (`signoff sim`, 2026-12-23, commit
+ec76f21), which chose code 14 with the same figures as `make test`.
+
+In test mode TONE reaches INP through a tgate (252 ohm at 0.30 V at tt, bench
+tgate in `make blocks`) and VCM holds INN through another, while the stage that drives INP
+and INN in normal use stays connected to them. That stage must therefore
+hold both inputs at VCM with no signal of its own in test mode, or go to
+high impedance. A DC level away from VCM drives current through the tgates,
+and its signal or noise adds to the read. The tune bench assumes the first
+case: it keeps the benches' source with its signal off, 50 ohm a side at
+VCM. The tone at INP is then divided by that 50 ohm against TONE's 50 ohm
+and the tgate, and INP carries -17.02 dB of TONE at tt. With the driving
+stage at high impedance INP carries -0.49 dB, the bus level rises by
+16.5 dB, and the ratio moves by 0.0001 dB (make tester). The ratio cancels a
+flat loss only, so the driving stage's output impedance must be the same at
+100 kHz and 1 MHz. A 50 ohm output that changes by 0.1% between the two
+moves the ratio by about 0.0075 dB, because 86% of that change reaches INP.
+
+Settling follows the filter's poles, so it scales with 1/fc. The 1.45 us
+after a tone change measured at 0.99 MHz becomes about 2.0 us at 0.737 MHz
+(code 31 at tt, bench response), which lies below every cut-off that the
+searches at the four corners visit, and 5 us leaves margin over both.
+
+Adjacent codes differ by 0.19 dB in the ratio at tt (code 13 reads
+-2.8911 dB, code 14 -3.0850 dB), and 1% of fc moves the ratio of a
+Butterworth by 0.087 dB at 1 MHz, so one code is 2.2% of fc there. A read
+error in the ratio can pick the neighbour when the two codes lie near the
+midpoint, and then adds its own size to the half step (1.1%). We hold it to
+about a tenth of the step, 0.02 dB on the ratio (0.23% of fc), so each
+amplitude must be right within 0.1%. The filter's
+own noise, 34.79 nV/rtHz input-referred at worst (row noise), is about
+3.5 uV rms in the 10 kHz bin of a 100 us window. With the benches' driving
+stage 50 mV at TONE puts 7.07 mV peak on INP, so that noise is about
+0.07% of the read, and a 1 ms window brings it to 0.02%.
+
+End cases of the search:
+
+- Inside the code range the nearest code lies within half a step of
+  -3.01 dB, where the step is the larger difference between the chosen
+  code's ratio and its neighbours' ratios (the search has measured them
+  all). That code is kept.
+- A search that ends at code 0 with a ratio below -3.01 dB, or at code 31
+  with a ratio above it, has run out of range (fc stays below 1 MHz with the
+  least capacitance, or above it with the most). The code is kept if its
+  ratio lies within half a step of -3.01 dB, and the part fails tuning
+  otherwise. The four corners chose codes 5 to 25, and 20 mismatch samples
+  at tt codes 13 and 14 (`make test`, 13c83e5), so an end code points at a
+  part far outside them.
+- Anywhere else, a chosen ratio more than half a step from -3.01 dB, and
+  above all one with no code within a step of it, cannot come from correct
+  reads. The tone, the settling, the driving stage or the bus is then wrong.
+  The search is repeated once, and the part fails tuning if the result
+  repeats.
+
+Codes chosen by the tune bench in the run of `make test` on a clean clone
+(2026-12-23, commit 13c83e5, every leaf extracted), with the main path
+measured at that code in normal mode:
 
 | corner | code | fc | gain at 100 kHz | rejection at 10 MHz |
 |---|---|---|---|---|
@@ -134,10 +282,10 @@ Over 20 mismatch samples at tt, each tuned by its own search, 16 samples
 chose code 14 and 4 code 13, and fc lay between 0.9907 and 1.0110 MHz (same
 run).
 
-The test path's own roll-off at 1 MHz is 0.07 to 0.17% (bench tgate below),
-inside the 0.3% share of the cut-off budget. The rppd drift over temperature
-after a trim at 27 C (about 1.1% either way over -40 to 85 C, estimated) is
-not a row and is not simulated.
+The test path's own roll-off at 1 MHz is 0.07 to 0.17% (bench tgate, `make
+blocks`, 2026-12-23, commit 4913910), inside the 0.3% share of the cut-off
+budget. The rppd drift over temperature after a trim at 27 C (about 1.1%
+either way over -40 to 85 C, estimated) is not a row and is not simulated.
 
 
 ## Performance
@@ -148,7 +296,9 @@ clean clone, 2026-12-23, commit 13c83e5). "Extracted" means the filter on
 transistors with every leaf cell (op-amp, capacitor bank, bias, test switch)
 as its extracted netlist and the parents schematic. "Model" means
 rtl/agolf_model.sv with its parameters from block runs at that corner. The
-logic rows are from the RTL in Icarus and from the routed controller.
+logic rows are from the RTL in Icarus and from the routed controller. The
+gain, function and cosim figures are for the benches' 50 ohm a side and the
+next stage's 10 kohm and 1 pF a side, as stated at the top.
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
@@ -175,7 +325,7 @@ logic rows are from the RTL in Icarus and from the routed controller.
 | flow_hold | >= 0 ns | 0.174 ns | slow and fast, 5% derate | routed |
 | flow_route | 0 violations | 0 | | routed |
 
-The project adds its own rows in the same run: function_mismatch (5.900 dB
+The project adds its own rows in the same run (commit 13c83e5): function_mismatch (5.900 dB
 at worst over 20 samples at tt), cutoff_mismatch (1.0110 MHz at worst over
 20 samples, each tuned by its own search) and model_code_step (the model's
 largest cut-off step between adjacent codes, 2.995% at ss_cold against 3%).
@@ -193,7 +343,7 @@ The blocks alone are judged in their own configurations in the same
 | bias | bias_startup | <= 20 us | 0.066 us | ss, -40 C |
 | test switch | tgate_rolloff (own row) | <= 0.3% | 0.170% | ss_cold |
 
-The model against the transistors, in-band IIP3 at code 14 (same run):
+The model against the transistors, in-band IIP3 at code 14 (same run, commit 13c83e5):
 
 | corner | model | transistors | difference |
 |---|---|---|---|
@@ -205,7 +355,7 @@ The model against the transistors, in-band IIP3 at code 14 (same run):
 At ss_cold the model is 3.5 dB optimistic. We use the model for records out
 of band and for the code sweep, and the transistors for every in-band row.
 
-The controller moves the filter as written (bench cosim, tt, extracted). Over
+The controller moves the filter as written (bench cosim at tt in the same run, commit 13c83e5, extracted). Over
 the serial port it writes code 0, code 31, the test mode with the output on
 the bus, and normal mode again, while a 1 MHz tone runs. The 1 MHz gain is
 5.080 dB at code 0 and -0.639 dB at code 31, and both op-amps' output common
@@ -214,7 +364,9 @@ modes stay at 0.2989 V (VCM 0.30 V) in every state.
 ### Curves
 
 The curves come from runs of 2026-12-23 at commit 4913910, with every leaf
-cell extracted (`make plots`, `make model-plot`, `make layout-plot`).
+cell extracted (`make plots`, `make model-plot`, `make layout-plot`), except
+the capacitor bank's layout plot, which `make layout-plot` drew at commit
+cd28d37 on the same day.
 
 Response at typical for codes 0, 14 and 31 (bench response at tt):
 
@@ -244,7 +396,8 @@ The drawn op-amp (layout/agolf_opamp.tcl) and capacitor bank
 ## Test bus
 
 With ATB_SEL = 1 the output reaches the pads through 0.5 kohm of rppd and a
-tgate into the tester's 10 pF and 1 Mohm (bench tgate):
+tgate into the tester's 10 pF and 1 Mohm (bench tgate in `make blocks`,
+2026-12-23, commit 4913910, extracted):
 
 | corner | -3 dB bandwidth | roll-off at 1 MHz against 100 kHz |
 |---|---|---|
@@ -255,7 +408,7 @@ tgate into the tester's 10 pF and 1 Mohm (bench tgate):
 
 With ATB_SEL = 2 or 3 the tester reads an op-amp's CMS and CMC at DC through
 the series rppd into its 1 Mohm. The pad voltage is the node's voltage times
-the divider below (bench tgate):
+the divider below (bench tgate, same run):
 
 | corner | ATBP / CMS | ATBN / CMC | tgate Ron at 0.30 V |
 |---|---|---|---|
@@ -272,7 +425,7 @@ within 0.9 mV of its open-bus value and the op-amp's output common mode
 rises by 11.7 to 13.9 mV. The readout is therefore the loaded CMS, which looks
 healthy, and not the outputs. The other op-amp moves by less than 0.04 mV.
 The table compares TEST_EN = 1 at code 14 with the bus open and with the
-op-amp on the bus (bench blk_atb in `make blocks`):
+op-amp on the bus (bench blk_atb in the same `make blocks` run, commit 4913910):
 
 | corner | A1 output CM, bus open | A1 output CM, ATB_SEL = 2 | A1 shift | A2 shift, ATB_SEL = 3 | loaded CMS1 | ATBP |
 |---|---|---|---|---|---|---|
@@ -283,16 +436,17 @@ op-amp on the bus (bench blk_atb in `make blocks`):
 
 ## Supply current
 
-The IP draws 1.527 mA at typical (idd bench in the signoff run of the
-README, a transient from power-up at code 14, limit 2.0 mA). Each op-amp
-draws 753 uA at tt in blk_opamp (753 uA at ss_hot, 250 uA at ss_cold,
-733 uA at ff_cold), biased by agolf_bias, and the bias block 31 uA at tt
-and -40 C and 50 uA at 85 C (bench bias).
+The IP draws 1.527 mA at typical (row idd in `make test` on a clean clone,
+2026-12-23, commit 13c83e5, a transient from power-up at code 14, limit
+2.0 mA). Each op-amp draws 753 uA at tt in blk_opamp (753 uA at ss_hot,
+250 uA at ss_cold, 733 uA at ff_cold), biased by agolf_bias, and the bias
+block 31 uA at tt and -40 C and 50 uA at 85 C (bench bias). The block
+figures come from `make blocks` (2026-12-23, commit 4913910).
 
 ## Blocks
 
 Each drawn cell is DRC clean and LVS matched in its own configuration
-(same run as the README):
+(`make test` on a clean clone, 2026-12-23, commit 13c83e5):
 
 | cell | area | wiring capacitance extracted | instances in the IP |
 |---|---|---|---|
@@ -306,7 +460,8 @@ and the wiring between the blocks are drawn.
 
 ### Op-amp (blk_opamp, blk_opamp_cm)
 
-In blk_opamp the op-amp is an integrator with A2's loads. It has 10 kohm
+Figures from `make blocks` (2026-12-23, commit 4913910), on the extracted
+op-amp. In blk_opamp the op-amp is an integrator with A2's loads. It has 10 kohm
 input resistors, a 16 pF integrating capacitor (11.5 and 21.5 pF for codes 0
 and 31) and a 100 kohm DC path, and it drives R3, the next stage and, in test
 mode, the tester. blk_opamp_cm breaks the output CM loop at CMS-CMI, and its
@@ -333,12 +488,12 @@ planned, and the GBW at ss_cold is 42 MHz, under the 50 MHz planned, because
 the bias gives 6.27 uA there. No row reads DC gain or GBW, and the rows they
 affect at those corners (gain, cutoff, rejection, iip3 and the integrator
 margins) are met. The drivers' overdrive is 0.072 V at tt, above the 0.05 to
-0.06 V first planned, and iip3 at ss_hot is 16.50 dBV (signoff run of the
-README).
+0.06 V first planned, and iip3 at ss_hot is 16.50 dBV (`make test`,
+commit 13c83e5).
 
 ### Bias (bench bias)
 
-The bench loads each output with the op-amp's own bias diode and runs at
+Figures from `make blocks` (2026-12-23, commit 4913910). The bench loads each output with the op-amp's own bias diode and runs at
 -40 and 85 C at each corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
@@ -352,6 +507,9 @@ ss_hot and ss_cold differ only in temperature, so at the same temperature
 they read the same.
 
 ### Capacitor bank (bench capbank)
+
+Figures from `make blocks` (2026-12-23, commit 4913910), on the extracted
+bank.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

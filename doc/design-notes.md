@@ -584,3 +584,34 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   product is measured and lies under that bound. At tt the same figure came
   from reltol 1e-5 and 2e-6 (17.26 and 17.25 dBV with -23 dBV tones), so the
   IM3 is the circuit's.
+
+## Integration and the tester's conditions
+
+- A tune run at tt started beside `make tester` chose code 31 and printed -1
+  for every figure, with every op-amp dead (CMC at 0.6 mV, 0.44 mA from the
+  supply). `make netlist` runs `make layout`, which deletes and redraws each
+  GDS, and the tune run extracted the leaves while they were being redrawn.
+  The live check refused the state as it should. `make netlist`,
+  `make example` and `make tester` must not run beside a `signoff sim` in
+  the same tree; run alone, tune chose code 14 with the figures of the
+  signed-off run.
+- The datasheet said the search measures at most 8 codes, counting five
+  trials and three neighbours. The result of the successive approximation is
+  a trial or code 0, and one of its neighbours is always a trial, so at most
+  6 codes are measured (5 at tt). tune prints codes_measured, and
+  test_codes_measured holds 5 and 6 over the range.
+- The datasheet said that a frame cut by a SEN glitch writes nothing. Run
+  in Icarus against rtl/agolf_ctrl.sv, a 9-bit frame with a SEN glitch after
+  bit 8 wrote its first 8 bits (0xA5) and the ninth bit was a 1-bit frame
+  that wrote nothing. SEN alone frames a word, so that is the port's
+  behaviour, and the datasheet now says so. The logic bench holds no such
+  case.
+- The example deck reads fc 0.992386 MHz against the tune bench's 0.99232 on
+  the same sweep of 100 points a decade. ngspice's `meas` interpolates
+  linearly in frequency and meas/cutoff.py in log frequency. At 1000 points
+  a decade the deck reads 0.992448 MHz, so both lie within 0.013% of it, and
+  the deck keeps the benches' sweep.
+- With 50 mV at TONE the transient of `make tester` reads the bus 0.037
+  and 0.041 dB below the small-signal level at 100 kHz and 1 MHz, and the
+  ratio 0.004 dB below the small-signal ratio (-3.0888 against -3.0850 dB at
+  code 14). The flat part cancels in the ratio. Only this level was run.
