@@ -9,14 +9,16 @@
 //
 // KCL, currents into each node:
 //   VG1:  (vin - VG1)/RIN + (V1 - VG1)/RQ - (OUT + VG1)/R3 + iCB1 - iCG1 = 0
-//   X1:   GM1 VG1 - G1 X1 - iCX1 + (Z1 - X1)/RZ = 0
+//   X1:   i1(VG1, X1) - iCX1 + (Z1 - X1)/RZ = 0
 //   Z1:   (X1 - Z1)/RZ - iCC1 = 0
 //   V1:   -i2(X1, V1) - iCV1 + iCC1 - iCB1 - (V1 - VG1)/RQ - (V1 - VG2)/R2 = 0
 //   VG2:  (V1 - VG2)/R2 + iCB2 - iCG2 = 0
-//   X2:   GM1 VG2 - G1 X2 - iCX2 + (Z2 - X2)/RZ = 0
+//   X2:   i1(VG2, X2) - iCX2 + (Z2 - X2)/RZ = 0
 //   Z2:   (X2 - Z2)/RZ - iCC2 = 0
 //   OUT:  -i2(X2, OUT) - iCOUT + iCC2 - iCB2 - (OUT + VG1)/R3 - OUT/RLOAD = 0
-// with the second stage's current, odd in its two voltages,
+// with the first stage's current into X, odd in the input and in X,
+//   i1(V, X) = GM1 V + GM3 V^3 + GV2X V^2 X + GVX2 V X^2 - G1 X - G13 X^3
+// and the second stage's current, odd in its two voltages,
 //   i2(X, V) = GM2 X + G3 X^3 + GX2V X^2 V + GXV2 X V^2 + G2 V + GO3 V^3
 // and the capacitor currents
 //   iCB1 = C(code) d(V1 - VG1)/dt     iCB2 = C(code) d(OUT - VG2)/dt
@@ -31,13 +33,14 @@
 //   i(n+1) = (2C/h) (v(n+1) - v(n)) - i(n) = g v(n+1) - history(n),
 //   history(n+1) = g v(n+1) + i(n+1),
 // and the KCL at n+1 is solved by chord iterations, node -= J^-1 r(node),
-// where J is the Jacobian, inverted once a code.
+// where J is the Jacobian, inverted once a code. The port gives OUT clamped
+// so that each side, VCM +- vout/2, stays within the rails.
 
 module agolf_model #(
     // STEP
     parameter real STEP = 1.0e-9,         // s, state update
     parameter integer ITERATIONS = 6,     // chord iterations at most a step
-    parameter real TOLERANCE = 1.0e-15,   // V, last correction
+    parameter real TOLERANCE = 1.0e-12,   // V, last correction, far above the rounding of the sums
 
     // RESISTORS
     // Defaults are the model bench's block runs at tt, extracted op-amp.
@@ -56,6 +59,10 @@ module agolf_model #(
 
     // OP-AMP
     parameter real GM1 = 1.47675e-3,      // S, input pair
+    parameter real GM3 = 0.0,             // A/V^3, input pair cubic
+    parameter real GV2X = 0.0,            // A/V^3, cross terms of the first stage
+    parameter real GVX2 = 0.0,
+    parameter real G13 = 0.0,             // A/V^3, cubic of the first-stage load
     parameter real G1 = 9.2491e-6,        // S, first-stage load
     parameter real C1 = 0.92662e-12,      // F, first-stage node
     parameter real GM2 = 3.11605e-3,      // S, second-stage driver
@@ -72,7 +79,11 @@ module agolf_model #(
     parameter real CVG = 1.21934e-12,     // F, amplifier input with wiring
     parameter real CV = 0.114853e-12,     // F, wiring and capacitor bank at an output
     parameter real RLOAD = 10000.8,       // next stage
-    parameter real CLOAD = 1.0e-12
+    parameter real CLOAD = 1.0e-12,
+
+    // RAILS
+    parameter real VDD = 1.2,             // V, supply
+    parameter real VCM = 0.30             // V, output common mode
 ) (
     input  real        vin,
     input  logic [4:0] code,
@@ -98,7 +109,13 @@ module agolf_model #(
 
     integer factored_code;
     integer nonconverged;                // steps that used every iteration
-    real capbank;
+    integer nonconverged_bursts;         // runs of such steps, one warning each
+    integer code_errors;                 // unknown codes met, each new value once
+    bit     in_burst;
+    bit     code_unknown;
+    logic [4:0] unknown_code;
+    real    capbank;
+    real    swing;                       // largest |vout| with both sides within the rails
 
     // CIRCUIT
     task kcl;
@@ -114,11 +131,11 @@ module agolf_model #(
         iCOUT = gCOUT * node[OUT] - hCOUT;
 
         residual[VG1] = (vin - node[VG1]) / RIN + (node[V1] - node[VG1]) / RQ - (node[OUT] + node[VG1]) / R3 + iCB1 - iCG1;
-        residual[X1]  = GM1 * node[VG1] - G1 * node[X1] - iCX1 + (node[Z1] - node[X1]) / RZ;
+        residual[X1]  = GM1 * node[VG1] + GM3 * node[VG1] ** 3 + GV2X * node[VG1] ** 2 * node[X1] + GVX2 * node[VG1] * node[X1] ** 2 - G1 * node[X1] - G13 * node[X1] ** 3 - iCX1 + (node[Z1] - node[X1]) / RZ;
         residual[Z1]  = (node[X1] - node[Z1]) / RZ - iCC1;
         residual[V1]  = -(GM2 * node[X1] + G3 * node[X1] ** 3 + GX2V * node[X1] ** 2 * node[V1] + GXV2 * node[X1] * node[V1] ** 2) - (G2 * node[V1] + GO3 * node[V1] ** 3) - iCV1 + iCC1 - iCB1 - (node[V1] - node[VG1]) / RQ - (node[V1] - node[VG2]) / R2;
         residual[VG2] = (node[V1] - node[VG2]) / R2 + iCB2 - iCG2;
-        residual[X2]  = GM1 * node[VG2] - G1 * node[X2] - iCX2 + (node[Z2] - node[X2]) / RZ;
+        residual[X2]  = GM1 * node[VG2] + GM3 * node[VG2] ** 3 + GV2X * node[VG2] ** 2 * node[X2] + GVX2 * node[VG2] * node[X2] ** 2 - G1 * node[X2] - G13 * node[X2] ** 3 - iCX2 + (node[Z2] - node[X2]) / RZ;
         residual[Z2]  = (node[X2] - node[Z2]) / RZ - iCC2;
         residual[OUT] = -(GM2 * node[X2] + G3 * node[X2] ** 3 + GX2V * node[X2] ** 2 * node[OUT] + GXV2 * node[X2] * node[OUT] ** 2) - (G2 * node[OUT] + GO3 * node[OUT] ** 3) - iCOUT + iCC2 - iCB2 - (node[OUT] + node[VG1]) / R3 - node[OUT] / RLOAD;
     endtask
@@ -220,42 +237,77 @@ module agolf_model #(
 `define AGOLF_CHANGE(k) change[k] = inverse[k*8+0] * residual[0] + inverse[k*8+1] * residual[1] + inverse[k*8+2] * residual[2] + inverse[k*8+3] * residual[3] + inverse[k*8+4] * residual[4] + inverse[k*8+5] * residual[5] + inverse[k*8+6] * residual[6] + inverse[k*8+7] * residual[7];
 `define AGOLF_ABS(x) ((x) < 0.0 ? -(x) : (x))
 
+    // An unknown code has no capacitance, so the model stops and holds its
+    // state and output until the code is known again.
     task advance;
         integer pass;
         real largest;
-        if (code !== factored_code[4:0] || factored_code < 0) begin
-            factor();
-            factored_code = {27'd0, code};
-        end
+        if ($isunknown(code)) begin
+            if (!code_unknown || code !== unknown_code) begin
+                code_errors++;
+                $error("%m: code %b is unknown at %0t; the filter holds its state until it is known", code, $realtime);
+            end
+            code_unknown = 1'b1;
+            unknown_code = code;
+        end else begin
+            code_unknown = 1'b0;
+            if (code !== factored_code[4:0] || factored_code < 0) begin
+                factor();
+                factored_code = {27'd0, code};
+            end
 
-        largest = 0.0;
-        for (pass = 0; pass < ITERATIONS; pass++) begin
+            largest = 0.0;
+            for (pass = 0; pass < ITERATIONS; pass++) begin
+                kcl();
+                `AGOLF_CHANGE(0)
+                `AGOLF_CHANGE(1)
+                `AGOLF_CHANGE(2)
+                `AGOLF_CHANGE(3)
+                `AGOLF_CHANGE(4)
+                `AGOLF_CHANGE(5)
+                `AGOLF_CHANGE(6)
+                `AGOLF_CHANGE(7)
+                node[VG1] = node[VG1] - change[VG1];
+                node[X1] = node[X1] - change[X1];
+                node[Z1] = node[Z1] - change[Z1];
+                node[V1] = node[V1] - change[V1];
+                node[VG2] = node[VG2] - change[VG2];
+                node[X2] = node[X2] - change[X2];
+                node[Z2] = node[Z2] - change[Z2];
+                node[OUT] = node[OUT] - change[OUT];
+                largest = `AGOLF_ABS(change[X1]) + `AGOLF_ABS(change[V1]) + `AGOLF_ABS(change[X2]) + `AGOLF_ABS(change[OUT]);
+                if (largest <= TOLERANCE) break;
+            end
+
+            // one warning a run of unconverged steps, every step counted
+            if (!(largest <= TOLERANCE)) begin
+                nonconverged++;
+                if (!in_burst) begin
+                    nonconverged_bursts++;
+                    $warning("%m: step at %0t did not converge in %0d iterations (last correction %g V)",
+                             $realtime, ITERATIONS, largest);
+                end
+                in_burst = 1'b1;
+            end else
+                in_burst = 1'b0;
+
             kcl();
-            `AGOLF_CHANGE(0)
-            `AGOLF_CHANGE(1)
-            `AGOLF_CHANGE(2)
-            `AGOLF_CHANGE(3)
-            `AGOLF_CHANGE(4)
-            `AGOLF_CHANGE(5)
-            `AGOLF_CHANGE(6)
-            `AGOLF_CHANGE(7)
-            node[VG1] = node[VG1] - change[VG1];
-            node[X1] = node[X1] - change[X1];
-            node[Z1] = node[Z1] - change[Z1];
-            node[V1] = node[V1] - change[V1];
-            node[VG2] = node[VG2] - change[VG2];
-            node[X2] = node[X2] - change[X2];
-            node[Z2] = node[Z2] - change[Z2];
-            node[OUT] = node[OUT] - change[OUT];
-            largest = `AGOLF_ABS(change[X1]) + `AGOLF_ABS(change[V1]) + `AGOLF_ABS(change[X2]) + `AGOLF_ABS(change[OUT]);
-            if (largest <= TOLERANCE) break;
+            remember();
+            vout = clamp(node[OUT]);
         end
-        if (largest > TOLERANCE) nonconverged++;
-
-        kcl();
-        remember();
-        vout = node[OUT];
     endtask
+
+    // A lost solution (not a number) is never passed on, and the port keeps its last value.
+    function real clamp(input real v);
+        if (v != v)
+            clamp = vout;
+        else if (v > swing)
+            clamp = swing;
+        else if (v < -swing)
+            clamp = -swing;
+        else
+            clamp = v;
+    endfunction
 
     initial begin
         node[VG1] = 0.0;
@@ -278,6 +330,11 @@ module agolf_model #(
         hCB2 = 0.0; hCG2 = 0.0; hCX2 = 0.0; hCC2 = 0.0; hCOUT = 0.0;
         factored_code = -1;
         nonconverged = 0;
+        nonconverged_bursts = 0;
+        code_errors = 0;
+        in_burst = 1'b0;
+        code_unknown = 1'b0;
+        swing = 2.0 * ((VCM < VDD - VCM) ? VCM : VDD - VCM);
         vout = 0.0;
         forever begin
             #(STEP * 1.0e9);
