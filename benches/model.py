@@ -150,21 +150,25 @@ end
 .end
 """
 
-# The first-stage nodes and the outputs are forced about their operating
-# point, with the common modes of the operating point, and the differential
-# current into the outputs is read through zero-volt sources.
-OPAMP_DC = """AGOLF model: second-stage current against X1 and the output
+# Both stages about the operating point. The inputs are driven about their
+# common mode. A floating source holds the X1 difference and reads the first
+# stage's current, so the common mode of X1 is left to the stage's own CM loop
+# as in the op-amp. The outputs are forced about their operating point and the
+# second stage's current is read through zero-volt sources.
+OPAMP_DC = """AGOLF model: first and second stage currents about the operating point
 {header}{core}
-Lfp outp inn 1e9
-Lfn outn inp 1e9
+* INPUTS
+Vicm icm 0 dc {incm}
+Vid vid 0 dc {ind}
+Eip inp icm vid 0 0.5
+Ein inn icm vid 0 -0.5
 
-* FORCED NODES
-Vxcm xcm 0 dc {x1cm}
-Vxd xd 0 dc 0
-Exp xa.x1p xcm xd 0 0.5
-Exn xa.x1n xcm xd 0 -0.5
+* FIRST-STAGE OUTPUT
+Vfx xa.x1p xa.x1n dc {x1d}
+
+* OUTPUTS
 Vocm ocm 0 dc {outcm}
-Vod od 0 dc 0
+Vod od 0 dc {outd}
 Eop eop ocm od 0 0.5
 Eon eon ocm od 0 -0.5
 Vmop eop outp dc 0
@@ -173,22 +177,77 @@ Vmon eon outn dc 0
 .control
 set wr_singlescale
 set wr_vecnames
-dc vxd {x1lo} {x1hi} {x1step} vod {outlo} {outhi} {outstep}
+dc vid {inlo} {inhi} {instep} vfx {x1lo} {x1hi} {x1step}
+let i_x1 = -2*i(vfx)
+let in_v = v(vid)
+let x1_v = v(xa.x1p) - v(xa.x1n)
+wrdata stage1.txt i_x1 in_v x1_v
+dc vfx {x1lo} {x1hi} {x1step} vod {outlo} {outhi} {outstep}
 let i_out = i(vmop) - i(vmon)
-let x1_v = v(xd)
+let x1_v = v(xa.x1p) - v(xa.x1n)
 let out_v = v(od)
 wrdata stage2.txt i_out x1_v out_v
 .endc
 .end
 """
 
-X1_SPAN = 0.03        # V differential each side of the operating point
-OUT_SPAN = 0.30
+# Sweep spans: the largest peak swing of the linear model over both two-tone
+# cases, times a margin, and never under a floor at which the cubic would be
+# lost in the simulator's tolerances.
+SPAN_MARGIN = 1.5
+SPAN_FLOOR = {"in": 0.005, "x1": 0.01, "out": 0.1}
+SWEEP_POINTS = 21
 
 
-def opamp_runs(work):
-    core = OPAMP_CORE
-    found = run_ngspice(work, "opamp_ac", OPAMP_AC.format(header=header(), core=core))
+def read_sweep(path, names):
+    # a nested sweep's scale steps back at each outer point, so read the columns plainly
+    with open(path) as table:
+        header = table.readline().split()
+        rows = np.loadtxt(table, ndmin=2)
+    if header[1:4] != names or rows.shape != (SWEEP_POINTS ** 2, 4):
+        raise MeasError(f"{path.name} holds {header} and {rows.shape[0]} rows, not the "
+                        f"{SWEEP_POINTS} x {SWEEP_POINTS} sweep of {names}")
+    return rows[:, 1], rows[:, 2], rows[:, 3]
+
+
+def odd_cubic(a, b, current):
+    """Least-squares odd cubic in a and b (with a constant); coefficients and largest misfit."""
+    terms = np.stack([np.ones_like(a), a, b, a**3, a**2 * b, a * b**2, b**3], axis=1)
+    coef, *_ = np.linalg.lstsq(terms, current, rcond=None)
+    return coef, float(np.max(np.abs(terms @ coef - current)))
+
+
+SURFACE_DEGREE = 9
+
+
+def surface(a, b, current):
+    """A smooth Chebyshev surface through the swept grid, and its largest misfit there."""
+    alo, ahi, blo, bhi = a.min(), a.max(), b.min(), b.max()
+
+    def scaled(x, y):
+        return (2 * (x - alo) / (ahi - alo) - 1, 2 * (y - blo) / (bhi - blo) - 1)
+
+    degrees = [SURFACE_DEGREE, SURFACE_DEGREE]
+    coef, *_ = np.linalg.lstsq(np.polynomial.chebyshev.chebvander2d(*scaled(a, b), degrees), current, rcond=None)
+
+    def value(x, y):
+        u, w = scaled(x, y)
+        if np.max(np.abs(u)) > 1 or np.max(np.abs(w)) > 1:
+            raise MeasError("the linear model's swing leaves the swept grid")
+        return np.polynomial.chebyshev.chebvander2d(u, w, degrees) @ coef
+
+    return value, float(np.max(np.abs(value(a, b) - current)))
+
+
+def trajectory_cubic(a, b, current, path_a, path_b):
+    """The odd cubic fitted along the path that the linear model takes through the grid."""
+    value, misfit = surface(a, b, current)
+    coef, path_misfit = odd_cubic(path_a, path_b, value(path_a, path_b))
+    return coef, misfit, path_misfit
+
+
+def opamp_ac(work):
+    found = run_ngspice(work, "opamp_ac", OPAMP_AC.format(header=header(), core=OPAMP_CORE))
     ops = dict(zip(["x1p", "x1n", "outp", "outn", "inp", "inn"],
                    need(found, ["x1p_v", "x1n_v", "outp_v", "outn_v", "inp_v", "inn_v"], "opamp_ac")))
     w1, w10 = 2 * math.pi * 1e6, 2 * math.pi * 10e6
@@ -212,28 +271,97 @@ def opamp_runs(work):
     for name in ("GM1", "G1", "C1", "GM2", "G2", "C2", "CC", "RZ", "CIN"):
         if not p[name] > 0:
             raise MeasError(f"op-amp block run gave {name} = {p[name]:.4g}, not positive")
+    return p, ops
 
-    # second stage over the swing it sees at -26 dBV a tone: an odd cubic in X1 and the output
+
+def opamp_dc(work, p, ops, spans, paths):
+    """Odd cubics of both stages along the linear model's paths, from one deck of two sweeps."""
+    ind = ops["inp"] - ops["inn"]
     x1d = ops["x1p"] - ops["x1n"]
     outd = ops["outp"] - ops["outn"]
-    deck = OPAMP_DC.format(header=header(), core=core, x1cm=f"{(ops['x1p'] + ops['x1n']) / 2:.10g}",
-                           outcm=f"{(ops['outp'] + ops['outn']) / 2:.10g}",
-                           x1lo=f"{x1d - X1_SPAN:.10g}", x1hi=f"{x1d + X1_SPAN:.10g}", x1step=f"{X1_SPAN / 10:.6g}",
-                           outlo=f"{outd - OUT_SPAN:.10g}", outhi=f"{outd + OUT_SPAN:.10g}", outstep=f"{OUT_SPAN / 10:.6g}")
+    half = (SWEEP_POINTS - 1) // 2
+    limits = {}
+    # The stop lies a hundredth of a step past the last point, so rounding never drops it.
+    for key, centre in (("in", ind), ("x1", x1d), ("out", outd)):
+        span = spans[key]
+        limits[f"{key}lo"] = f"{centre - span:.12g}"
+        limits[f"{key}hi"] = f"{centre + span * (1 + 0.01 / half):.12g}"
+        limits[f"{key}step"] = f"{span / half:.12g}"
+    deck = OPAMP_DC.format(header=header(), core=OPAMP_CORE,
+                           incm=f"{(ops['inp'] + ops['inn']) / 2:.10g}", ind=f"{ind:.10g}",
+                           x1d=f"{x1d:.10g}", outcm=f"{(ops['outp'] + ops['outn']) / 2:.10g}",
+                           outd=f"{outd:.10g}", **limits)
     run_ngspice(work, "opamp_dc", deck)
-    # a nested sweep's scale steps back at each outer point, so read the columns plainly
-    with open(work / "stage2.txt") as table:
-        names = table.readline().split()
-        rows = np.loadtxt(table, ndmin=2)
-    if [names[k] for k in (1, 2, 3)] != ["i_out", "x1_v", "out_v"] or rows.shape != (21 * 21, 4):
-        raise MeasError(f"stage2.txt holds {names} and {rows.shape[0]} rows, not the 21 x 21 sweep")
-    current, x, v = rows[:, 1], rows[:, 2] - x1d, rows[:, 3] - outd
-    terms = np.stack([np.ones_like(x), x, v, x**3, x**2 * v, x * v**2, v**3], axis=1)
-    coef, *_ = np.linalg.lstsq(terms, current, rcond=None)
-    p["GM2_DC"], p["G2_DC"] = coef[1], coef[2]
-    p["G3"], p["GX2V"], p["GXV2"], p["GO3"] = coef[3], coef[4], coef[5], coef[6]
-    p["STAGE2_MISFIT"] = float(np.max(np.abs(terms @ coef - current)))
-    return p, ops
+
+    # First stage. Its current into X1 is the holder's with the sign turned, and
+    # the model's VG is the op-amp's INN less INP (VG1 is fed from the filter's INP).
+    current, vin, x = read_sweep(work / "stage1.txt", ["i_x1", "in_v", "x1_v"])
+    coef, misfit1, path1 = trajectory_cubic(-(vin - ind), x - x1d, -current, paths["VG"], paths["X"])
+    q = {"GM1_DC": coef[1], "G1_DC": -coef[2], "GM3": coef[3], "GV2X": coef[4], "GVX2": coef[5],
+         "G13": -coef[6], "STAGE1_MISFIT": misfit1, "STAGE1_PATH_MISFIT": path1}
+
+    # Second stage, an odd cubic in X1 and the output.
+    current, x, v = read_sweep(work / "stage2.txt", ["i_out", "x1_v", "out_v"])
+    coef, misfit2, path2 = trajectory_cubic(x - x1d, v - outd, current, paths["X"], paths["OUT"])
+    q.update({"GM2_DC": coef[1], "G2_DC": coef[2], "G3": coef[3], "GX2V": coef[4], "GXV2": coef[5],
+              "GO3": coef[6], "STAGE2_MISFIT": misfit2, "STAGE2_PATH_MISFIT": path2})
+    return q
+
+
+# LINEAR MODEL
+# The model's own equations without their cubics, solved in the frequency
+# domain, give each node's swing for the sweep spans.
+NODES = ["VG1", "X1", "Z1", "V1", "VG2", "X2", "Z2", "OUT"]
+
+
+def linear_response(p, capbank, freq):
+    """Each node of the linear model per volt of differential input at freq."""
+    s = 2j * math.pi * freq
+    cvg, cout = p["CVG"], p["C2"] + p["CV"] + p["CLOAD"]
+
+    def residual(n, vin):
+        vg1, x1, z1, v1, vg2, x2, z2, out = n
+        return np.array([
+            (vin - vg1) / p["RIN"] + (v1 - vg1) / p["RQ"] - (out + vg1) / p["R3"] + s * capbank * (v1 - vg1) - s * cvg * vg1,
+            p["GM1"] * vg1 - p["G1"] * x1 - s * p["C1"] * x1 + (z1 - x1) / p["RZ"],
+            (x1 - z1) / p["RZ"] - s * p["CC"] * (z1 - v1),
+            -(p["GM2"] * x1 + p["G2"] * v1) - s * (p["C2"] + p["CV"]) * v1 + s * p["CC"] * (z1 - v1)
+            - s * capbank * (v1 - vg1) - (v1 - vg1) / p["RQ"] - (v1 - vg2) / p["R2"],
+            (v1 - vg2) / p["R2"] + s * capbank * (out - vg2) - s * cvg * vg2,
+            p["GM1"] * vg2 - p["G1"] * x2 - s * p["C1"] * x2 + (z2 - x2) / p["RZ"],
+            (x2 - z2) / p["RZ"] - s * p["CC"] * (z2 - out),
+            -(p["GM2"] * x2 + p["G2"] * out) - s * cout * out + s * p["CC"] * (z2 - out)
+            - s * capbank * (out - vg2) - (out + vg1) / p["R3"] - out / p["RLOAD"],
+        ], dtype=complex)
+
+    zero = np.zeros(len(NODES), dtype=complex)
+    matrix = np.stack([residual(np.eye(len(NODES))[k], 0.0) for k in range(len(NODES))], axis=1)
+    return dict(zip(NODES, np.linalg.solve(matrix, -residual(zero, 1.0))))
+
+
+PATH_POINTS = 4000
+
+
+def sweep_spans(p, capbank):
+    """Sweep spans and the paths of each op-amp's nodes from the linear model at both two-tone cases.
+
+    Each path samples one whole period of the tones' common base, for both
+    op-amps (VG1, X1, V1 and VG2, X2, OUT) and both cases end to end."""
+    peaks = {name: 0.0 for name in NODES}
+    paths = {"VG": [], "X": [], "OUT": []}
+    for pair, base in (((F1, F2), FBASE), ((OOB_F1, OOB_F2), OOB_FBASE)):
+        responses = [linear_response(p, capbank, f) for f in pair]
+        t = np.arange(PATH_POINTS) / (PATH_POINTS * base)
+        wave = {name: PEAK * sum(abs(r[name]) * np.sin(2 * math.pi * f * t + np.angle(r[name]))
+                                 for f, r in zip(pair, responses)) for name in NODES}
+        for name in NODES:
+            peaks[name] = max(peaks[name], PEAK * sum(abs(r[name]) for r in responses))
+        for key, first, second in (("VG", "VG1", "VG2"), ("X", "X1", "X2"), ("OUT", "V1", "OUT")):
+            paths[key] += [wave[first], wave[second]]
+    largest = {"in": max(peaks["VG1"], peaks["VG2"]), "x1": max(peaks["X1"], peaks["X2"]),
+               "out": max(peaks["V1"], peaks["OUT"])}
+    spans = {key: max(SPAN_MARGIN * value, SPAN_FLOOR[key]) for key, value in largest.items()}
+    return spans, peaks, {key: np.concatenate(value) for key, value in paths.items()}
 
 
 # CAPACITOR BANK
@@ -306,10 +434,15 @@ def resistor_runs(work):
     return dict(zip(RESISTORS, values))
 
 
-# TRANSISTOR TWO-TONE
-def transistor_deck():
-    """benches/iip3.sp with absolute includes and the corner's header and cells."""
-    lines = (ROOT / "benches/iip3.sp").read_text().splitlines()
+# TRANSISTOR TWO-TONES
+# The in-band deck at every corner, and the out-of-band deck at ss_cold, each
+# run beside the block runs and the model.
+OOB_CORNERS = ("ss_cold",)
+
+
+def transistor_deck(name):
+    """benches/NAME.sp with absolute includes and the corner's header and cells."""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     out = [lines[0], header().rstrip("\n")]
     for line in lines[1:]:
         if line.lower().startswith(".include"):
@@ -319,44 +452,71 @@ def transistor_deck():
     return "\n".join(out) + "\n"
 
 
-def transistor_start(work):
-    (work / "iip3.sp").write_text(transistor_deck())
-    log = open(work / "iip3.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "iip3.sp"], cwd=work, stdout=log,
+def transistor_start(work, name):
+    (work / f"{name}.sp").write_text(transistor_deck(name))
+    log = open(work / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log,
                             stderr=subprocess.STDOUT), log
 
 
-def transistor_finish(work, proc, log):
+def transistor_wait(work, name, proc, log):
     code = proc.wait()
     log.close()
-    errors = [line.strip() for line in (work / "iip3.log").read_text().splitlines() if ERROR.match(line)]
+    lines = (work / f"{name}.log").read_text().splitlines()
+    errors = [line.strip() for line in lines if ERROR.match(line)]
     if code != 0 or errors:
-        raise MeasError(f"transistor two-tone: ngspice exit {code}, {errors[:1]}")
+        raise MeasError(f"transistor deck {name}: ngspice exit {code}, {errors[:1]}")
+    return lines
+
+
+def transistor_inband(work, proc, log):
+    transistor_wait(work, "iip3", proc, log)
     data = read_wrdata(work / "iip3.txt")
     return iip3_dbv(data["time"], data["v(outp)"] - data["v(outn)"], F1, F2, PIN_DBV, T0, FBASE, PERIODS)
 
 
+# The deck's own window: whole periods of 200 kHz from T0, as stated in its comments.
+SPICE_OOB_T0, SPICE_OOB_PERIODS = 3e-6, 1
+DECK_CODE = re.compile(r"^\.param\s+code\s*=\s*(\d+)\b", re.IGNORECASE)
+
+
+def deck_code(name):
+    """The code that benches/NAME.sp sets on its .param line."""
+    codes = [int(m.group(1)) for m in map(DECK_CODE.match, (ROOT / "benches" / f"{name}.sp").read_text().splitlines()) if m]
+    if len(codes) != 1 or not 0 <= codes[0] <= 31:
+        raise MeasError(f"benches/{name}.sp sets code {codes}, not one code from 0 to 31")
+    return codes[0]
+
+
+def transistor_oob(work, proc, log):
+    lines = transistor_wait(work, "iip3_oob", proc, log)
+    gains = [float(m.group(2)) for m in map(VALUE.match, lines) if m and m.group(1) == "gain_200k_db"]
+    if len(gains) != 1:
+        raise MeasError(f"iip3_oob printed gain_200k_db {len(gains)} times, not once")
+    data = read_wrdata(work / "iip3_oob.txt")
+    result = iip3_oob_dbv(data["time"], data["v(outp)"] - data["v(outn)"], OOB_F1, OOB_F2, PIN_DBV, gains[0],
+                          SPICE_OOB_T0, OOB_FBASE, SPICE_OOB_PERIODS)
+    result["gain_db"] = gains[0]
+    return result
+
+
 # MODEL IN ICARUS
 MODEL_PARAMS = ["RIN", "RQ", "R2", "R3", "CFIX", "CBIT0", "CBIT1", "CBIT2", "CBIT3", "CBIT4",
-                "GM1", "G1", "C1", "GM2", "G3", "GX2V", "GXV2", "G2", "GO3", "C2", "CC", "RZ", "CVG", "CV", "RLOAD", "CLOAD"]
+                "GM1", "GM3", "GV2X", "GVX2", "G1", "G13", "C1", "GM2", "G3", "GX2V", "GXV2", "G2", "GO3",
+                "C2", "CC", "RZ", "CVG", "CV", "RLOAD", "CLOAD", "VDD", "VCM"]
+NOMINAL_CODE = 14
 
 TWO_TONE_TB = """`timescale 1ns/1ps
 module model_tb;
     localparam real PI = 3.14159265358979;
-    real vin_band, vin_oob, vin_gain, vout_band, vout_oob, vout_gain, t;
-    integer band, oob, gain;
+    real vin_band, vin_oob, vin_gain, t;
+    real vout [0:{last}];
+    integer file [0:{last}];
 
-    agolf_model #({params}) inband (.vin(vin_band), .code(5'd14), .vout(vout_band));
-    agolf_model #({params}) outband (.vin(vin_oob), .code(5'd14), .vout(vout_oob));
-    agolf_model #({params}) passband (.vin(vin_gain), .code(5'd14), .vout(vout_gain));
+{instances}
 
     initial begin
-        band = $fopen("model_inband.txt", "w");
-        oob = $fopen("model_oob.txt", "w");
-        gain = $fopen("model_gain.txt", "w");
-        $fdisplay(band, "time vout");
-        $fdisplay(oob, "time vout");
-        $fdisplay(gain, "time vout");
+{opens}
         vin_band = 0.0;
         vin_oob = 0.0;
         vin_gain = 0.0;
@@ -367,16 +527,12 @@ module model_tb;
             vin_oob = {peak} * ($sin(2.0 * PI * {g1} * t) + $sin(2.0 * PI * {g2} * t));
             vin_gain = {peak} * $sin(2.0 * PI * {fim3} * t);
             #1;
-            if ($realtime >= {start_ns}) begin
-                $fdisplay(band, "%.6e %.15e", $realtime * 1.0e-9, vout_band);
-                $fdisplay(oob, "%.6e %.15e", $realtime * 1.0e-9, vout_oob);
-                $fdisplay(gain, "%.6e %.15e", $realtime * 1.0e-9, vout_gain);
-            end
+            if ($realtime >= {start_ns})
+                for (int k = 0; k <= {last}; k++)
+                    $fdisplay(file[k], "%.6e %.15e", $realtime * 1.0e-9, vout[k]);
         end
-        $fclose(band);
-        $fclose(oob);
-        $fclose(gain);
-        $display("nonconverged = %0d", inband.nonconverged + outband.nonconverged + passband.nonconverged);
+        for (int k = 0; k <= {last}; k++) $fclose(file[k]);
+        $display("nonconverged = %0d", {nonconverged});
         $finish;
     end
 endmodule
@@ -410,18 +566,31 @@ def read_columns(path):
     return data[:, 0], data[:, 1]
 
 
-def model_two_tone(work, p):
+def model_two_tone(work, p, oob_codes):
+    """In-band IIP3 at the nominal code, and the out-of-band IIP3 and 200 kHz gain at each of oob_codes."""
+    runs = [("inband", "vin_band", NOMINAL_CODE)]
+    for code in oob_codes:
+        runs += [(f"oob{code}", "vin_oob", code), (f"gain{code}", "vin_gain", code)]
     end = max(T0 + PERIODS / FBASE, OOB_T0 + OOB_PERIODS / OOB_FBASE)
+    instances = "\n".join(f"    agolf_model #({param_list(p)}) {name} (.vin({source}), .code(5'd{code}), .vout(vout[{k}]));"
+                           for k, (name, source, code) in enumerate(runs))
+    opens = "\n".join(f'        file[{k}] = $fopen("model_{name}.txt", "w");\n        $fdisplay(file[{k}], "time vout");'
+                       for k, (name, _, _) in enumerate(runs))
     run_icarus(work, "model_tb", TWO_TONE_TB.format(
-        params=param_list(p), steps=int(round(end * 1e9)) + 2, peak=f"{PEAK:.10e}",
-        f1=F1, f2=F2, g1=OOB_F1, g2=OOB_F2, fim3=OOB_FIM3, start_ns=int(min(T0, OOB_T0) * 1e9) - 10))
+        last=len(runs) - 1, instances=instances, opens=opens,
+        steps=int(round(end * 1e9)) + 2, peak=f"{PEAK:.10e}",
+        f1=F1, f2=F2, g1=OOB_F1, g2=OOB_F2, fim3=OOB_FIM3, start_ns=int(min(T0, OOB_T0) * 1e9) - 10,
+        nonconverged=" + ".join(f"{name}.nonconverged" for name, _, _ in runs)))
     t, v = read_columns(work / "model_inband.txt")
     band = iip3_dbv(t, v, F1, F2, PIN_DBV, T0, FBASE, PERIODS)
-    t, v = read_columns(work / "model_gain.txt")
-    gain_db = 20 * math.log10(abs(tone(t, v, OOB_FIM3, OOB_T0, OOB_FBASE, OOB_PERIODS)) / PEAK)
-    t, v = read_columns(work / "model_oob.txt")
-    oob = iip3_oob_dbv(t, v, OOB_F1, OOB_F2, PIN_DBV, gain_db, OOB_T0, OOB_FBASE, OOB_PERIODS)
-    return band, oob, gain_db
+    oob = {}
+    for code in oob_codes:
+        t, v = read_columns(work / f"model_gain{code}.txt")
+        gain_db = 20 * math.log10(abs(tone(t, v, OOB_FIM3, OOB_T0, OOB_FBASE, OOB_PERIODS)) / PEAK)
+        t, v = read_columns(work / f"model_oob{code}.txt")
+        oob[code] = iip3_oob_dbv(t, v, OOB_F1, OOB_F2, PIN_DBV, gain_db, OOB_T0, OOB_FBASE, OOB_PERIODS)
+        oob[code]["gain_db"] = gain_db
+    return band, oob
 
 
 # MODEL CUT-OFF PER CODE
@@ -495,7 +664,7 @@ def model_codes(work, p, cbank):
 
 # ASSEMBLY
 def model_params(work):
-    opamp, ops = opamp_runs(work)
+    opamp, ops = opamp_ac(work)
     cap, cbank, misfit = capbank_runs(work)
     res = resistor_runs(work)
     p = dict(opamp)
@@ -508,7 +677,24 @@ def model_params(work):
     p["CLOAD"] = 1e-12
     p["CVG"] = opamp["CIN"] + cap["CBANK_B"] + WIRE_VG_F
     p["CV"] = cap["CBANK_A"] + WIRE_OUT_F
+    p["VDD"] = float(os.environ["SIGNOFF_VDD"])
+    p["VCM"] = float(os.environ["SIGNOFF_VCM"])
+
+    spans, peaks, paths = sweep_spans(p, cbank[NOMINAL_CODE])
+    p.update(opamp_dc(work, p, ops, spans, paths))
+    for name in ("in", "x1", "out"):
+        p[f"SPAN_{name.upper()}"] = spans[name]
+    for name in NODES:
+        p[f"LINEAR_PEAK_{name}"] = peaks[name]
+    write_params(work, p)
     return p, ops, cbank, misfit
+
+
+def write_params(work, p):
+    """The model's parameters at this corner, one NAME VALUE line each, for the corner file."""
+    lines = [f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"]
+    lines += [f"{name} {p[name]:.10e}" for name in MODEL_PARAMS]
+    (work / "model_params.txt").write_text("\n".join(lines) + "\n")
 
 
 def print_params(p, ops, misfit):
@@ -534,32 +720,56 @@ def main():
         for c in range(32):
             print(f"detail code {c}: C {cbank[c] * 1e12:.4f} pF, model fc {fc[c] / 1e6:.5f} MHz"
                   + (f", step to next {steps[c]:.3f}%" if c < 31 else ""))
-        if np.any(steps <= 0):
-            print("the model's cut-off does not fall at every code step")
         print(f"fc_code14_mhz = {fc[14] / 1e6:.5f}")
         print(f"step_max_pct = {np.max(np.abs(steps)):.4f}")
+        for step in steps:
+            print(f"step_pct = {step:.4f}")
+        # A step that prints as 0.0000 would meet the row's min of 0, so the bench refuses it.
+        flat = [c for c in range(31) if round(steps[c], 4) == 0]
+        if flat:
+            raise MeasError("the model's cut-off stays flat from code "
+                            + ", ".join(f"{c} to {c + 1} ({steps[c]:.4f}%)" for c in flat))
         return 0
 
-    for old in ("iip3.txt", "model_inband.txt", "model_oob.txt", "model_gain.txt"):
+    oob_here = os.environ["SIGNOFF_CORNER"] in OOB_CORNERS
+    oob_codes = [NOMINAL_CODE]
+    if oob_here:
+        spice_code = deck_code("iip3_oob")
+        oob_codes = sorted({NOMINAL_CODE, spice_code})
+    for old in work.glob("model_*.txt"):
+        old.unlink()
+    for old in ("iip3.txt", "iip3_oob.txt"):
         (work / old).unlink(missing_ok=True)
-    proc, log = transistor_start(work)
+    running = {"iip3": transistor_start(work, "iip3")}
     try:
+        if oob_here:
+            running["iip3_oob"] = transistor_start(work, "iip3_oob")
         p, ops, cbank, misfit = model_params(work)
         print_params(p, ops, misfit)
-        band, oob, gain_db = model_two_tone(work, p)
-    except BaseException:
-        proc.kill()
-        raise
-    spice = transistor_finish(work, proc, log)
+        band, oob = model_two_tone(work, p, oob_codes)
+        spice = transistor_inband(work, *running.pop("iip3"))
+        spice_oob = transistor_oob(work, *running.pop("iip3_oob")) if oob_here else None
+    finally:
+        for proc, log in running.values():
+            proc.kill()
+            proc.wait()
+            log.close()
+
     for key in ("tone_low_dbv", "tone_high_dbv", "im3_low_dbv", "im3_high_dbv", "iip3_low_dbv", "iip3_high_dbv"):
         print(f"detail model {key}: {band[key]:.3f}")
         print(f"detail transistors {key}: {spice[key]:.3f}")
-    print(f"detail model gain at 200 kHz: {gain_db:.4f} dB")
-    print(f"detail model oob im3 out: {oob['im3_out_dbv']:.3f} dBV")
+    for code in oob_codes:
+        print(f"detail model at code {code}: gain at 200 kHz {oob[code]['gain_db']:.4f} dB, "
+              f"oob im3 out {oob[code]['im3_out_dbv']:.3f} dBV, oob iip3 {oob[code]['iip3_oob_dbv']:.3f} dBV")
     print(f"iip3_dbv = {band['iip3_dbv']:.3f}")
     print(f"iip3_spice_dbv = {spice['iip3_dbv']:.3f}")
     print(f"iip3_error_db = {abs(band['iip3_dbv'] - spice['iip3_dbv']):.3f}")
-    print(f"iip3_oob_dbv = {oob['iip3_oob_dbv']:.3f}")
+    print(f"iip3_oob_dbv = {oob[NOMINAL_CODE]['iip3_oob_dbv']:.3f}")
+    if spice_oob is not None:
+        print(f"detail transistors at code {spice_code}: gain at 200 kHz {spice_oob['gain_db']:.4f} dB, "
+              f"oob im3 out {spice_oob['im3_out_dbv']:.3f} dBV")
+        print(f"iip3_oob_spice_dbv = {spice_oob['iip3_oob_dbv']:.3f}")
+        print(f"iip3_oob_error_db = {abs(oob[spice_code]['iip3_oob_dbv'] - spice_oob['iip3_oob_dbv']):.3f}")
     return 0
 
 
