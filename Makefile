@@ -113,10 +113,18 @@ logic flow:
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 # MODEL (make model CORNER=ss_hot)
-# The agreement bench includes a three-minute transistor two-tone.
-.PHONY: model model-plot
+# The agreement bench includes a four-minute transistor two-tone.
+.PHONY: model model-plot model-params
 model:
 	signoff sim $(CONFIG) model model_codes --corner $(CORNER) --samples 0
+
+# The model's parameters at every corner, from the block runs that bench
+# model_codes shares with bench model (without the transistor two-tone),
+# collected into the committed rtl/agolf_model_corners.svh.
+MODEL_RUNS := build/signoff/agolf.sim.model_codes/spec/model_codes
+model-params: layout
+	signoff sim $(CONFIG) model_codes --corner $(CORNERS) --samples 0
+	$(PYTHON) benches/model_corners.py $(MODEL_RUNS) rtl/agolf_model_corners.svh
 
 model-plot:
 	signoff sim $(CONFIG) model --corner tt --samples 0
