@@ -96,7 +96,7 @@ Lfp outp inn 1e9
 Lfn outn inp 1e9
 
 * PORT HOLDS
-.param pin=0 px=0 pout=0
+.param pin=0 px=0 pout=0 pcm=0
 Vip sip 0 dc 0 ac {{0.5*pin}}
 Vin sin 0 dc 0 ac {{-0.5*pin}}
 Cip sip inp 1
@@ -105,8 +105,8 @@ Vxp sxp 0 dc 0 ac {{0.5*px}}
 Vxn sxn 0 dc 0 ac {{-0.5*px}}
 Cxp sxp xa.x1p 1
 Cxn sxn xa.x1n 1
-Vop sop 0 dc 0 ac {{0.5*pout}}
-Von son 0 dc 0 ac {{-0.5*pout}}
+Vop sop 0 dc 0 ac {{0.5*pout+pcm}}
+Von son 0 dc 0 ac {{-0.5*pout+pcm}}
 Cop sop outp 1
 Con son outn 1
 
@@ -121,7 +121,7 @@ let inn_v = v(inn)
 let cmc_v = v(cmc)
 let lcs_v = v(lcs)
 print x1p_v x1n_v outp_v outn_v inp_v inn_v cmc_v lcs_v
-foreach port pin px pout
+foreach port pin px pout pcm
   alterparam $port = 1
   reset
   ac dec 1 10k 10meg
@@ -144,6 +144,39 @@ foreach port pin px pout
   echo "y_x_im_10m_$port = $&y_x_im_10m"
   echo "y_out_re_10k_$port = $&y_out_re_10k"
   echo "y_out_im_1m_$port = $&y_out_im_1m"
+  let y_cm = -(i(vop) + i(von))/2
+  let y_cm_re = real(y_cm[0])
+  let y_cm_im = imag(y_cm[0])
+  let w_re = real(v(cmc)[0])
+  let w_im = imag(v(cmc)[0])
+  echo "y_cm_re_0_$port = $&y_cm_re"
+  echo "y_cm_im_0_$port = $&y_cm_im"
+  echo "w_re_0_$port = $&w_re"
+  echo "w_im_0_$port = $&w_im"
+  let y_cm_re = real(y_cm[1])
+  let y_cm_im = imag(y_cm[1])
+  let w_re = real(v(cmc)[1])
+  let w_im = imag(v(cmc)[1])
+  echo "y_cm_re_1_$port = $&y_cm_re"
+  echo "y_cm_im_1_$port = $&y_cm_im"
+  echo "w_re_1_$port = $&w_re"
+  echo "w_im_1_$port = $&w_im"
+  let y_cm_re = real(y_cm[2])
+  let y_cm_im = imag(y_cm[2])
+  let w_re = real(v(cmc)[2])
+  let w_im = imag(v(cmc)[2])
+  echo "y_cm_re_2_$port = $&y_cm_re"
+  echo "y_cm_im_2_$port = $&y_cm_im"
+  echo "w_re_2_$port = $&w_re"
+  echo "w_im_2_$port = $&w_im"
+  let y_cm_re = real(y_cm[3])
+  let y_cm_im = imag(y_cm[3])
+  let w_re = real(v(cmc)[3])
+  let w_im = imag(v(cmc)[3])
+  echo "y_cm_re_3_$port = $&y_cm_re"
+  echo "y_cm_im_3_$port = $&y_cm_im"
+  echo "w_re_3_$port = $&w_re"
+  echo "w_im_3_$port = $&w_im"
   alterparam $port = 0
 end
 .endc
@@ -174,6 +207,10 @@ Eon eon ocm od 0 -0.5
 Vmop eop outp dc 0
 Vmon eon outn dc 0
 
+* CMFB OUTPUT
+* Held at its operating point, so that the output common mode can be stepped.
+Vcmc cmc 0 dc {cmc}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -182,14 +219,21 @@ let i_x1 = -2*i(vfx)
 let in_v = v(vid)
 let x1_v = v(xa.x1p) - v(xa.x1n)
 wrdata stage1.txt i_x1 in_v x1_v
-dc vfx {x1lo} {x1hi} {x1step} vod {outlo} {outhi} {outstep}
-let i_out = i(vmop) - i(vmon)
-let x1_v = v(xa.x1p) - v(xa.x1n)
-let out_v = v(od)
-wrdata stage2.txt i_out x1_v out_v
+{stage2}
 .endc
 .end
 """
+
+# The second stage at its operating point, then with the output common mode
+# and the CMFB output each stepped both ways.
+STAGE2_SWEEP = """{alter}
+dc vfx {x1lo} {x1hi} {x1step} vod {outlo} {outhi} {outstep}
+let i_out = i(vmop) - i(vmon)
+let i_sum = (i(vmop) + i(vmon))/2
+let x1_v = v(xa.x1p) - v(xa.x1n)
+let out_v = v(od)
+wrdata {name}.txt i_out i_sum x1_v out_v"""
+CM_STEP = 0.01
 
 # Sweep spans: the largest peak swing of the linear model over both two-tone
 # cases, times a margin, and never under a floor at which the cubic would be
@@ -204,10 +248,10 @@ def read_sweep(path, names):
     with open(path) as table:
         header = table.readline().split()
         rows = np.loadtxt(table, ndmin=2)
-    if header[1:4] != names or rows.shape != (SWEEP_POINTS ** 2, 4):
+    if header[1:] != names or rows.shape != (SWEEP_POINTS ** 2, len(names) + 1):
         raise MeasError(f"{path.name} holds {header} and {rows.shape[0]} rows, not the "
                         f"{SWEEP_POINTS} x {SWEEP_POINTS} sweep of {names}")
-    return rows[:, 1], rows[:, 2], rows[:, 3]
+    return [rows[:, k + 1] for k in range(len(names))]
 
 
 def odd_cubic(a, b, current):
@@ -248,8 +292,8 @@ def trajectory_cubic(a, b, current, path_a, path_b):
 
 def opamp_ac(work):
     found = run_ngspice(work, "opamp_ac", OPAMP_AC.format(header=header(), core=OPAMP_CORE))
-    ops = dict(zip(["x1p", "x1n", "outp", "outn", "inp", "inn"],
-                   need(found, ["x1p_v", "x1n_v", "outp_v", "outn_v", "inp_v", "inn_v"], "opamp_ac")))
+    ops = dict(zip(["x1p", "x1n", "outp", "outn", "inp", "inn", "cmc"],
+                   need(found, ["x1p_v", "x1n_v", "outp_v", "outn_v", "inp_v", "inn_v", "cmc_v"], "opamp_ac")))
     w1, w10 = 2 * math.pi * 1e6, 2 * math.pi * 10e6
     get = lambda name: need(found, [name], "opamp_ac")[0]  # noqa: E731
 
@@ -268,7 +312,8 @@ def opamp_ac(work):
     p["G2"] = get("y_out_re_10k_pout") - branch_10k
     p["C2"] = (get("y_out_im_1m_pout") - branch_1m_im) / w1
     p["CIN"] = get("y_in_im_1m_pin") / w1
-    for name in ("GM1", "G1", "C1", "GM2", "G2", "C2", "CC", "RZ", "CIN"):
+    p.update(cm_fit(found))
+    for name in ("GM1", "G1", "C1", "GM2", "G2", "C2", "CC", "RZ", "CIN", "ACM", "TCM", "GCMW"):
         if not p[name] > 0:
             raise MeasError(f"op-amp block run gave {name} = {p[name]:.4g}, not positive")
     return p, ops
@@ -287,10 +332,17 @@ def opamp_dc(work, p, ops, spans, paths):
         limits[f"{key}lo"] = f"{centre - span:.12g}"
         limits[f"{key}hi"] = f"{centre + span * (1 + 0.01 / half):.12g}"
         limits[f"{key}step"] = f"{span / half:.12g}"
+    outcm = (ops["outp"] + ops["outn"]) / 2
+    steps = [("stage2", ""),
+             ("stage2_cm_up", f"alter vocm dc = {outcm + CM_STEP:.10g}"),
+             ("stage2_cm_down", f"alter vocm dc = {outcm - CM_STEP:.10g}"),
+             ("stage2_w_up", f"alter vocm dc = {outcm:.10g}\nalter vcmc dc = {ops['cmc'] + CM_STEP:.10g}"),
+             ("stage2_w_down", f"alter vcmc dc = {ops['cmc'] - CM_STEP:.10g}")]
+    stage2 = "\n".join(STAGE2_SWEEP.format(name=name, alter=alter, **limits) for name, alter in steps)
     deck = OPAMP_DC.format(header=header(), core=OPAMP_CORE,
                            incm=f"{(ops['inp'] + ops['inn']) / 2:.10g}", ind=f"{ind:.10g}",
-                           x1d=f"{x1d:.10g}", outcm=f"{(ops['outp'] + ops['outn']) / 2:.10g}",
-                           outd=f"{outd:.10g}", **limits)
+                           x1d=f"{x1d:.10g}", outcm=f"{outcm:.10g}", cmc=f"{ops['cmc']:.10g}",
+                           outd=f"{outd:.10g}", stage2=stage2, **limits)
     run_ngspice(work, "opamp_dc", deck)
 
     # First stage. Its current into X1 is the holder's with the sign turned, and
@@ -301,11 +353,54 @@ def opamp_dc(work, p, ops, spans, paths):
          "G13": -coef[6], "STAGE1_MISFIT": misfit1, "STAGE1_PATH_MISFIT": path1}
 
     # Second stage, an odd cubic in X1 and the output.
-    current, x, v = read_sweep(work / "stage2.txt", ["i_out", "x1_v", "out_v"])
-    coef, misfit2, path2 = trajectory_cubic(x - x1d, v - outd, current, paths["X"], paths["OUT"])
+    sweeps = {name: read_sweep(work / f"{name}.txt", ["i_out", "i_sum", "x1_v", "out_v"]) for name, _ in steps}
+    current, total, x, v = sweeps["stage2"]
+    x, v = x - x1d, v - outd
+    coef, misfit2, path2 = trajectory_cubic(x, v, current, paths["X"], paths["OUT"])
     q.update({"GM2_DC": coef[1], "G2_DC": coef[2], "G3": coef[3], "GX2V": coef[4], "GXV2": coef[5],
               "GO3": coef[6], "STAGE2_MISFIT": misfit2, "STAGE2_PATH_MISFIT": path2})
+
+    # Common mode. The even part of the current a side drives the output common
+    # mode, and the output common mode and the CMFB output tilt the differential
+    # current in proportion to X1 and the output.
+    on_path = lambda values: surface(x, v, values)[0](paths["X"], paths["OUT"])  # noqa: E731
+    even = on_path(total)
+    terms = np.stack([np.ones_like(even), paths["X"] ** 2, paths["X"] * paths["OUT"], paths["OUT"] ** 2], axis=1)
+    coef, *_ = np.linalg.lstsq(terms, even, rcond=None)
+    q.update({"ECXX": coef[1], "ECXV": coef[2], "ECVV": coef[3]})
+    terms = np.stack([np.ones_like(even), paths["X"], paths["OUT"]], axis=1)
+    for node, up, down in (("C", "stage2_cm_up", "stage2_cm_down"), ("W", "stage2_w_up", "stage2_w_down")):
+        slope = (on_path(sweeps[up][0]) - on_path(sweeps[down][0])) / (2 * CM_STEP)
+        coef, *_ = np.linalg.lstsq(terms, slope, rcond=None)
+        q[f"KX{node}"], q[f"KV{node}"] = coef[1], coef[2]
     return q
+
+
+def cm_fit(found):
+    """The op-amp's output common mode a side: its CMFB output W and its admittance.
+
+    W follows the output common mode through one pole, W = ACM VC / (1 + s TCM),
+    and the admittance is GCM0 + s CCM0 + GCMW W / VC."""
+    s = np.array([2j * math.pi * 10 ** (4 + k) for k in range(4)])
+    w = np.array([complex(found[f"w_re_{k}_pcm"], found[f"w_im_{k}_pcm"]) for k in range(4)])
+    y = np.array([complex(found[f"y_cm_re_{k}_pcm"], found[f"y_cm_im_{k}_pcm"]) for k in range(4)])
+    # 1/W = (1 + s TCM) / ACM, linear in 1/ACM and TCM/ACM
+    rows = np.concatenate([np.stack([np.ones(4), s.imag * 0], 1), np.stack([np.zeros(4), s.imag], 1)])
+    inv = 1 / w
+    (a, b), *_ = np.linalg.lstsq(rows, np.concatenate([inv.real, inv.imag]), rcond=None)
+    acm, tcm = 1 / a, b / a
+    pole = acm / (1 + s * tcm)
+    columns = [np.ones(4, dtype=complex), s, pole]
+    rows = np.concatenate([np.stack([c.real for c in columns], 1), np.stack([c.imag for c in columns], 1)])
+    (g0, c0, gw), *_ = np.linalg.lstsq(rows, np.concatenate([y.real, y.imag]), rcond=None)
+    if c0 < 0:
+        # a capacitance below zero is no part of the op-amp; fit without it
+        (g0, gw), *_ = np.linalg.lstsq(rows[:, [0, 2]], np.concatenate([y.real, y.imag]), rcond=None)
+        c0 = 0.0
+    fit = g0 + s * c0 + gw * pole
+    return {"ACM": acm, "TCM": tcm, "GCM0": g0, "CCM0": c0, "GCMW": gw,
+            "CM_MISFIT": float(np.max(np.abs(fit - y) / np.abs(y))),
+            "W_MISFIT": float(np.max(np.abs(pole - w) / np.abs(w)))}
 
 
 # LINEAR MODEL
@@ -503,7 +598,9 @@ def transistor_oob(work, proc, log):
 # MODEL IN ICARUS
 MODEL_PARAMS = ["RIN", "RQ", "R2", "R3", "CFIX", "CBIT0", "CBIT1", "CBIT2", "CBIT3", "CBIT4",
                 "GM1", "GM3", "GV2X", "GVX2", "G1", "G13", "C1", "GM2", "G3", "GX2V", "GXV2", "G2", "GO3",
-                "C2", "CC", "RZ", "CVG", "CV", "RLOAD", "CLOAD", "VDD", "VCM"]
+                "C2", "CC", "RZ", "CVG", "CV", "RLOAD", "CLOAD",
+                "ECXX", "ECXV", "ECVV", "GCM0", "CCM0", "GCMW", "ACM", "TCM", "KXC", "KVC", "KXW", "KVW",
+                "VDD", "VCM"]
 NOMINAL_CODE = 14
 
 TWO_TONE_TB = """`timescale 1ns/1ps

@@ -29,6 +29,22 @@
 //   C(code) = CFIX + sum of code[k] CBIT[k]
 // R3 runs from OUTN to vg1n, so it brings -OUT to VG1.
 //
+// Each op-amp's output common mode VC (a side, the mean of the two sides)
+// is driven by the even part of its second stage's current, held by its CMFB
+// (W, the CMFB output, one pole behind VC) and loaded by the network, whose
+// inputs VGC1 and VGC2 are the common modes of VG1 and VG2. VC and W tilt the
+// second stage's differential current. Currents into each node, a side:
+//   VC1:  -e(X1, V1) - GCM0 VC1 - GCMW W1 - iCVC1 - iCBC1 - (VC1 - VGC1)/RQ - (VC1 - VGC2)/R2 = 0
+//   W1:   ACM VC1 - W1 - TCM dW1/dt = 0
+//   VC2:  -e(X2, OUT) - GCM0 VC2 - GCMW W2 - iCVC2 - iCBC2 - (VC2 - VGC1)/R3 - VC2/RLOAD = 0
+//   W2:   ACM VC2 - W2 - TCM dW2/dt = 0
+//   VGC1: -VGC1/RIN + (VC1 - VGC1)/RQ + (VC2 - VGC1)/R3 + iCBC1 - iCGC1 = 0
+//   VGC2: (VC1 - VGC2)/R2 + iCBC2 - iCGC2 = 0
+// with e(X, V) = ECXX X^2 + ECXV X V + ECVV V^2, i2 above gaining
+//   KXC X VC + KVC V VC + KXW X W + KVW V W
+// and iCBC1 = C(code) d(VC1 - VGC1)/dt, iCBC2 = C(code) d(VC2 - VGC2)/dt,
+// iCGC = CVG dVGC/dt, iCVC1 = (CV + CCM0) dVC1/dt, iCVC2 = (CV + CLOAD + CCM0) dVC2/dt.
+//
 // Each capacitor follows the trapezoidal rule at the step h,
 //   i(n+1) = (2C/h) (v(n+1) - v(n)) - i(n) = g v(n+1) - history(n),
 //   history(n+1) = g v(n+1) + i(n+1),
@@ -39,7 +55,7 @@
 module agolf_model #(
     // STEP
     parameter real STEP = 1.0e-9,         // s, state update
-    parameter integer ITERATIONS = 6,     // chord iterations at most a step
+    parameter integer ITERATIONS = 12,    // chord iterations at most a step
     parameter real TOLERANCE = 1.0e-12,   // V, last correction, far above the rounding of the sums
 
     // RESISTORS
@@ -75,6 +91,20 @@ module agolf_model #(
     parameter real CC = 2.55147e-12,      // F, Miller capacitor
     parameter real RZ = 1164.9,           // ohm, Miller zero
 
+    // COMMON MODE
+    parameter real ECXX = 0.0,            // A/V^2, even current a side
+    parameter real ECXV = 0.0,
+    parameter real ECVV = 0.0,
+    parameter real GCM0 = 0.0,            // S, output common-mode conductance a side
+    parameter real CCM0 = 0.0,            // F, output common-mode capacitance a side
+    parameter real GCMW = 0.0,            // S, CMFB current a side per volt of W
+    parameter real ACM = 1.0,             // V/V, CMFB output over the output common mode
+    parameter real TCM = 1.0e-7,          // s, CMFB pole
+    parameter real KXC = 0.0,             // A/V^2, differential current per X and VC
+    parameter real KVC = 0.0,
+    parameter real KXW = 0.0,             // A/V^2, differential current per X and W
+    parameter real KVW = 0.0,
+
     // NODES AND LOAD
     parameter real CVG = 1.21934e-12,     // F, amplifier input with wiring
     parameter real CV = 0.114853e-12,     // F, wiring and capacitor bank at an output
@@ -92,7 +122,8 @@ module agolf_model #(
 
     // NODES
     localparam integer VG1 = 0, X1 = 1, Z1 = 2, V1 = 3, VG2 = 4, X2 = 5, Z2 = 6, OUT = 7;
-    localparam integer NODES = 8;
+    localparam integer VC1 = 8, W1 = 9, VC2 = 10, W2 = 11, VGC1 = 12, VGC2 = 13;
+    localparam integer NODES = 14;
 
     // CAPACITORS
     real node [0:NODES-1];
@@ -103,9 +134,11 @@ module agolf_model #(
     real inverse [0:NODES*NODES-1];      // the Jacobian's inverse, row by row
 
     // capacitor conductances 2C/h and trapezoidal histories, i(n+1) = g v(n+1) - history
-    real gCB, gCG, gCX, gCC, gCV, gCOUT;
+    real gCB, gCG, gCX, gCC, gCV, gCOUT, gCVC1, gCVC2, gTW;
     real hCB1, hCG1, hCX1, hCC1, hCV1, hCB2, hCG2, hCX2, hCC2, hCOUT;
     real iCB1, iCG1, iCX1, iCC1, iCV1, iCB2, iCG2, iCX2, iCC2, iCOUT;
+    real hCBC1, hCBC2, hCGC1, hCGC2, hCVC1, hCVC2, hTW1, hTW2;
+    real iCBC1, iCBC2, iCGC1, iCGC2, iCVC1, iCVC2, iTW1, iTW2;
 
     integer factored_code;
     integer nonconverged;                // steps that used every iteration
@@ -129,15 +162,30 @@ module agolf_model #(
         iCX2 = gCX * node[X2] - hCX2;
         iCC2 = gCC * (node[Z2] - node[OUT]) - hCC2;
         iCOUT = gCOUT * node[OUT] - hCOUT;
+        iCBC1 = gCB * (node[VC1] - node[VGC1]) - hCBC1;
+        iCBC2 = gCB * (node[VC2] - node[VGC2]) - hCBC2;
+        iCGC1 = gCG * node[VGC1] - hCGC1;
+        iCGC2 = gCG * node[VGC2] - hCGC2;
+        iCVC1 = gCVC1 * node[VC1] - hCVC1;
+        iCVC2 = gCVC2 * node[VC2] - hCVC2;
+        iTW1 = gTW * node[W1] - hTW1;
+        iTW2 = gTW * node[W2] - hTW2;
 
         residual[VG1] = (vin - node[VG1]) / RIN + (node[V1] - node[VG1]) / RQ - (node[OUT] + node[VG1]) / R3 + iCB1 - iCG1;
         residual[X1]  = GM1 * node[VG1] + GM3 * node[VG1] ** 3 + GV2X * node[VG1] ** 2 * node[X1] + GVX2 * node[VG1] * node[X1] ** 2 - G1 * node[X1] - G13 * node[X1] ** 3 - iCX1 + (node[Z1] - node[X1]) / RZ;
         residual[Z1]  = (node[X1] - node[Z1]) / RZ - iCC1;
-        residual[V1]  = -(GM2 * node[X1] + G3 * node[X1] ** 3 + GX2V * node[X1] ** 2 * node[V1] + GXV2 * node[X1] * node[V1] ** 2) - (G2 * node[V1] + GO3 * node[V1] ** 3) - iCV1 + iCC1 - iCB1 - (node[V1] - node[VG1]) / RQ - (node[V1] - node[VG2]) / R2;
+        residual[V1]  = -(GM2 * node[X1] + G3 * node[X1] ** 3 + GX2V * node[X1] ** 2 * node[V1] + GXV2 * node[X1] * node[V1] ** 2) - (G2 * node[V1] + GO3 * node[V1] ** 3) - (KXC * node[X1] + KVC * node[V1]) * node[VC1] - (KXW * node[X1] + KVW * node[V1]) * node[W1] - iCV1 + iCC1 - iCB1 - (node[V1] - node[VG1]) / RQ - (node[V1] - node[VG2]) / R2;
         residual[VG2] = (node[V1] - node[VG2]) / R2 + iCB2 - iCG2;
         residual[X2]  = GM1 * node[VG2] + GM3 * node[VG2] ** 3 + GV2X * node[VG2] ** 2 * node[X2] + GVX2 * node[VG2] * node[X2] ** 2 - G1 * node[X2] - G13 * node[X2] ** 3 - iCX2 + (node[Z2] - node[X2]) / RZ;
         residual[Z2]  = (node[X2] - node[Z2]) / RZ - iCC2;
-        residual[OUT] = -(GM2 * node[X2] + G3 * node[X2] ** 3 + GX2V * node[X2] ** 2 * node[OUT] + GXV2 * node[X2] * node[OUT] ** 2) - (G2 * node[OUT] + GO3 * node[OUT] ** 3) - iCOUT + iCC2 - iCB2 - (node[OUT] + node[VG1]) / R3 - node[OUT] / RLOAD;
+        residual[OUT] = -(GM2 * node[X2] + G3 * node[X2] ** 3 + GX2V * node[X2] ** 2 * node[OUT] + GXV2 * node[X2] * node[OUT] ** 2) - (G2 * node[OUT] + GO3 * node[OUT] ** 3) - (KXC * node[X2] + KVC * node[OUT]) * node[VC2] - (KXW * node[X2] + KVW * node[OUT]) * node[W2] - iCOUT + iCC2 - iCB2 - (node[OUT] + node[VG1]) / R3 - node[OUT] / RLOAD;
+
+        residual[VC1]  = -(ECXX * node[X1] ** 2 + ECXV * node[X1] * node[V1] + ECVV * node[V1] ** 2) - GCM0 * node[VC1] - GCMW * node[W1] - iCVC1 - iCBC1 - (node[VC1] - node[VGC1]) / RQ - (node[VC1] - node[VGC2]) / R2;
+        residual[W1]   = ACM * node[VC1] - node[W1] - iTW1;
+        residual[VC2]  = -(ECXX * node[X2] ** 2 + ECXV * node[X2] * node[OUT] + ECVV * node[OUT] ** 2) - GCM0 * node[VC2] - GCMW * node[W2] - iCVC2 - iCBC2 - (node[VC2] - node[VGC1]) / R3 - node[VC2] / RLOAD;
+        residual[W2]   = ACM * node[VC2] - node[W2] - iTW2;
+        residual[VGC1] = -node[VGC1] / RIN + (node[VC1] - node[VGC1]) / RQ + (node[VC2] - node[VGC1]) / R3 + iCBC1 - iCGC1;
+        residual[VGC2] = (node[VC1] - node[VGC2]) / R2 + iCBC2 - iCGC2;
     endtask
 
     // After a step, history = g v(n+1) + i(n+1) = 2 i(n+1) + history.
@@ -152,6 +200,14 @@ module agolf_model #(
         hCX2 = 2.0 * iCX2 + hCX2;
         hCC2 = 2.0 * iCC2 + hCC2;
         hCOUT = 2.0 * iCOUT + hCOUT;
+        hCBC1 = 2.0 * iCBC1 + hCBC1;
+        hCBC2 = 2.0 * iCBC2 + hCBC2;
+        hCGC1 = 2.0 * iCGC1 + hCGC1;
+        hCGC2 = 2.0 * iCGC2 + hCGC2;
+        hCVC1 = 2.0 * iCVC1 + hCVC1;
+        hCVC2 = 2.0 * iCVC2 + hCVC2;
+        hTW1 = 2.0 * iTW1 + hTW1;
+        hTW2 = 2.0 * iTW2 + hTW2;
     endtask
 
     function real capbank_of(input logic [4:0] c);
@@ -174,6 +230,8 @@ module agolf_model #(
         if (gold > 0.0) begin
             hCB1 = (hCB1 - iCB1) * gCB / gold + iCB1;
             hCB2 = (hCB2 - iCB2) * gCB / gold + iCB2;
+            hCBC1 = (hCBC1 - iCBC1) * gCB / gold + iCBC1;
+            hCBC2 = (hCBC2 - iCBC2) * gCB / gold + iCBC2;
         end
 
         delta = 1.0e-6;
@@ -234,7 +292,7 @@ module agolf_model #(
     // STATE UPDATE
     // Written out rather than looped, because Icarus runs a loop about ten
     // times slower than the same sums in one expression.
-`define AGOLF_CHANGE(k) change[k] = inverse[k*8+0] * residual[0] + inverse[k*8+1] * residual[1] + inverse[k*8+2] * residual[2] + inverse[k*8+3] * residual[3] + inverse[k*8+4] * residual[4] + inverse[k*8+5] * residual[5] + inverse[k*8+6] * residual[6] + inverse[k*8+7] * residual[7];
+`define AGOLF_CHANGE(k) change[k] = inverse[k*14+0] * residual[0] + inverse[k*14+1] * residual[1] + inverse[k*14+2] * residual[2] + inverse[k*14+3] * residual[3] + inverse[k*14+4] * residual[4] + inverse[k*14+5] * residual[5] + inverse[k*14+6] * residual[6] + inverse[k*14+7] * residual[7] + inverse[k*14+8] * residual[8] + inverse[k*14+9] * residual[9] + inverse[k*14+10] * residual[10] + inverse[k*14+11] * residual[11] + inverse[k*14+12] * residual[12] + inverse[k*14+13] * residual[13];
 `define AGOLF_ABS(x) ((x) < 0.0 ? -(x) : (x))
 
     // An unknown code has no capacitance, so the model stops and holds its
@@ -267,6 +325,12 @@ module agolf_model #(
                 `AGOLF_CHANGE(5)
                 `AGOLF_CHANGE(6)
                 `AGOLF_CHANGE(7)
+                `AGOLF_CHANGE(8)
+                `AGOLF_CHANGE(9)
+                `AGOLF_CHANGE(10)
+                `AGOLF_CHANGE(11)
+                `AGOLF_CHANGE(12)
+                `AGOLF_CHANGE(13)
                 node[VG1] = node[VG1] - change[VG1];
                 node[X1] = node[X1] - change[X1];
                 node[Z1] = node[Z1] - change[Z1];
@@ -275,7 +339,14 @@ module agolf_model #(
                 node[X2] = node[X2] - change[X2];
                 node[Z2] = node[Z2] - change[Z2];
                 node[OUT] = node[OUT] - change[OUT];
-                largest = `AGOLF_ABS(change[X1]) + `AGOLF_ABS(change[V1]) + `AGOLF_ABS(change[X2]) + `AGOLF_ABS(change[OUT]);
+                node[VC1] = node[VC1] - change[VC1];
+                node[W1] = node[W1] - change[W1];
+                node[VC2] = node[VC2] - change[VC2];
+                node[W2] = node[W2] - change[W2];
+                node[VGC1] = node[VGC1] - change[VGC1];
+                node[VGC2] = node[VGC2] - change[VGC2];
+                largest = `AGOLF_ABS(change[X1]) + `AGOLF_ABS(change[V1]) + `AGOLF_ABS(change[X2]) + `AGOLF_ABS(change[OUT])
+                        + `AGOLF_ABS(change[VC1]) + `AGOLF_ABS(change[VC2]);
                 if (largest <= TOLERANCE) break;
             end
 
@@ -318,6 +389,12 @@ module agolf_model #(
         node[X2] = 0.0;
         node[Z2] = 0.0;
         node[OUT] = 0.0;
+        node[VC1] = 0.0;
+        node[W1] = 0.0;
+        node[VC2] = 0.0;
+        node[W2] = 0.0;
+        node[VGC1] = 0.0;
+        node[VGC2] = 0.0;
         gCB = 0.0;
         iCB1 = 0.0;
         iCB2 = 0.0;
@@ -326,6 +403,13 @@ module agolf_model #(
         gCC = 2.0 * CC / STEP;
         gCV = 2.0 * (C2 + CV) / STEP;
         gCOUT = 2.0 * (C2 + CV + CLOAD) / STEP;
+        gCVC1 = 2.0 * (CV + CCM0) / STEP;
+        gCVC2 = 2.0 * (CV + CLOAD + CCM0) / STEP;
+        gTW = 2.0 * TCM / STEP;
+        iCBC1 = 0.0;
+        iCBC2 = 0.0;
+        hCBC1 = 0.0; hCBC2 = 0.0; hCGC1 = 0.0; hCGC2 = 0.0;
+        hCVC1 = 0.0; hCVC2 = 0.0; hTW1 = 0.0; hTW2 = 0.0;
         hCB1 = 0.0; hCG1 = 0.0; hCX1 = 0.0; hCC1 = 0.0; hCV1 = 0.0;
         hCB2 = 0.0; hCG2 = 0.0; hCX2 = 0.0; hCC2 = 0.0; hCOUT = 0.0;
         factored_code = -1;
