@@ -9,10 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLLER = ROOT / "rtl/agolf_ctrl.sv"
 MODEL = ROOT / "rtl/agolf_model.sv"
+CORNERS = ROOT / "rtl/agolf_model_corners.svh"
 
 # BENCHES: source files and the counts each must print
 BENCHES = {
     "agolf_tb": ([ROOT / "tb/agolf_tb.sv", CONTROLLER, MODEL], ("checks", "failures")),
+    "agolf_model_tb": ([ROOT / "tb/agolf_tb.sv", MODEL], ("checks", "failures")),
     "agolf_reset_tb": ([ROOT / "tb/agolf_reset_tb.sv", CONTROLLER], ("reset_unknown",)),
 }
 
@@ -58,20 +60,22 @@ def main():
 
     figures = {}
     for top, (sources, names) in BENCHES.items():
-        for source in sources:
+        for source in sources + [CORNERS]:
             if not source.is_file():
                 raise BenchError(f"{top}: source {source.relative_to(ROOT)} is missing")
         image = f"{top}.vvp"
-        run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", image] + [str(s) for s in sources],
+        run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl"), "-s", top, "-o", image]
+            + [str(s) for s in sources],
             work, f"{top}.compile.log")
         output = run(["vvp", "-n", image], work, f"{top}.log")
         for line in output.splitlines():
             if line.startswith("FAIL"):
                 print(line)
-        figures.update(counts(output, names, top))
-
-    if figures["checks"] == 0:
-        raise BenchError("agolf_tb: no check ran")
+        found = counts(output, names, top)
+        if found.get("checks", 1) == 0:
+            raise BenchError(f"{top}: no check ran")
+        for name, value in found.items():
+            figures[name] = figures.get(name, 0) + value
 
     for name in ("failures", "checks", "reset_unknown"):
         print(f"{name} = {figures[name]}")

@@ -1,5 +1,6 @@
 // Self-checking testbench of the test controller, with the filter model tuned by its code.
 `timescale 1ns/1ps
+`include "agolf_model_corners.svh"
 
 module agolf_tb;
 
@@ -309,6 +310,12 @@ module agolf_tb;
               $sformatf("model: 1 MHz gain at code 14 (%g) expected between codes 0 (%g) and 31 (%g)",
                         gain_nominal, gain_fast, gain_slow));
 
+        // model: the controller's code was unknown before the first reset, and never since
+        check(filter.code_errors == 1,
+              $sformatf("model: unknown code expected flagged once before reset, flagged %0d times", filter.code_errors));
+        check(filter.nonconverged == 0,
+              $sformatf("model: %0d steps did not converge in normal operation", filter.nonconverged));
+
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
@@ -318,6 +325,159 @@ module agolf_tb;
     initial begin
         #2ms;
         $fatal(1, "watchdog: sequence not finished after 2 ms");
+    end
+
+endmodule
+
+// The filter model alone: its own error reports, its clamp, and the committed
+// parameters of each corner.
+module agolf_model_tb;
+
+    localparam real PI = 3.141592653589793;
+
+    int checks   = 0;
+    int failures = 0;
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %t: %s", $realtime, what);
+        end
+    endtask
+
+    // MODEL ALONE
+    // An unknown code, a step that cannot converge (one chord pass a step) and
+    // an input far beyond the rails.
+    real        corner_vin = 0.0;
+    logic [4:0] probe_code = 5'bxxxxx;
+    real        probe_vin  = 1.2;
+    real        probe_vout;
+    real        stiff_vout;
+    bit         probe_done = 1'b0;
+
+    agolf_model probe (.vin(probe_vin), .code(probe_code), .vout(probe_vout));
+    agolf_model #(.ITERATIONS(1)) stiff (.vin(corner_vin), .code(5'd14), .vout(stiff_vout));
+
+    initial begin
+        real high, low;
+        #100;
+        check(probe.code_errors == 1 && probe_vout == 0.0,
+              $sformatf("model: code X expected flagged once with the output held, got %0d flags and %g V",
+                        probe.code_errors, probe_vout));
+        probe_code = 5'bzzzzz;
+        #100;
+        check(probe.code_errors == 2 && probe_vout == 0.0,
+              $sformatf("model: code Z expected flagged with the output held, got %0d flags and %g V",
+                        probe.code_errors, probe_vout));
+        probe_code = 5'b01x10;
+        #100;
+        check(probe.code_errors == 3 && probe_vout == 0.0,
+              $sformatf("model: one unknown bit expected flagged with the output held, got %0d flags and %g V",
+                        probe.code_errors, probe_vout));
+
+        // 1.2 V differential in, so each side must stop at a rail
+        probe_code = 5'd14;
+        high = -1.0e9;
+        low  = 1.0e9;
+        repeat (20000) begin
+            #1;
+            if (0.30 + probe_vout / 2.0 > high) high = 0.30 + probe_vout / 2.0;
+            if (0.30 - probe_vout / 2.0 < low)  low  = 0.30 - probe_vout / 2.0;
+        end
+        $display("model: 1.2 V in, sides between %.4f and %.4f V", low, high);
+        check(high <= 1.2 && low >= 0.0,
+              $sformatf("model: 1.2 V in, sides expected within 0 and 1.2 V, got %g to %g V", low, high));
+        check(probe_vout == 0.6 || probe_vout == -0.6,
+              $sformatf("model: 1.2 V in, output expected at its clamp of 0.6 V, got %g V", probe_vout));
+        check(probe.code_errors == 3,
+              $sformatf("model: a known code flagged as unknown (%0d flags)", probe.code_errors));
+
+        check(stiff.nonconverged > 0 && stiff.nonconverged_bursts >= 1
+              && stiff.nonconverged_bursts <= stiff.nonconverged,
+              $sformatf("model: one pass a step expected reported as not converged, got %0d steps in %0d warnings",
+                        stiff.nonconverged, stiff.nonconverged_bursts));
+        probe_done = 1'b1;
+    end
+
+    // CORNER PARAMETERS
+    // The committed parameters of each corner at code 14: the 100 kHz gain and
+    // a response that falls through 1 and 3 MHz.
+    localparam int  CORNERS = 4;
+    localparam real CORNER_V = 0.02;     // peak of each of three tones
+    real corner_vout [0:CORNERS-1];
+    bit  corners_done = 1'b0;
+    string corner_name [0:CORNERS-1] = '{"tt", "ss_hot", "ss_cold", "ff_cold"};
+    real tone_hz [0:2] = '{100.0e3, 1.0e6, 3.0e6};
+
+    agolf_model #(`AGOLF_MODEL_TT)      corner_tt      (.vin(corner_vin), .code(5'd14), .vout(corner_vout[0]));
+    agolf_model #(`AGOLF_MODEL_SS_HOT)  corner_ss_hot  (.vin(corner_vin), .code(5'd14), .vout(corner_vout[1]));
+    agolf_model #(`AGOLF_MODEL_SS_COLD) corner_ss_cold (.vin(corner_vin), .code(5'd14), .vout(corner_vout[2]));
+    agolf_model #(`AGOLF_MODEL_FF_COLD) corner_ff_cold (.vin(corner_vin), .code(5'd14), .vout(corner_vout[3]));
+
+    always #1 corner_vin = CORNER_V * ($sin(2.0 * PI * tone_hz[0] * $realtime * 1.0e-9)
+                                     + $sin(2.0 * PI * tone_hz[1] * $realtime * 1.0e-9)
+                                     + $sin(2.0 * PI * tone_hz[2] * $realtime * 1.0e-9));
+
+    initial begin
+        real sum_sin [0:CORNERS-1][0:2];
+        real sum_cos [0:CORNERS-1][0:2];
+        real gain_db [0:2];
+        real phase;
+        int  samples, unconverged;
+        samples = 10000;
+        for (int c = 0; c < CORNERS; c++)
+            for (int k = 0; k < 3; k++) begin
+                sum_sin[c][k] = 0.0;
+                sum_cos[c][k] = 0.0;
+            end
+
+        // one period of 100 kHz after 10 us, whole periods of every tone
+        #10000;
+        for (int n = 0; n < samples; n++) begin
+            #1;
+            for (int k = 0; k < 3; k++) begin
+                phase = 2.0 * PI * tone_hz[k] * $realtime * 1.0e-9;
+                for (int c = 0; c < CORNERS; c++) begin
+                    sum_sin[c][k] += corner_vout[c] * $sin(phase);
+                    sum_cos[c][k] += corner_vout[c] * $cos(phase);
+                end
+            end
+        end
+
+        for (int c = 0; c < CORNERS; c++) begin
+            for (int k = 0; k < 3; k++)
+                gain_db[k] = 20.0 * $log10(2.0 * $sqrt(sum_sin[c][k] ** 2 + sum_cos[c][k] ** 2) / samples / CORNER_V);
+            case (c)
+                0: unconverged = corner_tt.nonconverged;
+                1: unconverged = corner_ss_hot.nonconverged;
+                2: unconverged = corner_ss_cold.nonconverged;
+                default: unconverged = corner_ff_cold.nonconverged;
+            endcase
+            $display("model at %s, code 14: %.3f dB at 100 kHz, %.3f dB at 1 MHz, %.3f dB at 3 MHz",
+                     corner_name[c], gain_db[0], gain_db[1], gain_db[2]);
+            check(gain_db[0] > 5.5 && gain_db[0] < 6.5,
+                  $sformatf("model at %s: 100 kHz gain expected 5.5 to 6.5 dB, got %.3f dB", corner_name[c], gain_db[0]));
+            check(gain_db[1] < gain_db[0] && gain_db[2] < gain_db[1],
+                  $sformatf("model at %s: response expected falling, got %.3f, %.3f and %.3f dB",
+                            corner_name[c], gain_db[0], gain_db[1], gain_db[2]));
+            check(unconverged == 0,
+                  $sformatf("model at %s: %0d steps did not converge", corner_name[c], unconverged));
+        end
+        corners_done = 1'b1;
+    end
+
+    initial begin
+        $timeformat(-9, 3, " ns", 0);
+        wait (probe_done && corners_done);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin
+        #1ms;
+        $fatal(1, "watchdog: model checks not finished after 1 ms");
     end
 
 endmodule
