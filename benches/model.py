@@ -789,7 +789,7 @@ def model_params(work):
 
 def write_params(work, p):
     """The model's parameters at this corner, one NAME VALUE line each, for the corner file."""
-    lines = [f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"]
+    lines = [f"corner {os.environ['SIGNOFF_CORNER']}"]
     lines += [f"{name} {p[name]:.10e}" for name in MODEL_PARAMS]
     (work / "model_params.txt").write_text("\n".join(lines) + "\n")
 

@@ -357,3 +357,112 @@ one unit over C(0).
 
 The figures outside the four corners, at the crossings that the
 specification's ranges allow, are in doc/crossings.md.
+
+## Behavioural model
+
+rtl/agolf_model.sv is a real-number model of the filter for system
+simulation. It solves the biquad's eight differential nodes and each
+op-amp's output common mode with its CMFB, and carries the op-amps' odd
+cubics and the common-mode terms that matter for IM3. rtl/agolf_model_corners.svh
+holds its parameters at the four corners, so an integrator picks a corner
+with, for example, `agolf_model #(`AGOLF_MODEL_SS_COLD) filter (...)` after
+including the file. `make model-params` regenerates that file from the block
+runs of the extracted op-amp, capacitor bank and resistors at each corner.
+
+| port | type | unit | function |
+|---|---|---|---|
+| vin | input real | V | differential input, OUTP less OUTN of the driving source |
+| code | input logic [4:0] | | tuning code, D0 the LSB |
+| vout | output real | V | differential output, clamped so that each side (VCM +- vout/2) stays within 0 and VDD |
+
+The model updates itself every STEP (1 ns) on a trapezoidal rule and reads
+vin at each update, so vin must be sampled at 1 ns or finer. It needs no
+clock. The timescale is 1 ns / 1 ps.
+
+- An X or Z bit on code raises $error once for each unknown value, and the
+  model holds its state and output until the code is known. It never runs
+  an unknown code as code 0.
+- A step whose correction stays above TOLERANCE after ITERATIONS chord
+  passes raises one $warning for each run of such steps. The counts are
+  kept in nonconverged, nonconverged_bursts and code_errors.
+- RIN includes the 50 ohm a side of the benches' source. A system with its
+  own source impedance subtracts 50 ohm.
+
+| parameter | unit | what it is | default |
+|---|---|---|---|
+| STEP | s | state update | 1e-9 |
+| ITERATIONS | | chord passes at most a step | 12 |
+| TOLERANCE | V | last correction for a converged step | 1e-12 |
+
+The parameters at each corner, from rtl/agolf_model_corners.svh (runs of
+2026-12-23, commit 998d671, extracted op-amp and bank). X is an op-amp's
+first-stage output, V its output, VG its input, W its CMFB output, all
+differential except W and the common modes. Currents are a side.
+
+| parameter | unit | what it is | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| RIN | kohm | input resistor with the source's 50 ohm a side | 5.05 | 5.606 | 5.496 | 4.513 |
+| RQ | kohm | Q resistor | 7.071 | 7.86 | 7.703 | 6.309 |
+| R2 | kohm | second integrator's input resistor | 10 | 11.12 | 10.89 | 8.92 |
+| R3 | kohm | feedback resistor | 10 | 11.12 | 10.89 | 8.92 |
+| CFIX | pF | fixed part of C(code) | 11.44 | 12.55 | 12.55 | 10.32 |
+| CBIT0 | pF | branch of D0 | 0.3252 | 0.3581 | 0.3579 | 0.2924 |
+| CBIT1 | pF | branch of D1 | 0.6583 | 0.724 | 0.7237 | 0.5925 |
+| CBIT2 | pF | branch of D2 | 1.316 | 1.448 | 1.447 | 1.185 |
+| CBIT3 | pF | branch of D3 | 2.636 | 2.899 | 2.897 | 2.373 |
+| CBIT4 | pF | branch of D4 | 5.261 | 5.787 | 5.784 | 4.735 |
+| GM1 | mS | input pair transconductance | 1.477 | 1.283 | 1.237 | 1.775 |
+| GM3 | A/V^3 | input pair cubic | -0.05699 | -0.03673 | -0.09213 | -0.1023 |
+| GV2X | A/V^3 | first stage, VG^2 X term | 0.001531 | 0.0009834 | 0.001719 | 0.00292 |
+| GVX2 | A/V^3 | first stage, VG X^2 term | -4.211e-05 | -3.801e-05 | -4.793e-05 | -6.504e-05 |
+| G1 | uS | first-stage load | 9.241 | 9.242 | 6.438 | 10.28 |
+| G13 | A/V^3 | cubic of the first-stage load | -1.767e-06 | 9.779e-06 | -3.719e-05 | -1.97e-05 |
+| C1 | pF | first-stage node | 0.9266 | 0.9473 | 0.8772 | 0.9171 |
+| GM2 | mS | second-stage transconductance | 3.116 | 2.758 | 1.34 | 3.441 |
+| G3 | A/V^3 | second-stage cubic in X | 0.0217 | 0.03167 | 0.01416 | 0.01204 |
+| GX2V | A/V^3 | second stage, X^2 V term | -0.03053 | -0.04353 | 0.002235 | -0.005188 |
+| GXV2 | A/V^3 | second stage, X V^2 term | -0.009935 | -0.01491 | -0.0001267 | -0.002273 |
+| G2 | uS | second-stage output conductance | 227.1 | 215.1 | 93.84 | 235.4 |
+| GO3 | A/V^3 | cubic of the output conductance | -0.000611 | -0.0009165 | -1.483e-05 | -0.0001205 |
+| C2 | pF | output node | 1.138 | 1.218 | 1.212 | 1.051 |
+| CC | pF | Miller capacitor | 2.551 | 2.8 | 2.799 | 2.303 |
+| RZ | kohm | Miller zero resistor | 1.165 | 1.294 | 1.272 | 1.04 |
+| CVG | pF | op-amp input with wiring and the bank's B plate | 1.363 | 1.315 | 1.297 | 1.434 |
+| CV | pF | wiring and the bank's A plate at an output | 0.1527 | 0.1531 | 0.1532 | 0.1524 |
+| RLOAD | kohm | next stage's input resistor | 10 | 11.12 | 10.89 | 8.92 |
+| CLOAD | pF | next stage's capacitance | 1 | 1 | 1 | 1 |
+| ECXX | A/V^2 | even current a side, X^2 term | 0.00421 | 0.003011 | 0.003774 | 0.006015 |
+| ECXV | A/V^2 | even current a side, X V term | 0.0004262 | 0.0003038 | 0.0003506 | 0.0005657 |
+| ECVV | A/V^2 | even current a side, V^2 term | -2.525e-05 | -4.21e-05 | -1.48e-06 | -1.68e-05 |
+| GCM0 | mS | output common-mode conductance a side | 0.4841 | 0.4322 | 0.316 | 0.5811 |
+| CCM0 | pF | output common-mode capacitance a side | 0 | 0 | 0 | 0 |
+| GCMW | mS | CMFB current a side per volt of W | 0.9851 | 0.7377 | 0.5608 | 1.382 |
+| ACM | V/V | CMFB output W over the output common mode | 32.77 | 31.95 | 36.66 | 33.73 |
+| TCM | ns | time constant of the CMFB pole | 82.51 | 87.28 | 91.4 | 77.32 |
+| KXC | A/V^2 | differential current per X and output common mode | 0.001707 | 0.001271 | 0.001391 | 0.002275 |
+| KVC | A/V^2 | differential current per V and output common mode | -0.0002406 | -0.0003817 | -1.384e-05 | -0.0001449 |
+| KXW | A/V^2 | differential current per X and W | 3.262e-05 | 5.797e-05 | 4.006e-07 | 1.341e-05 |
+| KVW | A/V^2 | differential current per V and W | 0.0004056 | 0.0003394 | 0.0003447 | 0.0005498 |
+| VDD | V | supply, for the clamp | 1.2 | 1.14 | 1.14 | 1.32 |
+| VCM | V | output common mode, for the clamp | 0.3 | 0.3 | 0.3 | 0.3 |
+
+CCM0 is kept as a parameter, but the fit at every corner gave a negative
+capacitance, which the bench drops.
+
+The model against the transistors, in-band IIP3 from two tones of -26 dBV at
+300 and 500 kHz, code 14 (bench model, run of 2026-12-23, commit 998d671):
+
+| corner | model | transistors, extracted | difference |
+|---|---|---|---|
+| tt | 22.39 dBV | 20.71 dBV | 1.68 dB |
+| ss_hot | 17.66 dBV | 16.50 dBV | 1.16 dB |
+| ss_cold | 18.94 dBV | 18.93 dBV | 0.00 dB |
+| ff_cold | 28.05 dBV | 25.46 dBV | 2.59 dB |
+
+Out of band, tones of -26 dBV at 10 and 20.2 MHz with the IM3 product at
+200 kHz referred to the input, the model reads 26.19, 26.57, 16.91 and
+25.64 dBV at tt, ss_hot, ss_cold and ff_cold at code 14 (same run). At
+ss_cold and code 6, the code the tester's search picks there, the model
+reads 15.77 dBV and the transistors 15.84 dBV (bench model at ss_cold, run
+of 2026-12-23, commit cfb6c69). The stretch rows of +20 dBV, on the model
+and on the transistors, are not met at ss_cold.

@@ -584,3 +584,132 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   product is measured and lies under that bound. At tt the same figure came
   from reltol 1e-5 and 2e-6 (17.26 and 17.25 dBV with -23 dBV tones), so the
   IM3 is the circuit's.
+
+## Model at every corner
+
+The model's in-band IIP3 missed the transistors by 3.5 dB at ss_cold, a
+corner the locked agreement row does not name, and its out-of-band figure
+left out the input pair. We extended the model and its bench until the
+agreement held at all four corners, and added the row model_agreement_all
+for it. Transistor figures below are the extracted filter. Runs named by a
+commit are `signoff sim signoff/agolf.toml model` at that commit. Scratch
+runs ran the bench's own block runs and Icarus model at the commit named,
+against the transistor figures of the signoff run at 13c83e5 (the circuits
+have not changed since).
+
+### How the op-amp is characterised
+
+- The first stage is swept in one deck with the second. The inputs are
+  driven about their operating common mode, a floating source between X1P
+  and X1N holds the X1 difference and reads the stage's differential
+  current, and the outputs are forced about their operating point. The
+  common mode of X1 is left free to the stage's own CM loop (LCS to LCG),
+  as in the op-amp, where the previous deck forced both sides of X1. The
+  fit gives GM1 and G1 within 0.01% of the AC run at every corner, an
+  input cubic GM3, a cubic of the load in X (the cross-coupled devices) and
+  two cross terms.
+- The spans come from the corner. A linear run of the model's own equations
+  (numpy, no cubics) at both two-tone cases gives each node's peak swing,
+  and each sweep spans 1.5 times the largest, with floors of 5 mV, 10 mV
+  and 0.1 V. At ss_cold the linear model puts A2's X at 57.9 mV and the
+  output at 274 mV, against 53.4 and 256 mV read in the transistor
+  two-tone, so the sweeps span 10.3 mV at the input, 86.9 mV at X and
+  0.41 V at the output.
+- Each cubic is fitted along the path the linear model takes through the
+  swept grid, not over the whole grid: a Chebyshev surface of degree 9 is
+  fitted through the grid (within 28 nA at every corner) and the odd cubic is
+  fitted to it at 4000 points of a period of each case, for both op-amps.
+- The output common mode. An AC run drives both outputs together and reads
+  the current a side and the CMFB output (CMC). CMC follows the output
+  common mode through one pole (36.7 V/V and 1.74 MHz at ss_cold, within
+  7% at every corner), and the admittance is fitted as a conductance plus the CMFB's
+  current. With CMC held, DC sweeps with the output common mode and then
+  CMC stepped by 10 mV give the tilt of the differential current, and the
+  even part of the current a side gives what drives the common mode.
+
+### The common-mode path at ss_cold
+
+Three transistor two-tones at ss_cold (scratch copies of benches/iip3.sp at
+214ad45, the extracted filter) showed how much of the miss the common mode
+holds. Bench-only VCCS servos of 10 mS a side held the common mode of a node
+pair without touching its difference.
+
+| case | IIP3 | from the 100 kHz product | from the 700 kHz product |
+|---|---|---|---|
+| as is | 18.93 dBV | 23.32 dBV | 18.93 dBV |
+| VG and X common modes held | 18.44 dBV | 23.00 dBV | 18.44 dBV |
+| as above, and V1 and OUT held by 1 S | 20.75 dBV | 24.19 dBV | 20.75 dBV |
+
+The output common mode carried 88 uV at 200 kHz and 55 uV at 1 MHz, and
+holding it raised the IIP3 by 1.8 dB. The model without a common mode
+read 22.64 dBV, 1.9 dB over the held case, so the common mode held about
+half of the miss. The CMFB output moves by about ACM times the output
+common mode (a few mV), and XMc2's current depends on its drain, which
+tilts the differential current in proportion to the output. KVW carries
+that.
+
+### Attempts
+
+In-band IIP3, model and its difference from the transistors (tt 20.71,
+ss_hot 16.50, ss_cold 18.93, ff_cold 25.46 dBV):
+
+| attempt | change | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|
+| before | X1 forced, +-30 mV and +-0.3 V, no input cubic | 20.72 (0.01) | 16.18 (0.33) | 22.45 (3.52) | 26.12 (0.66) | signoff run at 13c83e5 |
+| 1 | X1's common mode free, input cubic, spans from the corner, cubic fitted over the whole grid | 15.70 (5.01) | 12.53 (3.97) | 26.02 (7.09) | 20.02 (5.44) | scratch at b8aaada |
+| 2 | as 1, cubics fitted along the linear model's path | 22.41 (1.70) | 17.81 (1.31) | 22.64 (3.71) | 27.48 (2.02) | scratch at b8aaada; ss_cold also by the bench |
+| 3 | as 2, with each op-amp's output common mode and CMFB | 22.39 (1.68) | 17.66 (1.16) | 18.94 (0.00) | 28.05 (2.59) | bench at 998d671 |
+
+- The agreement before was close at three corners only because the
+  narrow grid happened to give the right cubic there. Widening it without
+  the path (attempt 1) let corners of the grid that the stage never visits
+  (X high with the output low would put the driver in triode) set the cubic.
+- Attempt 3 meets model_agreement and model_agreement_all. ff_cold, at
+  2.59 dB, has the least margin, and the model is optimistic at every
+  corner but ss_cold.
+- Out of band at ss_cold and code 6, the transistors read 15.84 dBV (bench
+  model at cfb6c69, with the out-of-band deck's time step held at 1 ns).
+  The model read 29.02 dBV at code 14 before the input cubic, and now 16.91
+  at code 14 and 15.77 at code 6 (0.07 dB). The model's out-of-band figure
+  falls 12 dB because the input pair sees 6.9 mV at its inputs there, where
+  the loop gain is low. Attempt 2 read 15.80 at code 6 against 15.93 from
+  the deck's first version (b8aaada), so the input cubic alone carries the
+  out-of-band agreement.
+
+### Other failures
+
+- The chord iterations stopped at corrections of 1.0 to 1.5e-15 V once the
+  input cubic was in, which the old tolerance of 1e-15 V counted as 2163
+  unconverged steps. That tolerance is the rounding of the sums. It is now
+  1e-12 V, still a millionth of the smallest IM3 product.
+- With the common mode in, the Jacobian frozen at rest misses the cross
+  slopes, and 6 passes left 12583 steps unconverged. The model takes up to
+  12 passes, and converged steps still stop early.
+- The nested DC sweep dropped its last point (420 rows of 441), because its
+  step was written with six digits. The stop now lies a hundredth of a step
+  past the last point.
+- The common-mode fit gave a capacitance of -0.17 pF at ss_cold, which no
+  part of the op-amp has. The bench then fits without it, and did so at
+  every corner.
+- signoff judges a figure equal to a row's min as met (checked with a small
+  trial configuration), so model_code_step alone would pass a flat step
+  printed as 0.0000. The bench prints every step as step_pct and then stops
+  with an error on a flat one. A step below zero is printed and fails the
+  row's min. With capbank_branch_short applied to a clone and `make layout`,
+  model_codes at tt read steps from -0.076% to 5.16%, and the row failed.
+- Seven model instances in the controller's testbench ran for its whole
+  sequence, and the logic bench took 1 min 46 s. The model's own checks
+  (unknown codes, unconverged steps, the clamp, the corner parameters) are
+  now a second testbench module, agolf_model_tb, in tb/agolf_tb.sv, and the
+  bench takes 30 s.
+- `signoff sim` with a list of corners judges a row that names fewer
+  corners at every corner listed, and reports iip3_oob_spice and
+  model_oob_agreement as not measured at tt. `signoff run` judges them at
+  ss_cold only (checked with a trial configuration).
+
+### Bench times
+
+On two cores, bench model takes about 4.5 min a corner, most of it the
+transistor two-tone. At ss_cold it runs the out-of-band deck beside it
+(about 9 CPU-minutes in all). model_codes takes about 1.5 min a corner,
+against 1 min before, because the model now solves 14 nodes.
