@@ -216,6 +216,11 @@ module agolf_tb;
         frame({24'd0, word(1'b1, 2'd2, 5'd9)}, 8, 0, 1);
         check_state("SEN low glitch after bit 1");
 
+        // SEN alone frames a word: a glitch after bit 8 of 9 ends a frame of exactly 8
+        frame({23'd0, word(1'b1, 2'd1, 5'd5), 1'b1}, 9, 0, 8);
+        expect_word(word(1'b1, 2'd1, 5'd5));
+        check_state("9-bit frame, SEN low glitch after bit 8");
+
         sen = 1'b1;
         #GLITCH sen = 1'b0;
         #GAP check_state("SEN high glitch while idle");

@@ -604,8 +604,8 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   in Icarus against rtl/agolf_ctrl.sv, a 9-bit frame with a SEN glitch after
   bit 8 wrote its first 8 bits (0xA5) and the ninth bit was a 1-bit frame
   that wrote nothing. SEN alone frames a word, so that is the port's
-  behaviour, and the datasheet now says so. The logic bench holds no such
-  case.
+  behaviour, and the datasheet now says so. The logic bench now holds the
+  case (a 9-bit frame with SEN low after bit 8 writes its first 8 bits).
 - The example deck reads fc 0.992386 MHz against the tune bench's 0.99232 on
   the same sweep of 100 points a decade. ngspice's `meas` interpolates
   linearly in frequency and meas/cutoff.py in log frequency. At 1000 points
