@@ -584,3 +584,164 @@ as = ad = (ng + 1)/2 x Wf x 0.34 um.
   product is measured and lies under that bound. At tt the same figure came
   from reltol 1e-5 and 2e-6 (17.26 and 17.25 dBV with -23 dBV tones), so the
   IM3 is the circuit's.
+
+## Out-of-band linearity
+
+The stretch row iip3_oob is judged on the model, and the model's op-amp has
+a linear input pair. Out of band the integrators' loop gain is small, so
+the blockers reach A1's pair almost whole. We measured the circuit itself
+with benches/iip3_oob.sp and looked at three ways to make it more linear.
+Every run below is from 2026-12-23, with every leaf cell extracted and the
+parents schematic unless a line says otherwise, on commit df2b98f (the deck
+as committed) or 4bf68d5 (the same deck with trtol left at 7).
+
+### Transistor two-tone
+
+The deck drives the filter through benches/harness.inc with two tones of
+-26 dBV each at 10 and 20.2 MHz and reads IM3 at |2 f1 - f2| = 200 kHz over
+one period of 200 kHz from 3 to 8 us. An .ac run at 200 kHz gives the gain
+that refers the product to the input (gain_200k_db), and meas/oob.py gives
+the figure. The code is a .param of the deck (6, the code the tune bench
+chooses at ss_cold).
+
+| corner | code | gain at 200 kHz | IM3 at the output | IIP3 out of band | model |
+|---|---|---|---|---|---|
+| ss_cold | 6 | 5.953 dB | -103.72 dBV | 15.84 dBV | 29.02 dBV |
+| tt | 14 | 5.938 dB | -124.46 dBV | 26.20 dBV (24.9 to 26.2) | 44.9 to 48 dBV |
+| ss_hot | 5 | 5.955 dB | -118.43 dBV | 23.19 dBV | 44.9 to 48 dBV |
+| ff_cold | 25 | 5.918 dB | -134.25 dBV | 31.08 dBV (at the floor) | 44.9 to 48 dBV |
+
+The circuit misses the model by 13 dB at ss_cold and by about 20 dB at tt,
+and misses the stretch limit of +20 dBV at ss_cold. The figures at ss_hot
+and ff_cold are from the deck with the code changed, and only ss_cold and
+tt were checked for convergence.
+
+The product lies 45 dB under the output tones at ss_cold and 64 dB under
+at tt, which sets the deck's time step:
+
+- With a largest step of 2 ns the error control chose steps of 1.3 to 2 ns.
+  Read on that uneven grid, the figure at ss_cold was 13.4 to 13.7 dBV. With
+  the step held at exactly 1 ns it was 15.93 dBV, and with 0.5 ns and reltol,
+  vntol and abstol halved it was 15.93 dBV as well (11 min).
+- At 1 ns the error control still cut a few steps in a trial copy of the
+  biquad (below), and that run read 12.5 dBV against 29.4 dBV at 0.5 ns.
+  The deck sets trtol = 20, which kept every step at 1 ns there (29.1 dBV)
+  and in the filter itself (15.84 dBV, 3 min 22 s at ss_cold). With the
+  step and reltol, vntol and abstol halved (trtol kept) it read 15.94 dBV
+  (8 min 8 s), 0.1 dB away.
+- A step is still cut to an eighth now and then (once at ss_cold, seven
+  times at tt in 5 us), and raising itl4 to 100 changed nothing.
+- Settling, from a 1 ns run read from 1 us on: 11.8, 14.4, 15.97, 15.95 and
+  15.93 dBV for windows starting at 1, 1.5, 2, 2.5 and 3 us, and 15.93 dBV
+  for every start from 3 to 10 us.
+- Numerical floor: with the 20.2 MHz tone alone the 200 kHz bin reads
+  -147.0 dBV at ss_cold, 43 dB under the product, and -142.6 dBV at tt, with
+  -129 dBV in the 400 kHz bin. At tt the product is only 5 to 18 dB above
+  that, and the figure moved from 26.2 (the deck) and 25.9 (trtol 7) to
+  24.9 dBV (0.5 ns, tolerances halved). So tt is known to about 1 dB, and
+  ss_cold, where the deck is meant to run, to 0.1 dB.
+
+### Where the product comes from
+
+At the tuned codes the tones leave VG1 with 3.11 and 4.36 mV peak
+(differential) at ss_cold and 1.86 and 2.04 mV at tt (an .ac run of the
+filter, 70.86 mV peak in). A1's loop gain at 10 and 20 MHz is only about
+GBW/f, so most of that reaches the pair. For a pair with i = I tanh(v/Veff)
+the product referred to VG1 is A1^2 A2/(4 Veff^2), and A1's input reaches
+the filter's input with a factor of about 2.2 at 200 kHz. With Veff = 2 n UT
+(52 mV at -40 C) this gives 13 dBV at ss_cold and 23 dBV at tt, close to
+the 15.8 and 25 to 26 dBV measured. The pair is in moderate inversion, so
+its effective Veff is larger (71 mV fits ss_cold).
+
+The pair's cubic scales with the cube of the blocker at VG1, so every dB
+taken off the blockers ahead of A1 gives 1.5 dB of IIP3. A more linear
+pair helps only while its gm holds, because VG1 grows as A1's gain falls.
+
+### Three changes, tried
+
+Each change was simulated in a trial copy of the project, not committed.
+The pair changes alter the drawn op-amp, so they ran on A1 alone as a
+schematic (A2 extracted) and are compared with the same copy unchanged. The
+passive pole changes only agolf_biquad.
+
+| change | iip3_oob, ss_cold, code 6 | noise at ss_hot, worst of codes 0, 14, 31 | supply |
+|---|---|---|---|
+| none, A1 extracted (the deck) | 15.84 dBV | 34.79 nV/rtHz | 1.527 mA at tt |
+| none, A1 schematic (0.5 ns) | 16.52 dBV | 34.79 nV/rtHz | |
+| A1 pair degenerated: tail split in two 96/1 um halves, 1.1 kohm of rppd between the sources (gm R about 1 at tt) (0.5 ns) | 17.59 dBV | 40.40 nV/rtHz (over 40) | 1.528 mA at ss_hot, unchanged |
+| A1 pair at higher overdrive, same current: 100/2 um instead of 400/0.5 um (0.5 ns) | 17.35 dBV | 43.12 nV/rtHz (over 40) | 1.511 mA at ss_hot |
+| passive pole ahead of A1 (below) | 29.09 dBV (29.39 at 0.5 ns) | 34.82 nV/rtHz | 1.527 mA at tt |
+
+- Degeneration buys 1.1 dB. It lowers A1's gain, so VG1 grows (by about
+  4 dB at 10 MHz, estimated from GBW/f) and eats most of the (1 + gm R)^3
+  gained in the pair, and the split tail puts both halves' current noise on
+  the signal.
+- More overdrive at the same current buys 0.8 dB for the same reason and
+  costs 8 nV/rtHz of 1/f and thermal noise. Holding gm while raising Veff
+  needs current in proportion: +6 dB of IIP3 for each doubling of A1's
+  122 uA tail at tt. The 13 dB that the pole gives would take about 550 uA,
+  which brings the supply near the idd row's 2.0 mA at tt (1.527 mA today)
+  before the second stage is counted. The first-stage loads also set LCS,
+  and with it the second stage's current, so that would rise as well.
+- Both pair changes are changes to a drawn leaf (schematic and layout
+  script). Neither holds the noise row.
+
+### Passive pole ahead of A1
+
+Rin is split into two 2.5 kohm halves (19.08 um of 2 um rppd each, 5.00 kohm
+in all with 129.22 ohm/um and 35.1 ohm of heads), and a differential cap_cmim of
+about 10 pF joins the two midpoints: eight 28.8 um units in parallel (Magic
+draws a cap_cmim up to 30 um a side), 6.6e3 um2, with 20 fF of wire load on
+each midpoint. With the source's 50 ohm and the virtual ground on either
+side, each midpoint sees about 1.26 kohm, and the pole lies near 6.4 MHz.
+
+- It takes 6.8 dB off VG1 at 10 MHz and 12.3 dB at 20.2 MHz (ss_cold, code
+  6: 1.42 and 1.05 mV), so the pair's product should fall by 26 dB. The
+  two-tone reads +13.3 dB (29.09 against 15.84 dBV), as that predicts.
+- At tt (code 13) the deck reads 23.5 dBV and the same run at 0.5 ns with
+  the tolerances halved 27.7 dBV. The product (-127 dBV) then lies at the
+  deck's numerical floor at tt, so the figure there is only known to be at
+  least about 27 dBV.
+- In band the pole is nearly flat: -0.11 dB at 1 MHz, -0.003 dB at 100 kHz.
+  The cut-off falls 1.1% before tuning, and the search takes one code less
+  at tt and ss_hot. The tester's tone enters at INP, ahead of the pole, so
+  the search sees it as the main path does.
+- At 200 kHz the cap's 80 kohm is far above the 2.5 kohm across it, so Rin
+  and A1 keep their noise gain, and no DC path is added.
+- At A1's crossover the cap grounds the midpoint, so Rin looks like 2.5 kohm
+  from VG1. That lowers the feedback factor a little and raises pm_int1.
+
+In-band rows with the pole, at the code the tune bench chooses:
+
+| corner | code | cut-off | gain at 100 kHz | rejection at 10 MHz |
+|---|---|---|---|---|
+| tt | 13 (14 without) | 1.0046 MHz | 5.926 dB | 45.31 dB (40.05) |
+| ss_hot | 4 (5) | 1.0121 MHz | 5.947 dB | 46.58 dB (40.03) |
+| ss_cold | 6 (6) | 0.9877 MHz | 5.935 dB | 45.57 dB (38.75) |
+| ff_cold | 25 (25) | 1.0023 MHz | 5.898 dB | 44.01 dB (39.73) |
+
+| row | corner | with the pole | without |
+|---|---|---|---|
+| iip3 (in band) | ss_hot | 16.56 dBV | 16.50 dBV |
+| noise, code 0 / 14 / 31 | ss_hot | 34.57 / 34.67 / 34.82 nV/rtHz | 34.54 / 34.63 / 34.79 |
+| idd | tt | 1.5273 mA | 1.527 mA |
+| pm_int1 | ss_cold | 76.92 deg | 72.69 deg |
+| pm_int2 | ss_cold | 63.09 deg | 63.09 deg |
+| pm_cmfb1 | ss_cold | 73.23 deg | 73.23 deg |
+| pm_cmfb2 | ss_cold | 63.73 deg | 63.73 deg |
+
+The codes, cut-off, gain, rejection, iip3 and idd "without" are from the
+make test run of commit 13c83e5 (the same circuit). Noise and stb were
+rerun on df2b98f beside the trial (stb takes 9 min at ss_cold).
+
+We recommend the pole. It moves the out-of-band IIP3 at ss_cold from 15.8
+to 29.1 dBV, over the stretch limit, and costs no current, 0.03 nV/rtHz and
+about 0.008 mm2 of MIM. It also adds 5 to 7 dB of rejection at 10 MHz. On
+the evidence above every row it touches holds, but only at the corners
+listed. Before it lands, every row of signoff/agolf.toml must be shown at
+every corner: stb at tt, ss_hot and ff_cold with the test modes, iip3 at
+tt, ss_cold and ff_cold, noise at tt, ss_cold and ff_cold, startup, main,
+offset, cosim and the crossings of `make crossings`, where ss_hot's code 4
+leaves four codes of range. The model must also take the pole and the
+pair's cubic before its out-of-band figure can be
+compared with this deck.
