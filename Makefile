@@ -12,7 +12,7 @@ VLNGGEN   := $(dir $(shell which ngspice))../share/ngspice/scripts/vlnggen
 all: test
 
 # CI
-test: layout $(COSIM_LIB) pytest signoff
+test: layout $(COSIM_LIB) pytest example signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -156,9 +156,13 @@ logic flow:
 
 # MODEL (make model CORNER=ss_hot)
 # The agreement bench includes a four-minute transistor two-tone.
-.PHONY: model model-plot model-params
+.PHONY: model model-oob model-plot model-params
 model:
 	signoff sim $(CONFIG) model model_codes --corner $(CORNER) --samples 0
+
+# The out-of-band two-tone on transistors beside the model, at ss_cold as its rows.
+model-oob:
+	signoff sim $(CONFIG) model_oob --corner ss_cold --samples 0
 
 # The model's parameters at every corner, from the block runs that bench
 # model_codes shares with bench model (without the transistor two-tone),

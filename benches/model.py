@@ -530,9 +530,8 @@ def resistor_runs(work):
 
 
 # TRANSISTOR TWO-TONES
-# The in-band deck at every corner, and the out-of-band deck at ss_cold, each
-# run beside the block runs and the model.
-OOB_CORNERS = ("ss_cold",)
+# Each runs beside the block runs and the model: the in-band deck in bench
+# model, the out-of-band deck in bench model_oob.
 
 
 def transistor_deck(name):
@@ -804,7 +803,7 @@ def print_params(p, ops, misfit):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("part", nargs="?", default="agreement", choices=["agreement", "codes"])
+    parser.add_argument("part", nargs="?", default="agreement", choices=["agreement", "codes", "oob"])
     part = parser.parse_args().part
     work = Path(os.environ["SIGNOFF_DIR"])
     (work / ".spiceinit").write_text(SPICEINIT)
@@ -828,45 +827,47 @@ def main():
                             + ", ".join(f"{c} to {c + 1} ({steps[c]:.4f}%)" for c in flat))
         return 0
 
-    oob_here = os.environ["SIGNOFF_CORNER"] in OOB_CORNERS
-    oob_codes = [NOMINAL_CODE]
-    if oob_here:
-        spice_code = deck_code("iip3_oob")
-        oob_codes = sorted({NOMINAL_CODE, spice_code})
+    # The out-of-band part runs the transistors at the deck's own code, and the
+    # model at that code beside them.
+    transistor = "iip3_oob" if part == "oob" else "iip3"
+    oob_codes = [deck_code("iip3_oob")] if part == "oob" else [NOMINAL_CODE]
     for old in work.glob("model_*.txt"):
         old.unlink()
-    for old in ("iip3.txt", "iip3_oob.txt"):
-        (work / old).unlink(missing_ok=True)
-    running = {"iip3": transistor_start(work, "iip3")}
+    (work / f"{transistor}.txt").unlink(missing_ok=True)
+    proc, log = transistor_start(work, transistor)
     try:
-        if oob_here:
-            running["iip3_oob"] = transistor_start(work, "iip3_oob")
         p, ops, cbank, misfit = model_params(work)
         print_params(p, ops, misfit)
         band, oob = model_two_tone(work, p, oob_codes)
-        spice = transistor_inband(work, *running.pop("iip3"))
-        spice_oob = transistor_oob(work, *running.pop("iip3_oob")) if oob_here else None
+        if part == "oob":
+            spice_oob = transistor_oob(work, proc, log)
+        else:
+            spice = transistor_inband(work, proc, log)
     finally:
-        for proc, log in running.values():
+        if proc.poll() is None:
             proc.kill()
             proc.wait()
-            log.close()
+        log.close()
+
+    for code in oob_codes:
+        print(f"detail model at code {code}: gain at 200 kHz {oob[code]['gain_db']:.4f} dB, "
+              f"oob im3 out {oob[code]['im3_out_dbv']:.3f} dBV, oob iip3 {oob[code]['iip3_oob_dbv']:.3f} dBV")
+    if part == "oob":
+        code = oob_codes[0]
+        print(f"detail transistors at code {code}: gain at 200 kHz {spice_oob['gain_db']:.4f} dB, "
+              f"oob im3 out {spice_oob['im3_out_dbv']:.3f} dBV")
+        print(f"iip3_oob_model_dbv = {oob[code]['iip3_oob_dbv']:.3f}")
+        print(f"iip3_oob_spice_dbv = {spice_oob['iip3_oob_dbv']:.3f}")
+        print(f"iip3_oob_error_db = {abs(oob[code]['iip3_oob_dbv'] - spice_oob['iip3_oob_dbv']):.3f}")
+        return 0
 
     for key in ("tone_low_dbv", "tone_high_dbv", "im3_low_dbv", "im3_high_dbv", "iip3_low_dbv", "iip3_high_dbv"):
         print(f"detail model {key}: {band[key]:.3f}")
         print(f"detail transistors {key}: {spice[key]:.3f}")
-    for code in oob_codes:
-        print(f"detail model at code {code}: gain at 200 kHz {oob[code]['gain_db']:.4f} dB, "
-              f"oob im3 out {oob[code]['im3_out_dbv']:.3f} dBV, oob iip3 {oob[code]['iip3_oob_dbv']:.3f} dBV")
     print(f"iip3_dbv = {band['iip3_dbv']:.3f}")
     print(f"iip3_spice_dbv = {spice['iip3_dbv']:.3f}")
     print(f"iip3_error_db = {abs(band['iip3_dbv'] - spice['iip3_dbv']):.3f}")
     print(f"iip3_oob_dbv = {oob[NOMINAL_CODE]['iip3_oob_dbv']:.3f}")
-    if spice_oob is not None:
-        print(f"detail transistors at code {spice_code}: gain at 200 kHz {spice_oob['gain_db']:.4f} dB, "
-              f"oob im3 out {spice_oob['im3_out_dbv']:.3f} dBV")
-        print(f"iip3_oob_spice_dbv = {spice_oob['iip3_oob_dbv']:.3f}")
-        print(f"iip3_oob_error_db = {abs(oob[spice_code]['iip3_oob_dbv'] - spice_oob['iip3_oob_dbv']):.3f}")
     return 0
 
 

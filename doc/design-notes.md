@@ -764,15 +764,17 @@ that refers the product to the input (gain_200k_db), and meas/oob.py gives
 the figure. The code is a .param of the deck (6, the code the tune bench
 chooses at ss_cold).
 
-| corner | code | gain at 200 kHz | IM3 at the output | IIP3 out of band | model |
+| corner | code | gain at 200 kHz | IM3 at the output | IIP3 out of band | model before its input cubic |
 |---|---|---|---|---|---|
 | ss_cold | 6 | 5.953 dB | -103.72 dBV | 15.84 dBV | 29.02 dBV |
 | tt | 14 | 5.938 dB | -124.46 dBV | 26.20 dBV (24.9 to 26.2) | 44.9 to 48 dBV |
 | ss_hot | 5 | 5.955 dB | -118.43 dBV | 23.19 dBV | 44.9 to 48 dBV |
 | ff_cold | 25 | 5.918 dB | -134.25 dBV | 31.08 dBV (at the floor) | 44.9 to 48 dBV |
 
-The circuit misses the model by 13 dB at ss_cold and by about 20 dB at tt,
-and misses the stretch limit of +20 dBV at ss_cold. The figures at ss_hot
+The circuit missed the model of the time by 13 dB at ss_cold and by about
+20 dB at tt, and misses the stretch limit of +20 dBV at ss_cold. The model
+with the pair's cubic (Model at every corner, above) now reads 15.77 dBV at
+ss_cold and code 6, and 26.19 dBV at tt and code 14. The figures at ss_hot
 and ff_cold are from the deck with the code changed, and only ss_cold and
 tt were checked for convergence.
 
