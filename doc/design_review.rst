@@ -22,7 +22,9 @@ drawn op-amp with the other blocks schematic. R1, V1 and the entries from V8
 on quote the signoff run of 2026-12-23 (``make test`` on a clean clone,
 commit 13c83e5), in which every leaf cell (op-amp, capacitor bank, bias and
 test switch) is its extracted netlist and the parents are schematic. Every
-row met in the first run is met in the second. The configurations of the
+row met in the first run is met in the second. V10 to V13 and V16 quote
+``.ci/run`` on a clean clone (2026-12-23, commit aa93201), which gave every
+figure of the second run again and added the model's new rows. The configurations of the
 blocks alone (signoff/agolf_opamp.toml, agolf_capbank.toml, agolf_bias.toml
 and agolf_tgate.toml) ran in the same ``make test``.
 
@@ -287,28 +289,54 @@ and agolf_tgate.toml) ran in the same ``make test``.
      - model_code_step passes a reversed or flat bank, since a step of zero
        or less only prints a line.
      - medium
-     - Pending: the model's rows are the next piece of work. On the bank
-       itself the locked row code_step already fails a falling step
-       (at least 0).
-     - Open.
+     - model_codes prints each of the 31 steps of the model's cut-off as
+       step_pct, and the row holds every one between 0 and 3%. signoff meets
+       a figure equal to a row's min, so the bench also stops with an error
+       on a step that prints as 0.0000.
+     - model_codes at every corner (signoff run): steps of 1.479 to 2.995%.
+       The planted fault capbank_branch_short gives steps of -0.084% next
+       to one of 5.16% and fails the row. Closed.
    * - V11
      - The model's out-of-band IIP3 leaves out the input pair, and the
        transistors read more than 10 dB below it at tt and ss_cold.
      - high
-     - Pending, with the model's rows.
-     - Open.
+     - The model's input transconductor carries the pair's odd cubic from a
+       DC sweep of the extracted op-amp at the corner. A new bench,
+       model_oob, runs benches/iip3_oob.sp (tones at 10 and 20.2 MHz, IM3 at
+       200 kHz, the product referred to the input through the 200 kHz gain)
+       beside the model at ss_cold, at the code the search picks there. Own
+       rows iip3_oob_spice (stretch, at least 20 dBV) and
+       model_oob_agreement (at most 3 dB).
+     - model_oob at ss_cold (signoff run): model 15.77 dBV against
+       transistors 15.84 dBV, 0.07 dB. The stretch rows iip3_oob (16.91 dBV,
+       model, code 14) and iip3_oob_spice (15.84 dBV) miss +20 dBV at
+       ss_cold and stand on signoff/pending. doc/design-notes.md records a
+       passive pole ahead of A1 that read 29.1 dBV there in a trial. Closed
+       for the model, the circuit's linearity open.
    * - V12
      - The model misses the transistors by 4.6 dB at ss_cold, a corner that
        model_agreement does not name.
      - medium
-     - Pending, with the model's rows.
-     - Open.
+     - The sweeps span 1.5 times the swing of a linear run of the model at
+       the corner, the first stage is swept with X1's common mode free, each
+       cubic is fitted along the path the signal takes, and the model
+       carries each op-amp's output common mode with its CMFB. Three
+       attempts are recorded in doc/design-notes.md. Own row
+       model_agreement_all holds the 3 dB at every corner.
+     - model at every corner (signoff run): 1.68 dB at tt, 1.16 at ss_hot,
+       0.00 at ss_cold and 2.59 at ff_cold. Closed.
    * - V13
      - The model fails silently on an X code, never clips, and counts
        unconverged steps without a word.
      - medium
-     - Pending, with the model's rows.
-     - Open.
+     - rtl/agolf_model.sv raises $error on each unknown code and holds its
+       state until the code is known, warns once for each run of
+       unconverged steps, and clamps each output side to the rails.
+     - logic bench (agolf_model_tb in tb/agolf_tb.sv): an X and a Z code
+       flagged, a forced unconverged step reported, 1.2 V in giving an
+       output inside the rails, and the committed parameters of each corner
+       run with a gain near 6 dB, in 0 failures of 157 checks (signoff
+       run). Closed.
    * - V14
      - The second stage's current has no reference, and its replica devices
        XMr2 and XMpr2 were drawn unlike the drivers and loads they copy.
@@ -332,8 +360,21 @@ and agolf_tgate.toml) ran in the same ``make test``.
    * - V16
      - An integrator cannot use the IP from the documents alone.
      - medium
-     - Pending: the documents are the next piece of work.
-     - Open.
+     - ``make netlist`` writes the extracted leaves into build/extracted/,
+       and examples/agolf_top_tt.sp runs agolf_top at tt in plain ngspice
+       with the kit's libraries, the OSDI models and the include order
+       (``make example``). The README has a section on using the IP. The
+       datasheet gives the source and load beside the gain figures, the
+       tester's conditions and end cases (``make tester``), the codes that
+       the search measures (tune prints codes_measured), the 16 loop-break
+       sources, the corrected SEN-glitch rule, the model's ports and its
+       parameters at each corner (rtl/agolf_model_corners.svh, generated by
+       ``make model-params``), and the run of every figure by date and
+       commit.
+     - ``make example`` in ``make test`` on a clean clone: gain 5.929 dB,
+       cut-off 0.9924 MHz, rejection 40.05 dB and 1.527 mA at tt, as the
+       tune bench reads. The logic bench runs the model from the committed
+       parameters at each corner. Closed.
    * - V17
      - CI took 35 to 37 minutes on 8 cores, 18 of them planted faults
        rerunning stb and startup at every corner.

@@ -155,7 +155,7 @@ Its figures against the tune bench at tt, which chose code 14 there
 
 The deck's figures come from `make example` on a fresh clone (2026-12-23,
 commit ec76f21), and the tune and idd figures from `make test` on a clean
-clone (2026-12-23, commit 13c83e5). Bench response reads the same
+clone (2026-12-23, commit aa93201). Bench response reads the same
 5.92944 dB and 0.992386 MHz at code 14 (`signoff sim` at tt, 2026-12-23,
 commit ec76f21), because it measures the cut-off as the deck does. The tune
 bench interpolates its cut-off in log frequency on the same 100 points a
@@ -183,9 +183,9 @@ The tester tunes each part once. The tune bench runs the same procedure, and
    two neighbours are compared, and the one whose ratio is nearest -3.01 dB is
    kept. A code is measured once, and at most one of the three compared
    codes is not already a trial, so the search measures 5 or 6 codes. The tune bench prints the
-   count as codes_measured (5 at tt, `signoff sim` on 2026-12-23, commit
-   ec76f21), and tests/test_meas_search.py finds 5 or 6 over the whole
-   range.
+   count as codes_measured (5 or 6 at the four corners, in the table of
+   chosen codes below), and tests/test_meas_search.py finds 5 or 6 over the
+   whole range.
 5. Check the chosen code (end cases below), then write it alone (frame
    0x00 + code: TEST_EN = 0, ATB_SEL = 0), which opens the bus and both input
    tgates.
@@ -212,7 +212,7 @@ the test-bus table. The last frame must always be 0x00 + code.
 The tester's figures come from `make tester` (examples/agolf_top_tester_tt.sp
 at tt, code 14, with extracted leaves, 2026-12-23, commit ec76f21), and
 the startup and tgate_rolloff figures from `make test` (2026-12-23, commit
-13c83e5). The tune figures (tone_atb_db -11.009 dB, the ratios of codes 13
+aa93201). The tune figures (tone_atb_db -11.009 dB, the ratios of codes 13
 and 14) are from the tune bench at tt (`signoff sim`, 2026-12-23, commit
 ec76f21), which chose code 14 with the same figures as `make test`.
 
@@ -259,7 +259,7 @@ End cases of the search:
   least capacitance, or above it with the most). The code is kept if its
   ratio lies within half a step of -3.01 dB, and the part fails tuning
   otherwise. The four corners chose codes 5 to 25, and 20 mismatch samples
-  at tt codes 13 and 14 (`make test`, 13c83e5), so an end code points at a
+  at tt codes 13 and 14 (`make test`, aa93201), so an end code points at a
   part far outside them.
 - Anywhere else, a chosen ratio more than half a step from -3.01 dB, and
   above all one with no code within a step of it, cannot come from correct
@@ -268,15 +268,15 @@ End cases of the search:
   repeats.
 
 Codes chosen by the tune bench in the run of `make test` on a clean clone
-(2026-12-23, commit 13c83e5, every leaf extracted), with the main path
+(2026-12-23, commit aa93201, every leaf extracted), with the main path
 measured at that code in normal mode:
 
-| corner | code | fc | gain at 100 kHz | rejection at 10 MHz |
-|---|---|---|---|---|
-| tt | 14 | 0.99232 MHz | 5.929 dB | 40.05 dB |
-| ss_hot | 5 | 0.99915 MHz | 5.942 dB | 40.03 dB |
-| ss_cold | 6 | 0.99902 MHz | 5.937 dB | 38.75 dB |
-| ff_cold | 25 | 1.00825 MHz | 5.913 dB | 39.73 dB |
+| corner | code | codes measured | fc | gain at 100 kHz | rejection at 10 MHz |
+|---|---|---|---|---|---|
+| tt | 14 | 5 | 0.99232 MHz | 5.929 dB | 40.05 dB |
+| ss_hot | 5 | 6 | 0.99915 MHz | 5.942 dB | 40.03 dB |
+| ss_cold | 6 | 5 | 0.99902 MHz | 5.937 dB | 38.75 dB |
+| ff_cold | 25 | 5 | 1.00825 MHz | 5.913 dB | 39.73 dB |
 
 Over 20 mismatch samples at tt, each tuned by its own search, 16 samples
 chose code 14 and 4 code 13, and fc lay between 0.9907 and 1.0110 MHz (same
@@ -292,7 +292,7 @@ either way over -40 to 85 C, estimated) is not a row and is not simulated.
 
 Every row of the specification, with its worst figure over the corners it
 names, from one run of `signoff run signoff/agolf.toml` (`make test` on a
-clean clone, 2026-12-23, commit 13c83e5). "Extracted" means the filter on
+clean clone, 2026-12-23, commit aa93201). "Extracted" means the filter on
 transistors with every leaf cell (op-amp, capacitor bank, bias, test switch)
 as its extracted netlist and the parents schematic. "Model" means
 rtl/agolf_model.sv with its parameters from block runs at that corner. The
@@ -315,20 +315,32 @@ next stage's 10 kohm and 1 pF a side, as stated at the top.
 | idd | <= 2.0 mA | 1.527 mA | tt | extracted |
 | function_typical | 5.5..6.5 dB | 5.939 dB | tt | extracted, controller through d_cosim |
 | function | 5.5..6.5 dB | 5.919 dB | ff_cold | extracted, controller through d_cosim |
-| iip3_oob (stretch) | >= 20 dBV | 29.02 dBV | ss_cold | model |
+| iip3_oob (stretch) | >= 20 dBV | 16.91 dBV, missed | ss_cold, code 14 | model |
 | offset_sigma (stretch) | <= 8 mV | 1.41 mV | tt, 20 samples | extracted |
-| model_agreement | <= 3 dB | 0.66 dB | ff_cold | model against extracted |
+| model_agreement | <= 3 dB | 2.59 dB | ff_cold | model against extracted |
 | cosim_shift | >= 4.5 dB | 5.72 dB | tt | extracted, controller through d_cosim |
-| logic_bench | 0 failures | 0 in 131 checks | | RTL |
+| logic_bench | 0 failures | 0 in 157 checks | | RTL |
 | logic_reset | 0 unknown bits | 0 | | RTL |
 | flow_setup | >= 0 ns | 39.87 ns | slow and fast, 5% derate | routed |
 | flow_hold | >= 0 ns | 0.174 ns | slow and fast, 5% derate | routed |
 | flow_route | 0 violations | 0 | | routed |
 
-The project adds its own rows in the same run (commit 13c83e5): function_mismatch (5.900 dB
-at worst over 20 samples at tt), cutoff_mismatch (1.0110 MHz at worst over
-20 samples, each tuned by its own search) and model_code_step (the model's
-largest cut-off step between adjacent codes, 2.995% at ss_cold against 3%).
+The project adds its own rows in the same run:
+
+| row | limit | worst | corner | from |
+|---|---|---|---|---|
+| function_mismatch, 20 samples | 5.5..6.5 dB | 5.900 dB | tt | extracted, controller through d_cosim |
+| cutoff_mismatch, 20 samples, each tuned by its own search | 0.97..1.03 MHz | 1.0110 MHz | tt | extracted |
+| model_code_step, each of the model's 31 cut-off steps | 0..3% | 2.995% (all 1.479..2.995%) | ss_cold | model |
+| model_agreement_all | <= 3 dB | 2.59 dB | ff_cold, every corner | model against extracted |
+| iip3_oob_spice (stretch), tones at 10 and 20.2 MHz | >= 20 dBV | 15.84 dBV, missed | ss_cold only, code 6 | extracted |
+| model_oob_agreement | <= 3 dB | 0.07 dB | ss_cold only, code 6 | model against extracted |
+
+Both out-of-band stretch rows miss +20 dBV at ss_cold, because A1's input
+pair sees the 10 and 20.2 MHz blockers almost whole, where the loop gain is
+low. They stand on signoff/pending (oob_linearity). A passive pole ahead of
+A1 read 29.1 dBV there in a trial, and is not yet built
+(doc/design-notes.md, Out-of-band linearity).
 The blocks alone are judged in their own configurations in the same
 `make test`:
 
@@ -343,19 +355,12 @@ The blocks alone are judged in their own configurations in the same
 | bias | bias_startup | <= 20 us | 0.066 us | ss, -40 C |
 | test switch | tgate_rolloff (own row) | <= 0.3% | 0.170% | ss_cold |
 
-The model against the transistors, in-band IIP3 at code 14 (same run, commit 13c83e5):
+The model against the transistors, in-band IIP3 at code 14 and out of band
+at ss_cold, is in the section on the behavioural model below. We use the
+model for records out of band and for the code sweep, and the transistors
+for every in-band row.
 
-| corner | model | transistors | difference |
-|---|---|---|---|
-| tt | 20.72 dBV | 20.71 dBV | 0.01 dB |
-| ss_hot | 16.18 dBV | 16.50 dBV | 0.33 dB |
-| ff_cold | 26.12 dBV | 25.46 dBV | 0.66 dB |
-| ss_cold (not judged) | 22.45 dBV | 18.93 dBV | 3.52 dB |
-
-At ss_cold the model is 3.5 dB optimistic. We use the model for records out
-of band and for the code sweep, and the transistors for every in-band row.
-
-The controller moves the filter as written (bench cosim at tt in the same run, commit 13c83e5, extracted). Over
+The controller moves the filter as written (bench cosim at tt in the same run, commit aa93201, extracted). Over
 the serial port it writes code 0, code 31, the test mode with the output on
 the bus, and normal mode again, while a 1 MHz tone runs. The 1 MHz gain is
 5.080 dB at code 0 and -0.639 dB at code 31, and both op-amps' output common
@@ -364,9 +369,10 @@ modes stay at 0.2989 V (VCM 0.30 V) in every state.
 ### Curves
 
 The curves come from runs of 2026-12-23 at commit 4913910, with every leaf
-cell extracted (`make plots`, `make model-plot`, `make layout-plot`), except
-the capacitor bank's layout plot, which `make layout-plot` drew at commit
-cd28d37 on the same day.
+cell extracted (`make plots`, `make layout-plot`). The capacitor bank's
+layout plot was drawn by `make layout-plot` at commit cd28d37, and the model
+against the transistors by `make model-plot` on the tree of commit aa93201,
+both on the same day.
 
 Response at typical for codes 0, 14 and 31 (bench response at tt):
 
@@ -382,7 +388,7 @@ tt):
 ![two tones](twotone_tt.png)
 
 The model against the transistors for the same two tones (bench model at
-tt):
+tt, model and extracted filter):
 
 ![model](model_vs_transistors.png)
 
@@ -437,7 +443,7 @@ op-amp on the bus (bench blk_atb in the same `make blocks` run, commit 4913910):
 ## Supply current
 
 The IP draws 1.527 mA at typical (row idd in `make test` on a clean clone,
-2026-12-23, commit 13c83e5, a transient from power-up at code 14, limit
+2026-12-23, commit aa93201, a transient from power-up at code 14, limit
 2.0 mA). Each op-amp draws 753 uA at tt in blk_opamp (753 uA at ss_hot,
 250 uA at ss_cold, 733 uA at ff_cold), biased by agolf_bias, and the bias
 block 31 uA at tt and -40 C and 50 uA at 85 C (bench bias). The block
@@ -446,7 +452,7 @@ figures come from `make blocks` (2026-12-23, commit 4913910).
 ## Blocks
 
 Each drawn cell is DRC clean and LVS matched in its own configuration
-(`make test` on a clean clone, 2026-12-23, commit 13c83e5):
+(`make test` on a clean clone, 2026-12-23, commit aa93201):
 
 | cell | area | wiring capacitance extracted | instances in the IP |
 |---|---|---|---|
@@ -489,7 +495,7 @@ the bias gives 6.27 uA there. No row reads DC gain or GBW, and the rows they
 affect at those corners (gain, cutoff, rejection, iip3 and the integrator
 margins) are met. The drivers' overdrive is 0.072 V at tt, above the 0.05 to
 0.06 V first planned, and iip3 at ss_hot is 16.50 dBV (`make test`,
-commit 13c83e5).
+commit aa93201).
 
 ### Bias (bench bias)
 
@@ -620,7 +626,8 @@ CCM0 is kept as a parameter, but the fit at every corner gave a negative
 capacitance, which the bench drops.
 
 The model against the transistors, in-band IIP3 from two tones of -26 dBV at
-300 and 500 kHz, code 14 (bench model, run of 2026-12-23, commit 998d671):
+300 and 500 kHz, code 14 (bench model in `make test` on a clean clone,
+2026-12-23, commit aa93201):
 
 | corner | model | transistors, extracted | difference |
 |---|---|---|---|
@@ -633,6 +640,9 @@ Out of band, tones of -26 dBV at 10 and 20.2 MHz with the IM3 product at
 200 kHz referred to the input, the model reads 26.19, 26.57, 16.91 and
 25.64 dBV at tt, ss_hot, ss_cold and ff_cold at code 14 (same run). At
 ss_cold and code 6, the code the tester's search picks there, the model
-reads 15.77 dBV and the transistors 15.84 dBV (bench model at ss_cold, run
-of 2026-12-23, commit cfb6c69). The stretch rows of +20 dBV, on the model
-and on the transistors, are not met at ss_cold.
+reads 15.77 dBV and the transistors 15.84 dBV (bench model_oob at ss_cold,
+same run). The transistors were not run out of band at the other corners
+in that run. A deck run of 2026-12-23 (commit df2b98f) read 26.2 dBV at tt,
+known to about 1 dB there because the product lies near the simulation's
+floor. The stretch rows of +20 dBV, on the model and on the transistors,
+are not met at ss_cold.

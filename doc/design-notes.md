@@ -741,9 +741,16 @@ ss_hot 16.50, ss_cold 18.93, ff_cold 25.46 dBV):
 ### Bench times
 
 On two cores, bench model takes about 4.5 min a corner, most of it the
-transistor two-tone. At ss_cold it runs the out-of-band deck beside it
-(about 9 CPU-minutes in all). model_codes takes about 1.5 min a corner,
-against 1 min before, because the model now solves 14 nodes.
+transistor two-tone. The out-of-band deck first ran beside it at ss_cold,
+which made `signoff sim` of bench model at any other corner report the two
+out-of-band rows as not measured (a row's corners give way to --corner), so
+`make model` and `make model-plot` failed at tt. The deck now runs in a
+bench of its own, model_oob, beside a second set of block runs, and signoff
+runs a bench only at the corners its rows name, so model_oob runs at
+ss_cold alone (3.4 min in the clean-clone CI run of commit aa93201).
+model_codes takes about 1.5 min a corner, against 1 min before, because the
+model now solves 14 nodes. The whole `.ci/run` went from 23 min 46 s to
+29 min 11 s on 8 cores.
 
 ## Out-of-band linearity
 
