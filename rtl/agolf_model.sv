@@ -59,7 +59,9 @@ module agolf_model #(
     parameter real TOLERANCE = 1.0e-12,   // V, last correction, far above the rounding of the sums
 
     // RESISTORS
-    // Defaults are the model bench's block runs at tt, extracted op-amp.
+    // Defaults are an earlier tt run without the input cubic and the common
+    // mode. `AGOLF_MODEL_TT and the other corners in agolf_model_corners.svh
+    // give the full set.
     parameter real RIN = 4999.8,          // ohm, the bench adds its source's 50 ohm
     parameter real RQ = 7071.3,
     parameter real R2 = 10000.8,
