@@ -145,43 +145,20 @@ foreach port pin px pout pcm
   echo "y_out_re_10k_$port = $&y_out_re_10k"
   echo "y_out_im_1m_$port = $&y_out_im_1m"
   let y_cm = -(i(vop) + i(von))/2
-  let y_cm_re = real(y_cm[0])
-  let y_cm_im = imag(y_cm[0])
-  let w_re = real(v(cmc)[0])
-  let w_im = imag(v(cmc)[0])
-  echo "y_cm_re_0_$port = $&y_cm_re"
-  echo "y_cm_im_0_$port = $&y_cm_im"
-  echo "w_re_0_$port = $&w_re"
-  echo "w_im_0_$port = $&w_im"
-  let y_cm_re = real(y_cm[1])
-  let y_cm_im = imag(y_cm[1])
-  let w_re = real(v(cmc)[1])
-  let w_im = imag(v(cmc)[1])
-  echo "y_cm_re_1_$port = $&y_cm_re"
-  echo "y_cm_im_1_$port = $&y_cm_im"
-  echo "w_re_1_$port = $&w_re"
-  echo "w_im_1_$port = $&w_im"
-  let y_cm_re = real(y_cm[2])
-  let y_cm_im = imag(y_cm[2])
-  let w_re = real(v(cmc)[2])
-  let w_im = imag(v(cmc)[2])
-  echo "y_cm_re_2_$port = $&y_cm_re"
-  echo "y_cm_im_2_$port = $&y_cm_im"
-  echo "w_re_2_$port = $&w_re"
-  echo "w_im_2_$port = $&w_im"
-  let y_cm_re = real(y_cm[3])
-  let y_cm_im = imag(y_cm[3])
-  let w_re = real(v(cmc)[3])
-  let w_im = imag(v(cmc)[3])
-  echo "y_cm_re_3_$port = $&y_cm_re"
-  echo "y_cm_im_3_$port = $&y_cm_im"
-  echo "w_re_3_$port = $&w_re"
-  echo "w_im_3_$port = $&w_im"
+{cm_reads}
   alterparam $port = 0
 end
 .endc
 .end
 """
+
+# The common-mode admittance a side and the CMFB output, at each of the four
+# frequencies of the AC run.
+CM_READS = "\n".join(
+    f"  let y_cm_re = real(y_cm[{k}])\n  let y_cm_im = imag(y_cm[{k}])\n"
+    f"  let w_re = real(v(cmc)[{k}])\n  let w_im = imag(v(cmc)[{k}])\n"
+    f'  echo "y_cm_re_{k}_$port = $&y_cm_re"\n  echo "y_cm_im_{k}_$port = $&y_cm_im"\n'
+    f'  echo "w_re_{k}_$port = $&w_re"\n  echo "w_im_{k}_$port = $&w_im"' for k in range(4))
 
 # Both stages about the operating point. The inputs are driven about their
 # common mode. A floating source holds the X1 difference and reads the first
@@ -291,7 +268,7 @@ def trajectory_cubic(a, b, current, path_a, path_b):
 
 
 def opamp_ac(work):
-    found = run_ngspice(work, "opamp_ac", OPAMP_AC.format(header=header(), core=OPAMP_CORE))
+    found = run_ngspice(work, "opamp_ac", OPAMP_AC.format(header=header(), core=OPAMP_CORE, cm_reads=CM_READS))
     ops = dict(zip(["x1p", "x1n", "outp", "outn", "inp", "inn", "cmc"],
                    need(found, ["x1p_v", "x1n_v", "outp_v", "outn_v", "inp_v", "inn_v", "cmc_v"], "opamp_ac")))
     w1, w10 = 2 * math.pi * 1e6, 2 * math.pi * 10e6
