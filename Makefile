@@ -3,8 +3,10 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := tune iip3 noise stb startup idd main offset cosim \
            blk_opamp blk_opamp_cm blk_atb response
-COSIM_LIB := build/cosim/agolf_ctrl_cosim.so
-COSIM_RTL := rtl/agolf_ctrl_cosim.sv rtl/agolf_ctrl.sv
+COSIM_LIB    := build/cosim/agolf_ctrl_cosim.so
+COSIM_RTL    := rtl/agolf_ctrl_cosim.sv rtl/agolf_ctrl.sv
+COSIM_IQ_LIB := build/cosim/agolf_ctrl_iq_cosim.so
+COSIM_IQ_RTL := rtl/agolf_ctrl_iq_cosim.sv rtl/agolf_ctrl.sv
 VLNGGEN   := $(dir $(shell which ngspice))../share/ngspice/scripts/vlnggen
 
 .PHONY: all test pytest signoff demo pending lock crossings plots blocks layout layout-plot bias tgate capbank netlist example tester $(BENCHES)
@@ -12,7 +14,7 @@ VLNGGEN   := $(dir $(shell which ngspice))../share/ngspice/scripts/vlnggen
 all: test
 
 # CI
-test: layout $(COSIM_LIB) pytest example signoff
+test: layout $(COSIM_LIB) $(COSIM_IQ_LIB) pytest example signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -63,15 +65,20 @@ netlist: layout
 	done
 
 # CONTROLLER FOR D_COSIM
+# One library a wrapper: agolf_ctrl_cosim (CHANNELS = 1, the filter) and
+# agolf_ctrl_iq_cosim (CHANNELS = 2, the I/Q pair), each built in its own folder.
 # vlnggen names its library after the first .v source, and ours are .sv, so it
 # writes '.so' and the library is renamed. It stops on a Verilator error without
 # an exit code, so the library's presence is checked.
+build/cosim/%.so:
+	rm -rf build/cosim/$* $@
+	mkdir -p build/cosim/$*
+	cd build/cosim/$* && ngspice -b $(VLNGGEN) -- --top-module $* $(abspath $^) > vlnggen.log 2>&1
+	@test -s build/cosim/$*/.so || (cat build/cosim/$*/vlnggen.log; echo "cosim: vlnggen wrote no library for $*"; exit 1)
+	mv build/cosim/$*/.so $@
+
 $(COSIM_LIB): $(COSIM_RTL)
-	rm -rf build/cosim
-	mkdir -p build/cosim
-	cd build/cosim && ngspice -b $(VLNGGEN) -- --top-module agolf_ctrl_cosim $(abspath $(COSIM_RTL)) > vlnggen.log 2>&1
-	@test -s build/cosim/.so || (cat build/cosim/vlnggen.log; echo "cosim: vlnggen wrote no library"; exit 1)
-	mv build/cosim/.so $@
+$(COSIM_IQ_LIB): $(COSIM_IQ_RTL)
 
 cosim main: $(COSIM_LIB)
 
