@@ -2,6 +2,13 @@ AGOLF stb: phase margin of each integrator loop and of each op-amp's common-mode
 .param code=0 testen=0 atbsel=0 tedge=0
 Vvdd vdd 0 {vdd}
 Vd vd 0 dc 0 ac 0
+* OPERATING POINT
+* At 27 and -40 C the extracted op-amp's operating point does not converge by
+* plain Newton iteration, and ngspice spends 100 iterations finding that out
+* before gmin stepping, on each of the deck's 130 operating points. Starting
+* with gmin stepping halves the run at tt, ss_cold and ff_cold, and costs about
+* 1 s an operating point at ss_hot, where Newton alone converges.
+.option noopiter
 .include harness.inc
 .include pins.inc
 .include ../spice/agolf_atbmux.spice
