@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""AGOLF logic: the controller's self-checking testbench around the filter model, and its reset test, in Icarus."""
+"""AGOLF logic: the controller's self-checking testbenches around the filter model (one filter, and the I/Q pair), and its reset test, in Icarus."""
 import os
 import re
 import subprocess
@@ -15,6 +15,7 @@ CORNERS = ROOT / "rtl/agolf_model_corners.svh"
 BENCHES = {
     "agolf_tb": ([ROOT / "tb/agolf_tb.sv", CONTROLLER, MODEL], ("checks", "failures")),
     "agolf_model_tb": ([ROOT / "tb/agolf_tb.sv", MODEL], ("checks", "failures")),
+    "agolf_iq_tb": ([ROOT / "tb/agolf_iq_tb.sv", CONTROLLER, MODEL], ("checks", "failures")),
     "agolf_reset_tb": ([ROOT / "tb/agolf_reset_tb.sv", CONTROLLER], ("reset_unknown",)),
 }
 
