@@ -2,7 +2,12 @@ export DESIGN_NAME     = agolf_ctrl
 export DESIGN_NICKNAME = agolf_ctrl
 export PLATFORM        = ihp-sg13g2
 
+# AGOLF_CHANNELS comes from run.sh: 1 for one filter, 2 for the I/Q pair.
+$(if $(filter 1 2,$(AGOLF_CHANNELS)),,$(error AGOLF_CHANNELS must be 1 or 2))
+export AGOLF_CHANNELS
+
 export VERILOG_FILES      = $(AGOLF_ROOT)/rtl/agolf_ctrl.sv
+export VERILOG_TOP_PARAMS = CHANNELS $(AGOLF_CHANNELS)
 export SDC_FILE           = $(AGOLF_ROOT)/flow/agolf_ctrl.sdc
 export AGOLF_SDC          = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
