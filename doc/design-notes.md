@@ -914,3 +914,70 @@ offset, cosim and the crossings of `make crossings`, where ss_hot's code 4
 leaves four codes of range. The model must also take the pole and the
 pair's cubic before its out-of-band figure can be
 compared with this deck.
+
+## The pair's controller
+
+The I/Q pair is served by agolf_ctrl with CHANNELS = 2. Its frame is 9 bits,
+{TEST_EN, CH, ATB_SEL[1:0], CODE[4:0]}, and CH moves the one-hot select onto
+Q's three enables (ATB_EN3..5). The count saturates at 10, one past a whole
+frame, so a 10-bit frame is never taken for a 9-bit one.
+
+### Testbench
+
+tb/agolf_iq_tb.sv holds the controller, one agolf_model on each channel
+(both fed the controller's code) and a model of the one test bus. The bus
+carries I's output when ATB_EN0 is set, Q's when ATB_EN3 is set, and
+nothing when all six enables are low. The model has no common-mode nodes, so
+the CMS selects drive the bus without a voltage.
+
+- Frames of 0, 1, 8, 10, 18 and 25 bits, SCLK glitches and SEN glitches write
+  nothing, as in agolf_tb. 25 bits is what a wrapping 4-bit count would
+  accept.
+- Every CH and ATB_SEL is written with TEST_EN 0 and 1, and the six enables
+  are checked against the expected word.
+- Every change of TEST_EN or ATB_EN is checked: with TEST_EN 0 all six
+  enables must be low and the bus undriven.
+- I is driven with the sine and Q with the cosine of a 1 MHz tone, as from
+  the mixers, so the two outputs are 90 degrees apart and the bus shows which
+  channel it carries. At code 0 with CH 0 the bus must match I's phasor
+  within 1%, and at code 31 with CH 1 Q's. Both channels must lose gain
+  from code 0 to code 31 and stay within 0.01 dB of each other.
+- The reset test (tb/agolf_reset_tb.sv) holds a controller of each variant
+  on the same inputs and counts the unknown output bits of both.
+
+The planted fault tests/faults/logic_iq_channel_ignored.patch drops CH from
+the select, so every select lands on I's enables. The bench then reads 15
+failures (every frame with CH 1 and TEST_EN 1, and the bus with CH 1
+carrying I's tone).
+
+### Flow
+
+Both variants go through ORFS, each in its own work folder
+(build/flow/channels1 and channels2). The parameter reaches synthesis
+through VERILOG_TOP_PARAMS, which the slang frontend passes as -G. The SDC
+takes the frame length from the same variable, so SEN falls at 800 ns for 8
+bits and at 900 ns for 9, half an SCLK period after the last rising edge.
+With the old fixed 800 ns, the pair's ninth edge (850 ns) would have been
+timed against the next frame's SEN fall. The outputs of the pair then have
+50 ns after SEN's fall before the next frame, against 150 ns for one filter.
+
+Results of `signoff sim` on commit 4fd1983 (2026-12-23), from the RTL and
+from the routed layout:
+
+| bench | figure | CHANNELS = 1 | CHANNELS = 2 |
+|---|---|---|---|
+| flow | setup slack | 39.871 ns | 39.884 ns |
+| flow | hold slack | 0.174 ns | 0.177 ns |
+| flow | route violations | 0 | 0 |
+| flow | wall time, 2 cores | 0.8 min | 0.7 min |
+
+The logic bench reads 332 checks, 0 failures and 0 unknown bits after
+reset. It takes 49 s on one core, of which agolf_iq_tb takes 20 s for
+95 us of simulated time (two models at a 1 ns step). The two flow runs
+follow each other and take 1 min 32 s together.
+
+### Failures and fixes
+
+- Icarus refused the bus model's open check, `bus === 0.0`, because `===`
+  takes no real operand. The check compares the real with `==` and the
+  driven flag with `===`.
