@@ -947,8 +947,8 @@ the CMS selects drive the bus without a voltage.
 
 The planted fault tests/faults/logic_iq_channel_ignored.patch drops CH from
 the select, so every select lands on I's enables. The bench then reads 15
-failures (every frame with CH 1 and TEST_EN 1, and the bus with CH 1
-carrying I's tone).
+failures: every state check made while a word with CH 1 and TEST_EN 1 is
+held, and the bus with CH 1 carrying I's tone.
 
 ### Flow
 
@@ -966,8 +966,8 @@ from the routed layout:
 
 | bench | figure | CHANNELS = 1 | CHANNELS = 2 |
 |---|---|---|---|
-| flow | setup slack | 39.871 ns | 39.884 ns |
-| flow | hold slack | 0.174 ns | 0.177 ns |
+| flow | setup slack | 39.8712 ns | 39.8835 ns |
+| flow | hold slack | 0.1743 ns | 0.1765 ns |
 | flow | route violations | 0 | 0 |
 | flow | wall time, 2 cores | 0.8 min | 0.7 min |
 
