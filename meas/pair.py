@@ -6,11 +6,11 @@ import numpy as np
 
 from . import MeasError
 
-# The band's edges rarely fall on grid points, so both responses are read at the
-# edges by straight lines in log f (real and imaginary parts) and the points
-# between are taken as they are. The phase difference is the angle of H_Q / H_I,
-# unwrapped along the whole sweep from its lowest point, so a channel that turns
-# through 180 degrees or more is read as such and not folded back near zero.
+# The band's edges rarely fall on grid points, so the gain and phase of H_Q / H_I
+# are read there by straight lines in log f, and the points between are taken as
+# they are. The phase is unwrapped along the whole sweep from its lowest point,
+# so a channel that turns through 180 degrees or more is read as such and not
+# folded back near zero.
 
 
 def _check_pair(freq, h_i, h_q):
