@@ -914,3 +914,63 @@ offset, cosim and the crossings of `make crossings`, where ss_hot's code 4
 leaves four codes of range. The model must also take the pole and the
 pair's cubic before its out-of-band figure can be
 compared with this deck.
+
+## The I/Q pair
+
+The pair (spice/agolf_iq.spice) is two agolf_top with no new leaf. It is
+schematic, so it carries 80 fF of wire load on each line that runs along the
+mirror axis of its planned layout (VCM, TONE, TEST_EN, D0 to D4, ATBP, ATBN).
+Two benches judge it:
+
+- iq_ac runs one AC sweep of the pair at code 14 (100 points a decade, 10 kHz
+  to 3 MHz) in each mismatch sample. meas/pair.py reads the gain and phase of
+  H_Q / H_I over 100 kHz to 1 MHz, and meas/cutoff.py each channel's cut-off.
+- iq_function powers the pair up with the controller (CHANNELS = 2) through
+  d_cosim, writes one 9-bit frame (normal mode, CH 1, code 13), and reads the
+  pins' word and each channel's gain at 200 kHz over 10 to 15 us.
+
+Figures of the runs of 2026-12-23 on commit f4d1f04 (the leaves extracted,
+the biquad, mux, top and pair from their schematics), tt:
+
+| figure | nominal | 20 samples | limit |
+|---|---|---|---|
+| iq_gain_mismatch_db | 0 | 0.005 to 0.071 | 0.1 |
+| iq_phase_mismatch_deg | 0 | 0.063 to 0.434 | 1.0 |
+| iq_fc_mismatch_pct | 0 | 0.053 to 0.746 | 0.5 |
+| fc_i_mhz, fc_q_mhz | 0.9924 | 0.9873 to 0.9947 | |
+| irr_db | | 46.7 to 60.8 | |
+| idd_pair_ma | 3.055 | 2.943 to 3.223 | |
+| iq_function gain_db, I and Q | 5.9376, 5.9376 | | 5.5 to 6.5 |
+
+iq_ac takes 14 s a run (about 12 s of CPU a sample with three at once), and
+iq_function 59 s. The planted fault iq_code_lines_swapped reads 2.15% at
+nominal and 2.09 to 2.27% over three samples.
+
+### Failures and fixes
+
+- iq_fc_mismatch misses in sample 10 of 20 (0.746%). Runs of 12 seeds with
+  one family's mismatch at a time gave an rms of 0.25% from the resistors
+  and 0.025% from the transistors. With the biquad's own resistors held at
+  nominal (mm_ok=0), the rest (bias, op-amp, mux, loads) gave under 0.007%.
+  The cut-off at -3 dB follows f0 times Q with a sensitivity of 1 for a
+  Butterworth section, so it goes as RQ / (R2 R3), and the kit's rppd
+  mismatch (1.5%um on sheet, 0.01 um^1.5 on width) gives 0.175% a channel
+  and 0.247% between channels, as measured. A limit of 0.5% is then 2 sigma,
+  which 20 samples often break. We propose RQ, R2 and R3 at four times their
+  area (4 um wide, about twice as long), which halves sigma to about 0.12%
+  for about 0.003 mm2 a channel. That changes the single filter, so every
+  row must be rerun with it, and the extra substrate capacitance on the
+  virtual grounds must be checked in stb. The row stays unmet until then.
+- The pair's operating point took 13 s with ngspice's dynamic gmin stepping,
+  once for `op` and again inside `ac`, so a sample took 33 s of CPU. With
+  `option gminsteps=0` source stepping reaches the same point (idd 2.97586 mA
+  in sample 1 either way) in 5 s, and a sample takes 12 s.
+- The image rejection written as 1 - 2g cos p + g^2 cancelled to exactly zero
+  at nominal, where the channels agree to ten digits, and the post stopped.
+  It is now written as (1 - g)^2 + 4g sin^2(p/2). The nominal run prints
+  about 200 dB, which is only the digits written.
+- iq_function's first read window ended at the run's last point, and
+  10 us + 5 us rounds just above 15 us, so the word check refused the data
+  as truncated. The transient now runs to 15.2 us.
+- A swap of Q's D1 and D2 would not show at code 14, where both bits are 1.
+  The planted fault swaps D0 and D1, which turns 14 (01110) into 13 (01101).
