@@ -1,7 +1,7 @@
 CONFIG  := signoff/agolf.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := tune iip3 noise stb startup idd main offset cosim \
+BENCHES := tune iip3 noise stb startup idd main offset cosim iq_ac iq_function \
            blk_opamp blk_opamp_cm blk_atb response
 COSIM_LIB    := build/cosim/agolf_ctrl_cosim.so
 COSIM_RTL    := rtl/agolf_ctrl_cosim.sv rtl/agolf_ctrl.sv
@@ -81,6 +81,7 @@ $(COSIM_LIB): $(COSIM_RTL)
 $(COSIM_IQ_LIB): $(COSIM_IQ_RTL)
 
 cosim main: $(COSIM_LIB)
+iq_function: $(COSIM_IQ_LIB)
 
 # TYPICAL RUNS
 demo: layout

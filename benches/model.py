@@ -482,7 +482,7 @@ def capbank_runs(work):
 
 
 # RESISTORS
-RESISTORS = {"RIN": "w=2u l=38.42u", "RQ": "w=2u l=54.45u", "R2": "w=2u l=77.12u"}
+RESISTORS = {"RIN": "w=2u l=38.42u", "RQ": "w=4u l=108.84u", "R2": "w=4u l=154.05u"}
 RESISTOR_DECK = """AGOLF model: rppd resistors of agolf_biquad about VCM
 {header}Vvcm vcm 0 {{vcm}}
 {devices}

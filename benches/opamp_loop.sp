@@ -14,8 +14,8 @@ XMpb2 ib2 ib2 vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.08p ad=4.08p ps=25.02u p
 Xwib2 ib2 0 cparasitic c=60f
 
 * INPUT RESISTORS from A1's outputs, held at VCM
-XR2p vcm vgn 0 rppd w=2u l=77.12u b=0
-XR2n vcm vgp 0 rppd w=2u l=77.12u b=0
+XR2p vcm vgn 0 rppd w=4u l=154.05u b=0
+XR2n vcm vgp 0 rppd w=4u l=154.05u b=0
 
 * INTEGRATING CAPACITORS: the capacitor bank's fixed part (code 0), and
 * through a bench switch (rsw) the 10.03 pF that code 31 adds, top plates at the outputs
@@ -62,8 +62,8 @@ Vlg bl lcg dc 0
 Ilg 0 jl dc 0 ac {lci}
 
 * LOADS: R3 to A1's virtual ground, the next stage (10 kohm to its virtual ground, 1 pF)
-XR3p outp vcm 0 rppd w=2u l=77.12u b=0
-XR3n outn vcm 0 rppd w=2u l=77.12u b=0
+XR3p outp vcm 0 rppd w=4u l=154.05u b=0
+XR3n outn vcm 0 rppd w=4u l=154.05u b=0
 XRlp outp vcm 0 rppd w=2u l=77.12u b=0
 XRln outn vcm 0 rppd w=2u l=77.12u b=0
 Clp outp 0 1p

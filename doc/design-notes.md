@@ -996,14 +996,15 @@ Two benches judge it:
   d_cosim, writes one 9-bit frame (normal mode, CH 1, code 13), and reads the
   pins' word and each channel's gain at 200 kHz over 10 to 15 us.
 
-Figures of the runs of 2026-12-23 on commit f4d1f04 (the leaves extracted,
-the biquad, mux, top and pair from their schematics), tt:
+Figures of the first runs of 2026-12-23 on commit f4d1f04, with RQ, R2 and
+R3 still 2 um wide (the leaves extracted, the biquad, mux, top and pair from
+their schematics), tt:
 
 | figure | nominal | 20 samples | limit |
 |---|---|---|---|
 | iq_gain_mismatch_db | 0 | 0.005 to 0.071 | 0.1 |
 | iq_phase_mismatch_deg | 0 | 0.063 to 0.434 | 1.0 |
-| iq_fc_mismatch_pct | 0 | 0.053 to 0.746 | 0.5 |
+| iq_fc_mismatch_pct | 0 | 0.053 to 0.746 (missed) | 0.5 |
 | fc_i_mhz, fc_q_mhz | 0.9924 | 0.9873 to 0.9947 | |
 | irr_db | | 46.7 to 60.8 | |
 | idd_pair_ma | 3.055 | 2.943 to 3.223 | |
@@ -1015,19 +1016,29 @@ nominal and 2.09 to 2.27% over three samples.
 
 ### Failures and fixes
 
-- iq_fc_mismatch misses in sample 10 of 20 (0.746%). Runs of 12 seeds with
-  one family's mismatch at a time gave an rms of 0.25% from the resistors
-  and 0.025% from the transistors. With the biquad's own resistors held at
-  nominal (mm_ok=0), the rest (bias, op-amp, mux, loads) gave under 0.007%.
-  The cut-off at -3 dB follows f0 times Q with a sensitivity of 1 for a
-  Butterworth section, so it goes as RQ / (R2 R3), and the kit's rppd
-  mismatch (1.5%um on sheet, 0.01 um^1.5 on width) gives 0.175% a channel
-  and 0.247% between channels, as measured. A limit of 0.5% is then 2 sigma,
-  which 20 samples often break. We propose RQ, R2 and R3 at four times their
-  area (4 um wide, about twice as long), which halves sigma to about 0.12%
-  for about 0.003 mm2 a channel. That changes the single filter, so every
-  row must be rerun with it, and the extra substrate capacitance on the
-  virtual grounds must be checked in stb. The row stays unmet until then.
+- iq_fc_mismatch missed in sample 10 of 20 (0.746%) with RQ, R2 and R3
+  2 um wide. Runs of 12 seeds with one family's mismatch at a time gave an
+  rms of 0.25% from the resistors and 0.025% from the transistors. With the
+  biquad's own resistors held at nominal (mm_ok=0), the rest (bias, op-amp,
+  mux, loads) gave under 0.007%. The cut-off at -3 dB follows f0 times Q
+  with a sensitivity of 1 for a Butterworth section, so it goes as
+  RQ / (R2 R3), and the kit's rppd mismatch (1.5%um on sheet, 0.01 um^1.5
+  on width) gives 0.175% a channel and 0.247% between channels, as
+  measured. A limit of 0.5% is then 2 sigma, which 20 samples often break.
+  Fix (first attempt, which met the row): RQ, R2 and R3 at four times their
+  area, 4 um wide and 108.84 / 154.05 um long for the same 7.07 and
+  10.0 kohm (0.003% from the old values at tt and at -40 C on wcs), about
+  0.003 mm2 more a channel. Rin stays 2 um wide, because it sets only the
+  gain, and its capacitance would load A1's input. The same 20 samples then
+  read at most 0.319% (sample 10), 0.050 dB and 0.280 deg (`signoff sim`
+  iq_ac at tt, 2026-12-23, commit of this change). The larger resistors add
+  substrate capacitance at the virtual grounds. At ss_cold, where the
+  margins are least, stb reads pm_int1 72.18 deg (72.7 before) and pm_int2
+  62.86 deg (63.1), and the op-amp's pm_loop 63.27 deg (63.5). Model
+  agreement at ff_cold reads 2.45 dB (2.59), noise at ss_hot
+  34.78 nV/rtHz (34.79), model_code_step at ss_cold 2.9947%, and tune at tt
+  is unchanged to the digit. The benches' next-stage loads (10 kohm, 2 um)
+  are the next stage's and stay as they were.
 - The pair's operating point took 13 s with ngspice's dynamic gmin stepping,
   once for `op` and again inside `ac`, so a sample took 33 s of CPU. With
   `option gminsteps=0` source stepping reaches the same point (idd 2.97586 mA
