@@ -1031,7 +1031,7 @@ nominal and 2.09 to 2.27% over three samples.
   0.003 mm2 more a channel. Rin stays 2 um wide, because it sets only the
   gain, and its capacitance would load A1's input. The same 20 samples then
   read at most 0.319% (sample 10), 0.050 dB and 0.280 deg (`signoff sim`
-  iq_ac at tt, 2026-12-23, commit of this change). The larger resistors add
+  iq_ac at tt, 2026-12-23, on the change of commit fe23b96). The larger resistors add
   substrate capacitance at the virtual grounds. At ss_cold, where the
   margins are least, stb reads pm_int1 72.18 deg (72.7 before) and pm_int2
   62.86 deg (63.1), and the op-amp's pm_loop 63.27 deg (63.5). Model
