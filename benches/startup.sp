@@ -27,6 +27,10 @@ Sforcen outn vdd force 0 forcing
 .ic v(xdut.xbias.pb)={held*vdd} v(xdut.xbias.nb)=0 v(xdut.xbias.ncas)=0 v(xdut.xbias.nr)=0
 .ic v(xdut.xbias.nx)={held*vdd} v(xdut.ib1)={held*vdd} v(xdut.ib2)={held*vdd}
 .ic v(xdut.xbq.a1lcs)=0 v(xdut.xbq.a2lcs)=0 v(xdut.cmc1)=0 v(xdut.cmc2)=0
+* At ss and -40 C, Newton iteration from the held nets needs more than the
+* default 100 steps, and ngspice's stepping methods then fail and fall back to a
+* transient operating point, which starts live. itl1 = 500 lets it converge.
+.option itl1=500
 
 .control
 set wr_singlescale

@@ -1052,3 +1052,14 @@ nominal and 2.09 to 2.27% over three samples.
   as truncated. The transient now runs to 15.2 us.
 - A swap of Q's D1 and D2 would not show at code 14, where both bits are 1.
   The planted fault swaps D0 and D1, which turns 14 (01110) into 13 (01101).
+- The first clean-clone CI with the wider resistors (2026-12-23, commit
+  fc8d4cb) failed startup at ss and -40 C (both ss_hot and ss_cold at
+  -40 C): the zero-current case did not start from the held state. Its
+  operating point, with the bias core and the op-amps' LCS and CMC held at
+  zero by .ic, no longer converged within ngspice's 100 Newton iterations,
+  every stepping method failed, and the transient fallback found the live
+  state, so the case read 1000 us. With itl1 = 500 in the startup deck the
+  held point converges at every corner (supply 1.4 nA at ss, -40 C), and
+  startup at ss_cold reads 1.094 us at worst (`signoff sim`, 2026-12-23).
+  The same run's fault opamp_bias_open could not be applied, because its
+  patch quoted R3's old size. The patch now quotes the new lines.
