@@ -20,14 +20,30 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, and a failing one fails the target after the rest.
-CONFIGS := signoff/agolf.toml signoff/agolf_opamp.toml signoff/agolf_capbank.toml \
-           signoff/agolf_bias.toml signoff/agolf_tgate.toml
+# The blocks' configurations are short, so they run beside the filter's, each
+# into its own log, which is printed once the filter's run is done. A block run
+# that leaves no exit status counts as failed.
+FILTER_CONFIG := signoff/agolf.toml
+BLOCK_CONFIGS := signoff/agolf_opamp.toml signoff/agolf_capbank.toml \
+                 signoff/agolf_bias.toml signoff/agolf_tgate.toml
+BLOCK_LOGS    := build/signoff-blocks
 signoff:
 	@echo "== signoff/pending (open items, printed on every run)"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config ($$(date +%T))"; \
-	  signoff run $$config || status=1; \
+	@rm -rf $(BLOCK_LOGS) && mkdir -p $(BLOCK_LOGS)
+	@status=0; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( echo "== signoff run $$config ($$(date +%T), beside $(FILTER_CONFIG))"; \
+	    signoff run $$config; echo $$? > $(BLOCK_LOGS)/$$name.status ) > $(BLOCK_LOGS)/$$name.log 2>&1 & \
+	done; \
+	echo "== signoff run $(FILTER_CONFIG) ($$(date +%T))"; \
+	signoff run $(FILTER_CONFIG) || status=1; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat $(BLOCK_LOGS)/$$name.log; \
+	  test "$$(cat $(BLOCK_LOGS)/$$name.status 2>/dev/null)" = 0 || { echo "signoff: $$config failed"; status=1; }; \
 	done; exit $$status
 
 # LAYOUT

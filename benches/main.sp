@@ -28,7 +28,10 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(d4) v(test_en) v(atb_en0) v(atb_en1) v(atb_en2)
-tran 2n 20u 0 4n uic
+* The read window is 10..15 us. Over the 24 runs of the row's corners and
+* samples it read within 0.0006 dB of a window at 15..20 us, and the run goes
+* on 0.2 us past it for the last point.
+tran 2n 15.2u 0 4n uic
 wrdata main.txt v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(d4) v(test_en) v(atb_en0) v(atb_en1) v(atb_en2)
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""AGOLF main: gain of the 200 kHz tone and rejection of the 10 MHz blocker over 15..20 us, with the controller's reset word on the pins."""
+"""AGOLF main: gain of the 200 kHz tone and rejection of the 10 MHz blocker over 10..15 us, with the controller's reset word on the pins."""
 import math
 import os
 import sys
@@ -11,7 +11,7 @@ from meas.steps import logic_word  # noqa: E402
 
 TONE_HZ, TONE_PEAK = 200e3, 70.86e-3        # -26 dBV differential rms
 BLOCKER_HZ, BLOCKER_PEAK = 10e6, 141.42e-3  # -20 dBV differential rms
-START, BASE_HZ, PERIODS = 15e-6, 200e3, 1
+START, BASE_HZ, PERIODS = 10e-6, 200e3, 1
 PINS = ["atb_en2", "atb_en1", "atb_en0", "test_en", "d4", "d3", "d2", "d1", "d0"]
 RESET_WORD = 0b000_0_01110       # bus open, normal mode, code 14
 
