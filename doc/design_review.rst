@@ -24,7 +24,9 @@ commit 13c83e5), in which every leaf cell (op-amp, capacitor bank, bias and
 test switch) is its extracted netlist and the parents are schematic. Every
 row met in the first run is met in the second. V10 to V13 and V16 quote
 ``.ci/run`` on a clean clone (2026-12-23, commit aa93201), which gave every
-figure of the second run again and added the model's new rows. The configurations of the
+figure of the second run again and added the model's new rows. D4 quotes
+``.ci/run`` on a clean clone of commit 18d2cef, which added the I/Q pair and
+widened RQ, R2 and R3. The configurations of the
 blocks alone (signoff/agolf_opamp.toml, agolf_capbank.toml, agolf_bias.toml
 and agolf_tgate.toml) ran in the same ``make test``.
 
@@ -197,7 +199,10 @@ and agolf_tgate.toml) ran in the same ``make test``.
      - startup at every corner, -40 and 85 C, five cases each (signoff run).
        Since the bias is drawn, the core current is V(nr) over a bench copy
        of XRb and each op-amp's life is its LCS and CMC (D2). The planted
-       fault opamp_bias_open fails the row in the faults check.
+       fault opamp_bias_open failed the row in all eight of its runs
+       (1000 us) in the clean-clone CI of commit 3fbaa9d. It now fails the
+       noise row, whose bench makes the same live check of LCS and CMC in
+       one short run a corner, to keep CI within 30 minutes (D4).
        startup_kick_removed now fails the bias's own row bias_startup
        (signoff/agolf_bias.toml) at -40 C, where the core cannot leave the
        zero state without the kick. Closed.
@@ -421,8 +426,16 @@ and agolf_tgate.toml) ran in the same ``make test``.
    * - D4
      - The pair's rows as first planned cost at least 5 more minutes of CI.
      - medium
-     - Pending: the pair is not built yet (signoff/pending, agolf_iq).
-     - Open.
+     - The mismatch rows read one AC run of the pair per sample at code 14
+       (14 s a run), and iq_function runs at tt alone with a 10..15 us
+       window. The pair's first green CI still took 32 min 56 s (commit
+       3fbaa9d). stb starts its operating points with gmin stepping, bench
+       main reads 10..15 us, opamp_bias_open guards the noise row instead of
+       the eight slow runs of startup, and the block configurations run
+       beside the filter's (doc/design-notes.md, CI time).
+     - ``.ci/run`` on a clean clone (2026-12-23, commit 18d2cef): 27 min
+       42 s on 8 cores and 166 min of CPU, the rows 20.0 min and the faults
+       6.8 min. Closed.
    * - D5
      - Four banks drawn with a dummy ring take at least 0.029 mm2 each, far
        over the area budget.

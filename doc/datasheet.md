@@ -65,7 +65,8 @@ IP. It drives D0..D4, TEST_EN and ATB_EN0..2 from a three-wire write port:
 
 ## Serial port
 
-A frame is exactly 8 bits, sent MSB first while SEN is high. The word is
+A frame is exactly 8 bits, sent MSB first while SEN is high (9 bits for the
+I/Q pair's controller, in its own section below). The word is
 written at SEN's falling edge. A frame of any other length (0, 1, 7, 9, 16 or
 24 bits) writes nothing and leaves the last word in place. The next frame
 starts afresh, so no recovery sequence is needed.
@@ -148,15 +149,15 @@ Its figures against the tune bench at tt, which chose code 14 there
 
 | figure | example deck | tune at tt | idd at tt |
 |---|---|---|---|
-| gain at 100 kHz | 5.92944 dB | 5.9294 dB | |
-| -3 dB cut-off | 0.992386 MHz | 0.99232 MHz | |
-| rejection at 10 MHz | 40.052 dB | 40.052 dB | |
+| gain at 100 kHz | 5.92943 dB | 5.9294 dB | |
+| -3 dB cut-off | 0.992382 MHz | 0.99232 MHz | |
+| rejection at 10 MHz | 40.049 dB | 40.050 dB | |
 | supply current | 1.5273 mA | | 1.527 mA |
 
-The deck's figures come from `make example` on a fresh clone (2026-12-23,
-commit ec76f21), and the tune and idd figures from `make test` on a clean
-clone (2026-12-23, commit aa93201). Bench response reads the same
-5.92944 dB and 0.992386 MHz at code 14 (`signoff sim` at tt, 2026-12-23,
+The deck's figures come from `make example`, and the tune and idd figures
+from the signoff run, both in `make test` on a clean clone (2026-12-23,
+commit 18d2cef). Bench response read the deck's figures at code 14 to the
+digit before RQ, R2 and R3 were widened (`signoff sim` at tt, 2026-12-23,
 commit ec76f21), because it measures the cut-off as the deck does. The tune
 bench interpolates its cut-off in log frequency on the same 100 points a
 decade, where ngspice's `meas` interpolates linearly, which leaves
@@ -203,7 +204,7 @@ the test-bus table. The last frame must always be 0x00 + code.
 | bus load | at most 10 pF and at least 1 Mohm a side | every bench; tgate_rolloff 0.170% at worst |
 | bus level at 100 kHz, code 14 | 14.02 mV peak for 50 mV at TONE (-11.01 dB small-signal), +5.52 dB from TONE with the driving stage at high impedance | make tester; tune prints tone_atb_db |
 | RSTN | low until VDD is within 1.14 to 1.32 V, released at least 1 us later with SCLK and SEN idle | bench main (rows function and function_typical): 2 us ramp, release at 3 us |
-| first read after power-up | at least 20 us after VDD is in range | startup: 1.10 us at worst, against the specification's 20 us |
+| first read after power-up | at least 20 us after VDD is in range | startup: 1.09 us at worst, against the specification's 20 us |
 | settling after each frame | 5 us before the read window | make tester: 0.55 us to 0.1% from code 14 to 15 |
 | settling after each tone change | 5 us before the read window | make tester: 1.45 us to 0.1% after the 1 MHz tone starts |
 | read window | whole periods of both tones, rectangular, at least 1 ms | the filter's own noise, below |
@@ -212,7 +213,7 @@ the test-bus table. The last frame must always be 0x00 + code.
 The tester's figures come from `make tester` (examples/agolf_top_tester_tt.sp
 at tt, code 14, with extracted leaves, 2026-12-23, commit ec76f21), and
 the startup and tgate_rolloff figures from `make test` (2026-12-23, commit
-aa93201). The tune figures (tone_atb_db -11.009 dB, the ratios of codes 13
+18d2cef). The tune figures (tone_atb_db -11.009 dB, the ratios of codes 13
 and 14) are from the tune bench at tt (`signoff sim`, 2026-12-23, commit
 ec76f21), which chose code 14 with the same figures as `make test`.
 
@@ -259,7 +260,7 @@ End cases of the search:
   least capacitance, or above it with the most). The code is kept if its
   ratio lies within half a step of -3.01 dB, and the part fails tuning
   otherwise. The four corners chose codes 5 to 25, and 20 mismatch samples
-  at tt codes 13 and 14 (`make test`, aa93201), so an end code points at a
+  at tt code 14 (`make test`, 18d2cef), so an end code points at a
   part far outside them.
 - Anywhere else, a chosen ratio more than half a step from -3.01 dB, and
   above all one with no code within a step of it, cannot come from correct
@@ -268,19 +269,20 @@ End cases of the search:
   repeats.
 
 Codes chosen by the tune bench in the run of `make test` on a clean clone
-(2026-12-23, commit aa93201, every leaf extracted), with the main path
+(2026-12-23, commit 18d2cef, every leaf extracted), with the main path
 measured at that code in normal mode:
 
 | corner | code | codes measured | fc | gain at 100 kHz | rejection at 10 MHz |
 |---|---|---|---|---|---|
 | tt | 14 | 5 | 0.99232 MHz | 5.929 dB | 40.05 dB |
-| ss_hot | 5 | 6 | 0.99915 MHz | 5.942 dB | 40.03 dB |
-| ss_cold | 6 | 5 | 0.99902 MHz | 5.937 dB | 38.75 dB |
-| ff_cold | 25 | 5 | 1.00825 MHz | 5.913 dB | 39.73 dB |
+| ss_hot | 5 | 6 | 0.99899 MHz | 5.944 dB | 40.03 dB |
+| ss_cold | 6 | 5 | 0.99902 MHz | 5.937 dB | 38.74 dB |
+| ff_cold | 25 | 5 | 1.00845 MHz | 5.910 dB | 39.72 dB |
 
-Over 20 mismatch samples at tt, each tuned by its own search, 16 samples
-chose code 14 and 4 code 13, and fc lay between 0.9907 and 1.0110 MHz (same
-run).
+Over 20 mismatch samples at tt, each tuned by its own search, every sample
+chose code 14, and fc lay between 0.99055 and 0.99348 MHz (same run). With
+RQ, R2 and R3 2 um wide (run of aa93201) 4 samples chose code 13 and fc
+reached 1.0110 MHz.
 
 The test path's own roll-off at 1 MHz is 0.07 to 0.17% (bench tgate, `make
 blocks`, 2026-12-23, commit 4913910), inside the 0.3% share of the cut-off
@@ -292,7 +294,7 @@ either way over -40 to 85 C, estimated) is not a row and is not simulated.
 
 Every row of the specification, with its worst figure over the corners it
 names, from one run of `signoff run signoff/agolf.toml` (`make test` on a
-clean clone, 2026-12-23, commit aa93201). "Extracted" means the filter on
+clean clone, 2026-12-23, commit 18d2cef). "Extracted" means the filter on
 transistors with every leaf cell (op-amp, capacitor bank, bias, test switch)
 as its extracted netlist and the parents schematic. "Model" means
 rtl/agolf_model.sv with its parameters from block runs at that corner. The
@@ -302,39 +304,43 @@ next stage's 10 kohm and 1 pF a side, as stated at the top.
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| cutoff, -3 dB after tuning | 0.97..1.03 MHz | 1.0083 MHz | ff_cold | extracted |
-| gain at 100 kHz | 5.5..6.5 dB | 5.913 dB | ff_cold | extracted |
-| iip3, in band | >= 0 dBV | 16.50 dBV | ss_hot | extracted |
-| noise at 200 kHz, input-referred | <= 40 nV/rtHz | 34.79 nV/rtHz | ss_hot, code 31 | extracted, .noise |
-| rejection at 10 MHz | >= 34 dB | 38.75 dB | ss_cold | extracted |
-| pm_int1 | >= 60 deg | 72.7 deg | ss_cold | extracted |
-| pm_int2 | >= 60 deg | 63.1 deg | ss_cold, code 31, ATB_SEL 2 | extracted |
-| pm_cmfb1 | >= 55 deg | 71.7 deg | ff_cold | extracted |
-| pm_cmfb2 | >= 55 deg | 62.9 deg | ff_cold, code 0, ATB_SEL 1 | extracted |
-| startup, at -40 and 85 C | <= 20 us | 1.10 us | ss_hot, 85 C | extracted |
+| cutoff, -3 dB after tuning | 0.97..1.03 MHz | 1.0085 MHz | ff_cold | extracted |
+| gain at 100 kHz | 5.5..6.5 dB | 5.910 dB | ff_cold | extracted |
+| iip3, in band | >= 0 dBV | 16.51 dBV | ss_hot | extracted |
+| noise at 200 kHz, input-referred | <= 40 nV/rtHz | 34.78 nV/rtHz | ss_hot, code 31 | extracted, .noise |
+| rejection at 10 MHz | >= 34 dB | 38.74 dB | ss_cold | extracted |
+| pm_int1 | >= 60 deg | 72.2 deg | ss_cold | extracted |
+| pm_int2 | >= 60 deg | 62.9 deg | ss_cold, code 31, ATB_SEL 2 | extracted |
+| pm_cmfb1 | >= 55 deg | 71.5 deg | ff_cold | extracted |
+| pm_cmfb2 | >= 55 deg | 62.8 deg | ff_cold, code 0, ATB_SEL 1 | extracted |
+| startup, at -40 and 85 C | <= 20 us | 1.09 us | ss_hot and ss_cold, 85 C | extracted |
 | idd | <= 2.0 mA | 1.527 mA | tt | extracted |
-| function_typical | 5.5..6.5 dB | 5.939 dB | tt | extracted, controller through d_cosim |
-| function | 5.5..6.5 dB | 5.919 dB | ff_cold | extracted, controller through d_cosim |
+| function_typical | 5.5..6.5 dB | 5.940 dB | tt | extracted, controller through d_cosim |
+| function | 5.5..6.5 dB | 5.916 dB | ff_cold | extracted, controller through d_cosim |
 | iip3_oob (stretch) | >= 20 dBV | 16.91 dBV, missed | ss_cold, code 14 | model |
 | offset_sigma (stretch) | <= 8 mV | 1.41 mV | tt, 20 samples | extracted |
-| model_agreement | <= 3 dB | 2.59 dB | ff_cold | model against extracted |
+| model_agreement | <= 3 dB | 2.45 dB | ff_cold | model against extracted |
 | cosim_shift | >= 4.5 dB | 5.72 dB | tt | extracted, controller through d_cosim |
-| logic_bench | 0 failures | 0 in 157 checks | | RTL |
+| logic_bench | 0 failures | 0 in 332 checks | | RTL |
 | logic_reset | 0 unknown bits | 0 | | RTL |
-| flow_setup | >= 0 ns | 39.87 ns | slow and fast, 5% derate | routed |
-| flow_hold | >= 0 ns | 0.174 ns | slow and fast, 5% derate | routed |
-| flow_route | 0 violations | 0 | | routed |
+| flow_setup | >= 0 ns | 39.87 ns (pair's controller 39.88 ns) | slow and fast, 5% derate | routed |
+| flow_hold | >= 0 ns | 0.174 ns (pair's controller 0.177 ns) | slow and fast, 5% derate | routed |
+| flow_route | 0 violations | 0 in each variant | | routed |
 
 The project adds its own rows in the same run:
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| function_mismatch, 20 samples | 5.5..6.5 dB | 5.900 dB | tt | extracted, controller through d_cosim |
-| cutoff_mismatch, 20 samples, each tuned by its own search | 0.97..1.03 MHz | 1.0110 MHz | tt | extracted |
+| function_mismatch, 20 samples | 5.5..6.5 dB | 5.906 dB | tt | extracted, controller through d_cosim |
+| cutoff_mismatch, 20 samples, each tuned by its own search | 0.97..1.03 MHz | 0.99055 MHz | tt | extracted |
 | model_code_step, each of the model's 31 cut-off steps | 0..3% | 2.995% (all 1.479..2.995%) | ss_cold | model |
-| model_agreement_all | <= 3 dB | 2.59 dB | ff_cold, every corner | model against extracted |
-| iip3_oob_spice (stretch), tones at 10 and 20.2 MHz | >= 20 dBV | 15.84 dBV, missed | ss_cold only, code 6 | extracted |
-| model_oob_agreement | <= 3 dB | 0.07 dB | ss_cold only, code 6 | model against extracted |
+| model_agreement_all | <= 3 dB | 2.45 dB | ff_cold, every corner | model against extracted |
+| iip3_oob_spice (stretch), tones at 10 and 20.2 MHz | >= 20 dBV | 15.90 dBV, missed | ss_cold only, code 6 | extracted |
+| model_oob_agreement | <= 3 dB | 0.13 dB | ss_cold only, code 6 | model against extracted |
+| iq_gain_mismatch, the I/Q pair, 20 samples | <= 0.1 dB | 0.050 dB | tt, code 14 | extracted |
+| iq_phase_mismatch, the same | <= 1.0 deg | 0.280 deg | tt, code 14 | extracted |
+| iq_fc_mismatch, the same | <= 0.5% | 0.319% | tt, code 14 | extracted |
+| iq_function, the pair with its controller | 5.5..6.5 dB | 5.938 dB, both channels | tt | extracted, controller through d_cosim |
 
 Both out-of-band stretch rows miss +20 dBV at ss_cold, because A1's input
 pair sees the 10 and 20.2 MHz blockers almost whole, where the loop gain is
@@ -346,8 +352,8 @@ The blocks alone are judged in their own configurations in the same
 
 | block | row | limit | worst | corner |
 |---|---|---|---|---|
-| op-amp | pm_loop | >= 60 deg | 63.5 deg | ss_cold |
-| op-amp | pm_cm_loop (own row) | >= 55 deg | 66.3 deg | ss_cold |
+| op-amp | pm_loop | >= 60 deg | 63.3 deg | ss_cold |
+| op-amp | pm_cm_loop (own row) | >= 55 deg | 66.1 deg | ss_cold |
 | capacitor bank | switch_rc | <= 1% | 0.554% | ss_cold |
 | capacitor bank | code_step | 0..3% | 2.938% | ss_hot |
 | capacitor bank | range_low | <= 0.72 | 0.7161 | tt |
@@ -360,7 +366,7 @@ at ss_cold, is in the section on the behavioural model below. We use the
 model for records out of band and for the code sweep, and the transistors
 for every in-band row.
 
-The controller moves the filter as written (bench cosim at tt in the same run, commit aa93201, extracted). Over
+The controller moves the filter as written (bench cosim at tt in the same run, commit 18d2cef, extracted). Over
 the serial port it writes code 0, code 31, the test mode with the output on
 the bus, and normal mode again, while a 1 MHz tone runs. The 1 MHz gain is
 5.080 dB at code 0 and -0.639 dB at code 31, and both op-amps' output common
@@ -443,16 +449,99 @@ op-amp on the bus (bench blk_atb in the same `make blocks` run, commit 4913910):
 ## Supply current
 
 The IP draws 1.527 mA at typical (row idd in `make test` on a clean clone,
-2026-12-23, commit aa93201, a transient from power-up at code 14, limit
+2026-12-23, commit 18d2cef, a transient from power-up at code 14, limit
 2.0 mA). Each op-amp draws 753 uA at tt in blk_opamp (753 uA at ss_hot,
 250 uA at ss_cold, 733 uA at ff_cold), biased by agolf_bias, and the bias
 block 31 uA at tt and -40 C and 50 uA at 85 C (bench bias). The block
 figures come from `make blocks` (2026-12-23, commit 4913910).
 
+## I/Q pair (agolf_iq)
+
+A zero-IF receiver uses the filter twice, on I and on Q. Any difference
+between the two channels in gain or phase returns as the signal's own image,
+so the pair is built as one cell, spice/agolf_iq.spice. It holds two
+agolf_top (XI and XQ) with no new leaf. Each channel keeps its own bias
+cell, so a fault or a slow start in one never starves the other. The pair is
+schematic with estimated wire loads (80 fF on each line shared along the
+axis between the channels). Its layout places the two channels mirrored
+about that axis, with VCM, TONE, TEST_EN, the code lines and the bus on it.
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | shared |
+| INIP, ININ, INQP, INQN | in | I's and Q's inputs, as INP and INN of one filter |
+| OUTIP, OUTIN, OUTQP, OUTQN | out | I's and Q's outputs, each loaded by its own next stage |
+| VCM, TONE, TEST_EN | in | shared by both channels, so in test mode the tone reaches both inputs |
+| D0..D4 | in | one code for both channels |
+| ATB_EN0..2 | in | I's test-bus select (ATB_SEL 1 to 3 of one filter) |
+| ATB_EN3..5 | in | Q's test-bus select |
+| ATBP, ATBN | out | the one test bus, shared by both channels' muxes |
+
+The pair's controller is rtl/agolf_ctrl.sv with CHANNELS = 2 (CHANNELS = 1,
+the default, is the single filter's controller). Its frame is exactly 9
+bits, MSB first, and a frame of any other length (0, 8, 10 or 18 bits)
+writes nothing. CH selects whose three enables ATB_SEL drives, so the bus
+never carries both channels.
+
+| bit | 8 | 7 | 6..5 | 4..0 |
+|---|---|---|---|---|
+| field | TEST_EN | CH | ATB_SEL | CODE |
+| reset | 0 | 0 | 0 | 14 |
+
+| TEST_EN | CH | ATB_SEL | enables driven |
+|---|---|---|---|
+| 0 | any | any | none, bus open |
+| 1 | 0 | 1, 2, 3 | ATB_EN0, ATB_EN1, ATB_EN2 (I) |
+| 1 | 1 | 1, 2, 3 | ATB_EN3, ATB_EN4, ATB_EN5 (Q) |
+| 1 | any | 0 | none, bus open |
+
+### Tuning the pair
+
+Both channels take one code. A search on each channel would leave up to one
+code step (about 2.2% of fc) between their RC products, while one code
+leaves only the random mismatch of the banks and resistors. The tester
+therefore runs the search of the Tuning section on I and gives Q the same
+code:
+
+1. Search on I with frames 0x120 + code (TEST_EN = 1, CH = 0, ATB_SEL = 1),
+   reading the ratio |ATB(1 MHz)| / |ATB(100 kHz)| as for one filter.
+2. Write 0x1A0 + the chosen code (CH = 1) and read Q's ratio at the same
+   code. Q passes if its ratio lies within 0.1 dB of I's. The row
+   iq_fc_mismatch allows 0.5% of fc between the channels (0.043 dB of ratio)
+   and the two reads add up to 0.04 dB, while a code line that is open or
+   crossed in Q moves the ratio by at least one code step (0.19 dB at tt).
+3. Write 0x000 + code, which leaves test mode and opens the bus.
+
+### Matching
+
+The mismatch rows read one AC run of the pair per mismatch sample at code
+14, at tt, with the kit's mismatch on every device (rppd, cap_cmim and the
+transistors of both channels). Every one of 20 samples must hold. Figures
+from bench iq_ac (`make test` on a clean clone, 2026-12-23, commit 18d2cef,
+extracted leaves):
+
+| row | limit | 20 samples |
+|---|---|---|
+| iq_gain_mismatch, largest gain difference over 100 kHz to 1 MHz | <= 0.1 dB | 0.0018 to 0.0497 dB |
+| iq_phase_mismatch, largest phase difference over 100 kHz to 1 MHz | <= 1.0 deg | 0.027 to 0.280 deg |
+| iq_fc_mismatch, fc_Q / fc_I - 1 | <= 0.5% | 0.0003 to 0.319% |
+
+Each sample's worst gain and worst phase difference, taken together, leave
+at least 49.7 dB of image rejection (irr_db, 49.7 to 65.3 dB over the
+samples). The cut-off sets most of the spread. It follows RQ / (R2 R3), so
+these three resistors are 4 um wide, four times the area of the first
+sizing, which halved the spread (design notes, The I/Q pair).
+
+The pair from power-up with its controller through d_cosim (row
+iq_function, bench iq_function at tt, code 13 written over the port) gives
+5.9376 dB at 200 kHz on each channel (same run). The pair draws 3.055 mA at tt, twice
+the single filter's 1.527 mA (iq_ac's operating point, `signoff sim` at tt,
+2026-12-23, commit fc8d4cb).
+
 ## Blocks
 
 Each drawn cell is DRC clean and LVS matched in its own configuration
-(`make test` on a clean clone, 2026-12-23, commit aa93201):
+(`make test` on a clean clone, 2026-12-23, commit 18d2cef):
 
 | cell | area | wiring capacitance extracted | instances in the IP |
 |---|---|---|---|
@@ -494,8 +583,8 @@ planned, and the GBW at ss_cold is 42 MHz, under the 50 MHz planned, because
 the bias gives 6.27 uA there. No row reads DC gain or GBW, and the rows they
 affect at those corners (gain, cutoff, rejection, iip3 and the integrator
 margins) are met. The drivers' overdrive is 0.072 V at tt, above the 0.05 to
-0.06 V first planned, and iip3 at ss_hot is 16.50 dBV (`make test`,
-commit aa93201).
+0.06 V first planned, and iip3 at ss_hot is 16.51 dBV (`make test`,
+commit 18d2cef).
 
 ### Bias (bench bias)
 
@@ -627,20 +716,20 @@ capacitance, which the bench drops.
 
 The model against the transistors, in-band IIP3 from two tones of -26 dBV at
 300 and 500 kHz, code 14 (bench model in `make test` on a clean clone,
-2026-12-23, commit aa93201):
+2026-12-23, commit 18d2cef):
 
 | corner | model | transistors, extracted | difference |
 |---|---|---|---|
-| tt | 22.39 dBV | 20.71 dBV | 1.68 dB |
-| ss_hot | 17.66 dBV | 16.50 dBV | 1.16 dB |
-| ss_cold | 18.94 dBV | 18.93 dBV | 0.00 dB |
-| ff_cold | 28.05 dBV | 25.46 dBV | 2.59 dB |
+| tt | 22.39 dBV | 20.75 dBV | 1.64 dB |
+| ss_hot | 17.66 dBV | 16.51 dBV | 1.15 dB |
+| ss_cold | 18.94 dBV | 18.94 dBV | 0.00 dB |
+| ff_cold | 28.06 dBV | 25.61 dBV | 2.45 dB |
 
 Out of band, tones of -26 dBV at 10 and 20.2 MHz with the IM3 product at
 200 kHz referred to the input, the model reads 26.19, 26.57, 16.91 and
 25.64 dBV at tt, ss_hot, ss_cold and ff_cold at code 14 (same run). At
 ss_cold and code 6, the code the tester's search picks there, the model
-reads 15.77 dBV and the transistors 15.84 dBV (bench model_oob at ss_cold,
+reads 15.77 dBV and the transistors 15.90 dBV (bench model_oob at ss_cold,
 same run). The transistors were not run out of band at the other corners
 in that run. A deck run of 2026-12-23 (commit df2b98f) read 26.2 dBV at tt,
 known to about 1 dB there because the product lies near the simulation's

@@ -1063,3 +1063,40 @@ nominal and 2.09 to 2.27% over three samples.
   startup at ss_cold reads 1.094 us at worst (`signoff sim`, 2026-12-23).
   The same run's fault opamp_bias_open could not be applied, because its
   patch quoted R3's old size. The patch now quotes the new lines.
+
+### CI time
+
+The pair's benches and faults took the clean-clone `.ci/run` (2026-12-23,
+commit 3fbaa9d, green) to 32 min 56 s on 8 cores and 178 min of CPU,
+against 30 minutes. The rows took 20.3 min, the faults 9.8 min, and the
+four block configurations 2 min after them. Three changes brought it back:
+
+- signoff gives each fault `cores // faults` workers, at least 2, so with
+  five faults each reruns its row two runs at a time. opamp_bias_open reran
+  startup at four corners and two temperatures, and with A1 dead each run
+  took 1 to 3 min (the 10 us ramp case alone 80 s at tt, against 11 s live),
+  so that fault alone took 9.8 min. It now fails the noise row, whose bench
+  judges each op-amp's LCS and CMC before it prints a figure and reads
+  1000 nV/rtHz with A1 dead (checked at tt on a patched copy, LCS1 1 mV).
+  The startup row read 1000 us in all eight of that fault's runs in the
+  clean-clone CI runs of commits aa93201 and 3fbaa9d.
+- bench main reads its window at 10..15 us and stops at 15.2 us, not 20 us.
+  Over the row's 24 runs (four corners and 20 samples) of the run of
+  3fbaa9d the gain over 10..15 us lies within 0.0006 dB of that over
+  15..20 us and the rejection within 0.002 dB.
+- The four block configurations run beside the filter's, each into its own
+  log that `make signoff` prints after the filter's run.
+
+With them the clean-clone `.ci/run` of commit 18d2cef took 27 min 42 s on
+8 cores and 166 min of CPU: the rows 20.0 min, the faults 6.8 min (the
+longest, capbank_branch_short, rebuilds the layout and runs model_codes at
+four corners), and the block configurations inside that time.
+
+That run already had a saving in stb, made before the pair's benches went in:
+
+- stb started every one of its 130 operating points with 100 failed Newton
+  iterations before gmin stepping at tt, ss_cold and ff_cold. With
+  `.option noopiter` it goes straight to gmin stepping: 1.2 s against 2.5 s
+  an operating point at tt, 2.0 against 3.8 s at ss_cold, 1.1 against 2.7 s
+  at ff_cold, and 1.45 against 0.29 s at ss_hot, where Newton alone
+  converges. The margins at tt are the same to the digit.
