@@ -4,16 +4,16 @@
 * INTEGRATOR 1
 XRinp INP vg1n VSS rppd w=2u l=38.42u b=0   ; 5.00 kohm, gain R3/Rin = 2
 XRinn INN vg1p VSS rppd w=2u l=38.42u b=0
-XRqp v1p vg1n VSS rppd w=4u l=108.84u b=0   ; 7.07 kohm, Q = 0.707; 4 um wide for I/Q matching
+XRqp v1p vg1n VSS rppd w=4u l=108.84u b=0   ; 7.07 kohm for Q = 0.707, 4 um wide so that I and Q match
 XRqn v1n vg1p VSS rppd w=4u l=108.84u b=0
 XC1p v1p vg1n D0 D1 D2 D3 D4 VDD VSS agolf_capbank
 XC1n v1n vg1p D0 D1 D2 D3 D4 VDD VSS agolf_capbank
-XR3p OUTN vg1n VSS rppd w=4u l=154.05u b=0   ; 10.0 kohm, crossed for the loop's sign
+XR3p OUTN vg1n VSS rppd w=4u l=154.05u b=0   ; 10.0 kohm, crossed for the loop's sign, 4 um wide as RQ
 XR3n OUTP vg1p VSS rppd w=4u l=154.05u b=0
 XA1 VDD VSS a1inp a1inn v1p v1n VCM IB1 CMS1 a1cmi CMC1 a1lcs a1lcg agolf_opamp
 
 * INTEGRATOR 2
-XR2p v1p vg2n VSS rppd w=4u l=154.05u b=0   ; 10.0 kohm
+XR2p v1p vg2n VSS rppd w=4u l=154.05u b=0   ; 10.0 kohm, 4 um wide as RQ
 XR2n v1n vg2p VSS rppd w=4u l=154.05u b=0
 XC2p OUTP vg2n D0 D1 D2 D3 D4 VDD VSS agolf_capbank
 XC2n OUTN vg2p D0 D1 D2 D3 D4 VDD VSS agolf_capbank
