@@ -12,11 +12,12 @@ set xt(INP) -6;    set xt(INN) 6
 set xt(TAIL) 13
 set xt(CMC) -12;   set xt(EAD) -16
 set xt(EAT) -21.12
-set xt(PB2) 25;    set xt(LCS) 27
+set xt(IBIAS) 10;  set xt(LCS) 27
+set xt(VS1) 17.5;  set xt(LCG) 20
 set xt(VDD) 40;    set xt(VSS) 34
 
 # SECOND-STAGE LOADS, two rows in a checkerboard (A = XMp2p, B = XMp2n)
-tap n -42.5 51 -0.7
+tap n -42.5 42.5 -0.7
 set map {A {2 1} B {-2 1}}
 foreach {name cy codes} {p2a -5.75 {A B A B A B A B A B A B A} p2b -15.65 {B A B A B A B A B A B A B}} {
     set rows [row pmos 8 1 4 $cy $codes $map]
@@ -27,41 +28,45 @@ foreach {name cy codes} {p2a -5.75 {A B A B A B A B A B A B A} p2b -15.65 {B A B
     set p2($name) $cy
 }
 
-# XMpr2: six load fingers past the upper row's end, drain strap joined to the gate strap
-set cy $p2(p2a)
-set xs [unit pmos 8 1 6 [expr {[right $rows] + 0.55 + [unitwidth 6 1] / 2.0}] $cy]
-hook $xs 8 $cy [expr {$cy + 2}] $cy 1
-set xe [expr {[lindex $xs end] + 0.2}]
-hw m2 [right $rows] $xe [gy $cy 8 1]
-hw m2 [right $rows] $xe $cy
-hw m2 [expr {[lindex $xs 0] - 0.2}] $xe [expr {$cy + 2}]
-vw m2 [lindex $xs end] [expr {$cy + 2}] [gy $cy 8 1]
+# XMpb: one finger past the upper row's left end and one past the lower row's
+# right end, so its centroid is the loads'. The outer stripe is the drain,
+# hooked up to the IBIAS gate strap.
+foreach {name side} {p2a -1 p2b 1} {
+    set cy $p2($name)
+    set xs [unit pmos 8 1 1 [expr {$side * ([right $rows] + 0.55 + [unitwidth 1 1] / 2.0)}] $cy]
+    if {$side < 0} {
+        hook $xs 8 $cy [expr {$cy + 2}] $cy 1
+        lassign $xs drain source
+    } else {
+        hook $xs 8 $cy $cy [expr {$cy + 2}] 1
+        lassign $xs source drain
+    }
+    set xr [expr {$side * [right $rows]}]
+    hw m2 $xr [expr {$drain + 0.2 * $side}] [gy $cy 8 1]
+    hw m2 $xr [expr {$source + 0.2 * $side}] $cy
+    vw m2 $drain [expr {$cy + 2}] [gy $cy 8 1]
+}
 
-# BIAS ROW: XMeat, XMtail, XMpb, sources on one strap at the row centre
+# BIAS ROW: XMeat and XMtail, sources on one strap at the row centre
 set cy -26.45
 set xs [unit pmos 8 1 4 -21.12 $cy];   hook $xs 8 $cy [expr {$cy + 2}] $cy 1
 set eat $xs
 set xs [unit pmos 8 1 24 0 $cy];       hook $xs 8 $cy [expr {$cy + 2}] $cy 1
 set tail $xs
-set xs [unit pmos 8 1 2 19.74 $cy];    hook $xs 8 $cy [expr {$cy + 2}] $cy 1
-set pb $xs
 hw m2 -40.2 40.2 $cy
-hw m2 [expr {[lindex $eat 0] - 0.2}] [expr {[lindex $pb end] + 0.2}] [gy $cy 8 1]
-foreach xs [list $eat $tail $pb] {
+hw m2 [expr {[lindex $eat 0] - 0.2}] [expr {[lindex $tail end] + 0.2}] [gy $cy 8 1]
+foreach xs [list $eat $tail] {
     hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy + 2}]
 }
-vw m3 19.74 [expr {$cy + 2}] [gy $cy 8 1]
-via 2 19.74 [expr {$cy + 2}]
-via 2 19.74 [gy $cy 8 1]
 set sgl $cy
 tap n -42.5 42.5 -33.1
-r nwell -44 -34.0 52.5 0.2
+r nwell -44.5 -34.0 44.5 0.2
 
 # INPUT PAIR (A = XMinp, B = XMinn), dummies at the row ends, an n ring (TAIL)
 # inside its well and a p ring (VSS) round it
 set map {A {2.5 1} B {-2.5 -1}}
 foreach {name cy codes} {ina -43.45 {X A B A B A B A B A B X} inb -55.35 {X B A B A B A B A B A X}} {
-    set rows [row pmos 10 0.5 4 $cy $codes $map]
+    set rows [row pmos 10 0.7 4 $cy $codes $map]
     foreach y [list [gy $cy 10 1] [gy $cy 10 -1] [expr {$cy + 2.5}] [expr {$cy - 2.5}] $cy] {
         hw m2 [left $rows] [right $rows] $y
     }
@@ -97,82 +102,89 @@ hw m2 [expr {$xt(EAT) - 0.2}] [expr {-$xe}] -65.4
 r nwell [expr {-$xe - 0.6}] -77.6 [expr {$xe + 0.6}] -64.5
 set ea $cy
 
-# FIRST-STAGE LOADS (A = XMl1p, B = XMl1n) between the cross-coupled pair
-set cy -86.15
+# FIRST-STAGE LOADS (A = XMl1p, B = XMl1n), two rows in a checkerboard, sources
+# on VS1. The cross-coupled pair sits at the upper row's ends, 1 um off the row
+# centre so that its gate strap clears the drain strap of its own side.
 tap p -40 40 -80.1
-set rows [row nmos 10 4 1 $cy {A B B A A B B A A B B A} {A {2.5 1} B {-2.5 1}}]
-hw m2 [left $rows] [right $rows] [gy $cy 10 1]
-hw m2 [left $rows] [right $rows] [expr {$cy + 2.5}]
-hw m2 [left $rows] [right $rows] [expr {$cy - 2.5}]
+set map {A {2.5 1} B {-2.5 1}}
+foreach {name cy codes} {la -86.15 {A B B A A B B A A B B A} lb -98.05 {B A A B B A A B B A A B}} {
+    set rows [row nmos 10 4 1 $cy $codes $map]
+    foreach y [list [gy $cy 10 1] [expr {$cy + 2.5}] [expr {$cy - 2.5}] $cy] {
+        hw m2 [left $rows] [right $rows] $y
+    }
+    set ld($name) $cy
+}
+set cy $ld(la)
 set xc [expr {[right $rows] + 1.5 + [unitwidth 1 4] / 2.0}]
-set xs [unit nmos 2.5 4 1 [expr {-$xc}] $cy]; hook $xs 2.5 $cy [expr {$cy + 0.8}] $cy 1
-hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {$xt(X1P) + 0.2}] [expr {$cy + 0.8}]
-hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {$xt(X1N) + 0.2}] [expr {$cy + 1.5}]
-set xs [unit nmos 2.5 4 1 $xc $cy];          hook $xs 2.5 $cy [expr {$cy - 0.8}] $cy -1
-hw m2 [expr {$xt(X1N) - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy - 0.8}]
-hw m2 [expr {$xt(X1P) - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy - 1.5}]
+set xs [unit nmos 5 4 1 [expr {-$xc}] [expr {$cy + 1}]]
+hook $xs 5 [expr {$cy + 1}] [expr {$cy + 2.5}] $cy 1
+hw m2 [expr {[lindex $xs 0] - 0.2}] [left $rows] [expr {$cy + 2.5}]
+hw m2 [expr {-$xc - 0.2}] [expr {$xt(X1N) + 0.2}] [expr {$cy + 3.75}]
+set xs [unit nmos 5 4 1 $xc [expr {$cy - 1}]]
+hook $xs 5 [expr {$cy - 1}] $cy [expr {$cy - 2.5}] -1
+hw m2 [right $rows] [expr {[lindex $xs end] + 0.2}] [expr {$cy - 2.5}]
+hw m2 [expr {$xt(X1P) - 0.2}] [expr {$xc + 0.2}] [expr {$cy - 3.75}]
 hw m2 [expr {-$xc - 2.5}] [expr {$xc + 2.5}] $cy
-set ld $cy
 
-# DRIVERS (A = XMd2p, B = XMd2n)
-set cy -97.55
-set rows [row nmos 9 0.5 2 $cy {A B B A A B B A} {A {2 1} B {-2 -1}}]
+# DRIVERS (A = XMd2p, B = XMd2n), CMFB DEVICES (A = XMc2p, B = XMc2n) and XMr1
+# in one row, XMead and XMeao at its left
+set cy -109.45
+set rows [row nmos 9 0.5 3 $cy {A B B A} {A {2 1} B {-2 -1}}]
 hw m2 [left $rows] [right $rows] [gy $cy 9 1]
 hw m2 [left $rows] [right $rows] [gy $cy 9 -1]
-hw m2 [left $rows] [right $rows] [expr {$cy + 2}]
-hw m2 [left $rows] [right $rows] [expr {$cy - 2}]
+set xcc [expr {[right $rows] + 0.55 + (4 * [unitwidth 1 1] + 1.8) / 2.0}]
+set cmfb [row nmos 6 1 1 $cy {A B B A} {A {2 1} B {-2 1}} 2 $xcc]
+hw m2 [left $rows] [right $cmfb] [expr {$cy + 2}]
+hw m2 [left $rows] [right $cmfb] [expr {$cy - 2}]
+hw m2 [expr {$xt(CMC) - 0.2}] [right $cmfb] [gy $cy 6 1]
 hw m2 -34.2 34.2 $cy
 
-# XMr2: one driver finger past the row's end
-set xs [unit nmos 9 0.5 1 [expr {[right $rows] + 0.55 + [unitwidth 1 0.5] / 2.0}] $cy]
+# XMr1: five driver fingers past the CMFB devices
+set xs [unit nmos 9 0.5 5 [expr {[right $cmfb] + 0.55 + [unitwidth 5 0.5] / 2.0}] $cy]
 hook $xs 9 $cy [expr {$cy + 2}] $cy 1
-hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {$xt(PB2) + 0.2}] [expr {$cy + 2}]
-hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {$xt(LCS) + 0.2}] [gy $cy 9 1]
-set drv $cy
+hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy + 2}]
+hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [gy $cy 9 1]
 
-# CMFB DEVICES (A = XMc2p, B = XMc2n), XMead and XMeao
-set cy -109.95
-set rows [row nmos 12 1 1 $cy {A B B A} {A {2.5 1} B {-2.5 1}}]
-hw m2 [expr {$xt(CMC) - 0.2}] [right $rows] [gy $cy 12 1]
-hw m2 [left $rows] [right $rows] [expr {$cy + 2.5}]
-hw m2 [left $rows] [right $rows] [expr {$cy - 2.5}]
+# XMead and XMeao
 set xs [unit nmos 2.5 1 1 $xt(EAD) $cy];  hook $xs 2.5 $cy [expr {$cy + 0.8}] $cy 1
 set ead $xs
 hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy + 0.8}]
 set xs [unit nmos 2.5 1 1 $xt(CMC) $cy];  hook $xs 2.5 $cy [expr {$cy + 0.8}] $cy 1
 hw m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$cy + 0.8}]
 hw m2 [expr {[lindex $ead 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [gy $cy 2.5 1]
-hw m2 -34.2 34.2 $cy
-set c2 $cy
-tap p -40 40 -117.3
+set drv $cy
+tap p -40 40 -115.3
 
 # TRUNKS: each net's vertical Metal3 with a Via2 onto each of its straps
 foreach {net side} {OUTP 1 OUTN -1} {
     trunk $xt($net) [list [expr {$p2(p2a) + 2 * $side}] [expr {$p2(p2b) + 2 * $side}] \
-        [expr {$drv + 2 * $side}] [expr {$c2 + 2.5 * $side}] -121]
+        [expr {$drv + 2 * $side}] -119]
 }
-trunk $xt(X1P) [list [expr {$in(ina) + 2.5}] [expr {$in(inb) + 2.5}] [expr {$ld + 2.5}] \
-    [expr {$ld + 0.8}] [expr {$ld - 1.5}] [gy $drv 9 1] -120]
-trunk $xt(X1N) [list [expr {$in(ina) - 2.5}] [expr {$in(inb) - 2.5}] [expr {$ld - 2.5}] \
-    [expr {$ld - 0.8}] [expr {$ld + 1.5}] [gy $drv 9 -1] -120]
+trunk $xt(X1P) [list [expr {$in(ina) + 2.5}] [expr {$in(inb) + 2.5}] [expr {$ld(la) + 2.5}] \
+    [expr {$ld(lb) + 2.5}] [expr {$ld(la) - 3.75}] [gy $drv 9 1] -118]
+trunk $xt(X1N) [list [expr {$in(ina) - 2.5}] [expr {$in(inb) - 2.5}] [expr {$ld(la) - 2.5}] \
+    [expr {$ld(lb) - 2.5}] [expr {$ld(la) + 3.75}] [gy $drv 9 -1] -118]
 trunk $xt(INP) [list [gy $in(ina) 10 1] [gy $in(inb) 10 1]]
 trunk $xt(INN) [list [gy $in(ina) 10 -1] [gy $in(inb) 10 -1]]
 foreach x [list -$xt(TAIL) $xt(TAIL)] {
     trunk $x [list [expr {$sgl + 2}] -37.4 $in(ina) $in(inb) -61.4]
 }
 trunk $xt(EAT) [list [expr {$sgl + 2}] -65.4 $ea]
-trunk $xt(EAD) [list [expr {$ea + 2.5}] [expr {$c2 + 0.8}] [gy $c2 2.5 1]]
-trunk $xt(CMC) [list [expr {$ea - 2.5}] [gy $c2 12 1] [expr {$c2 + 0.8}]]
-trunk $xt(PB2) [list [gy $p2(p2a) 8 1] [gy $p2(p2b) 8 1] [expr {$drv + 2}]]
-trunk $xt(LCS) [list [gy $drv 9 1] -119 -101]
+trunk $xt(EAD) [list [expr {$ea + 2.5}] [expr {$drv + 0.8}] [gy $drv 2.5 1]]
+trunk $xt(CMC) [list [expr {$ea - 2.5}] [gy $drv 6 1] [expr {$drv + 0.8}]]
+trunk $xt(IBIAS) [list [gy $p2(p2a) 8 1] [gy $p2(p2b) 8 1] [gy $sgl 8 1]]
+trunk $xt(VS1) [list $ld(la) $ld(lb) [expr {$drv + 2}]]
+trunk $xt(LCG) [list [gy $ld(la) 10 1] [gy $ld(lb) 10 1] [gy $drv 9 1]]
+trunk $xt(LCS) [list -117 -102]
+trunk 0 [list -0.7 $p2(p2a) $p2(p2b) $sgl]   ;# VDD down the middle too
 foreach s {-1 1} {
     trunk [expr {$s * $xt(VDD)}] [list -0.7 $p2(p2a) $p2(p2b) $sgl -33.1]
-    trunk [expr {$s * $xt(VSS)}] [list -35.25 -63.4 -80.1 $ld $drv $c2 -117.3]
+    trunk [expr {$s * $xt(VSS)}] [list -35.25 -63.4 -80.1 $drv -115.3]
 }
 
-# RESISTORS, bars hanging from y = -125, P half mirrored into the N half
+# RESISTORS, bars hanging from y = -123, P half mirrored into the N half
 # Each bar's heads get widened Metal1; series links are Metal1 between heads.
-set ytop -125.0
+set ytop -123.0
 proc bars {nx l xc} {
     global ytop
     set cy [expr {$ytop - $l / 2.0}]
@@ -202,13 +214,13 @@ foreach s {-1 1} {
     set rav [bars 4 48.5 [expr {$s * 3.72}]]
     set rc1 [bars 20 48.6 [expr {$s * 17.0}]]
     if {$s > 0} { set rav [lreverse $rav]; set rc1 [lreverse $rc1] }
-    set xo [lindex $rav 0];  riser $xo -121; hw m2 $xo [expr {$s * -$xt(OUTP)}] -121
-    set xx [lindex $rc1 0];  riser $xx -120; hw m2 $xx [expr {$s * -$xt(X1P)}] -120
-    riser [lindex $rc1 end] -119
+    set xo [lindex $rav 0];  riser $xo -119; hw m2 $xo [expr {$s * -$xt(OUTP)}] -119
+    set xx [lindex $rc1 0];  riser $xx -118; hw m2 $xx [expr {$s * -$xt(X1P)}] -118
+    set xl [lindex $rc1 end]; riser $xl -117
     set xcms [lindex $rav end]
 }
 r m1 -$xcms [expr {$ytop + 0.18}] $xcms [expr {$ytop + 0.40}]
-hw m2 [expr {-$xt(LCS) + 19.31}] $xt(LCS) -119
+hw m2 -$xl $xt(LCS) -117
 stack 1 3 0 $yhead
 trunk 0 [list $yhead -77.7]
 via 3 0 -77.7
@@ -217,8 +229,8 @@ via 3 0 -77.7
 proc cap {w cx cy} { place cap_cmim $cx $cy [expr {$w / 2.0 + 0.6}] [expr {$w / 2.0 + 0.6}] w $w l $w }
 foreach s {-1 1} {
     set xc [expr {68 * $s}]
-    cap 28.85 $xc -15.025
-    cap 28.85 $xc -48.075
+    cap 28 [expr {67.575 * $s}] -15.45
+    cap 28 [expr {67.575 * $s}] -47.65
     cap 22 $xc -77.7
     cap 10 $xc -97.9
 
@@ -233,15 +245,15 @@ foreach s {-1 1} {
 
     # nulling resistor: Z on top through TopVia1, X1 below
     set xz [expr {$s * 47.5}]
-    place rppd $xz -41.79 1.0 4.93 w 2 l 9 guard 0 bar 0 vias 0
+    place rppd $xz -42.29 1.0 5.43 w 2 l 10 guard 0 bar 0 vias 0
     r m1 [expr {$xz - 0.98}] -37.11 [expr {$xz + 0.98}] -36.89
-    r m1 [expr {$xz - 0.98}] -46.69 [expr {$xz + 0.98}] -46.47
+    r m1 [expr {$xz - 0.98}] -47.69 [expr {$xz + 0.98}] -47.47
     r m6 [expr {$s * 54.5}] -38 [expr {$s * 46.5}] -36
     topvia $xz -37
     stack 1 5 $xz -37
-    stack 1 4 $xz -46.58
-    hw m4 $xz [expr {-$s * $xt(X1P)}] -46.58
-    via 3 [expr {-$s * $xt(X1P)}] -46.58
+    stack 1 4 $xz -47.58
+    hw m4 $xz [expr {-$s * $xt(X1P)}] -47.58
+    via 3 [expr {-$s * $xt(X1P)}] -47.58
 
     # averaging: top plate (output) onto the Metal5 strap, bottom plate (CMS) to the bus
     r m6 [expr {$s * 58}] -73 [expr {$s * 49.5}] -71
@@ -255,16 +267,16 @@ foreach s {-1 1} {
     stack 3 5 $xz -95
     hw m4 $xz [expr {-$s * $xt(X1P)}] -95
     via 3 [expr {-$s * $xt(X1P)}] -95
-    r m5 [expr {$s * 63}] -102 [expr {$s * 53.5}] -100
-    via 4 [expr {$s * 54}] -101
+    r m5 [expr {$s * 63}] -103 [expr {$s * 53.5}] -101
+    via 4 [expr {$s * 54}] -102
 }
 hw m4 -54 54 -77.7
-hw m4 -54 54 -101
-via 3 $xt(LCS) -101
+hw m4 -54 54 -102
+via 3 $xt(LCS) -102
 
 # PORTS
 pin VDD metal2 0 -0.7
-pin VSS metal2 0 -117.3
+pin VSS metal2 0 -115.3
 pin INP metal3 $xt(INP) -44
 pin INN metal3 $xt(INN) -55
 pin OUTP metal3 $xt(OUTP) -10
@@ -274,8 +286,8 @@ pin IBIAS metal2 -10 [gy $sgl 8 1]
 pin CMS metal4 -30 -77.7
 pin CMI metal2 0 [gy $ea 10 1]
 pin CMC metal3 $xt(CMC) -90
-pin LCS metal4 -30 -101
-pin LCG metal2 0 [gy $ld 10 1]
+pin LCS metal4 -30 -102
+pin LCG metal2 0 [gy $ld(la) 10 1]
 
 gds write build/layout/agolf_opamp.gds
 quit -noprompt

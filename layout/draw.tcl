@@ -92,13 +92,13 @@ proc dummy {xs w cy ys} {
     r m1 [expr {$xm - 0.13}] $cy [expr {$xm + 0.13}] [expr {$cy + $w / 2.0 + 0.2}]
 }
 
-# A row of units centred on x = 0. codes: A, B or X (dummy); map: code ->
-# {drain offset, gate side, source offset (default 0)}. Returns the stripe
-# lists, unit by unit.
-proc row {type w l nf cy codes map {dummynf 2}} {
+# A row of units centred on x = xc (default 0). codes: A, B or X (dummy); map:
+# code -> {drain offset, gate side, source offset (default 0)}. Returns the
+# stripe lists, unit by unit.
+proc row {type w l nf cy codes map {dummynf 2} {xc 0}} {
     set total 0
     foreach c $codes { set total [expr {$total + [unitwidth [expr {$c eq "X" ? $dummynf : $nf}] $l] + 0.6}] }
-    set x [expr {-($total - 0.6) / 2.0}]
+    set x [expr {$xc - ($total - 0.6) / 2.0}]
     set all {}
     foreach c $codes {
         set n [expr {$c eq "X" ? $dummynf : $nf}]
