@@ -154,11 +154,12 @@ blocks: layout
 crossings: layout
 	signoff sim $(CONFIG) blk_opamp --corner ss_cold
 	signoff sim $(CONFIG) blk_opamp --corner ff_cold --at temp=85 --at vdd=1.14
+	signoff sim signoff/agolf_opamp.toml opamp_loop opamp_ratio --corner ff_cold --at temp=85 --at vdd=1.14
 	signoff sim signoff/agolf_bias.toml bias --corner ff_cold --at temp=85 --at vdd=1.14
 	signoff sim $(CONFIG) tune stb iip3 --corner ff_cold --at temp=85 --at vdd=1.14 --samples 0
 	signoff sim $(CONFIG) offset --corner ff_cold --at temp=85 --at vdd=1.14 --samples 20
 	for c in ss_bcs_cold ff_wcs_hot; do \
-	  signoff sim benches/crossings.toml tune stb iip3 blk_opamp bias capbank tgate --corner $$c \
+	  signoff sim benches/crossings.toml tune stb iip3 blk_opamp opamp_loop opamp_ratio bias capbank tgate --corner $$c \
 	    --out build/signoff/crossings.$$c || exit 1; \
 	done
 

@@ -116,12 +116,12 @@ foreach {name cy codes} {la -86.15 {A B B A A B B A A B B A} lb -98.05 {B A A B 
 }
 set cy $ld(la)
 set xc [expr {[right $rows] + 1.5 + [unitwidth 1 4] / 2.0}]
-set xs [unit nmos 5 4 1 [expr {-$xc}] [expr {$cy + 1}]]
-hook $xs 5 [expr {$cy + 1}] [expr {$cy + 2.5}] $cy 1
+set xs [unit nmos 5.1 4 1 [expr {-$xc}] [expr {$cy + 1}]]
+hook $xs 5.1 [expr {$cy + 1}] [expr {$cy + 2.5}] $cy 1
 hw m2 [expr {[lindex $xs 0] - 0.2}] [left $rows] [expr {$cy + 2.5}]
 hw m2 [expr {-$xc - 0.2}] [expr {$xt(X1N) + 0.2}] [expr {$cy + 3.75}]
-set xs [unit nmos 5 4 1 $xc [expr {$cy - 1}]]
-hook $xs 5 [expr {$cy - 1}] $cy [expr {$cy - 2.5}] -1
+set xs [unit nmos 5.1 4 1 $xc [expr {$cy - 1}]]
+hook $xs 5.1 [expr {$cy - 1}] $cy [expr {$cy - 2.5}] -1
 hw m2 [right $rows] [expr {[lindex $xs end] + 0.2}] [expr {$cy - 2.5}]
 hw m2 [expr {$xt(X1P) - 0.2}] [expr {$xc + 0.2}] [expr {$cy - 3.75}]
 hw m2 [expr {-$xc - 2.5}] [expr {$xc + 2.5}] $cy
@@ -245,15 +245,15 @@ foreach s {-1 1} {
 
     # nulling resistor: Z on top through TopVia1, X1 below
     set xz [expr {$s * 47.5}]
-    place rppd $xz -42.29 1.0 5.43 w 2 l 10 guard 0 bar 0 vias 0
+    place rppd $xz -42.04 1.0 5.18 w 2 l 9.5 guard 0 bar 0 vias 0
     r m1 [expr {$xz - 0.98}] -37.11 [expr {$xz + 0.98}] -36.89
-    r m1 [expr {$xz - 0.98}] -47.69 [expr {$xz + 0.98}] -47.47
+    r m1 [expr {$xz - 0.98}] -47.19 [expr {$xz + 0.98}] -46.97
     r m6 [expr {$s * 54.5}] -38 [expr {$s * 46.5}] -36
     topvia $xz -37
     stack 1 5 $xz -37
-    stack 1 4 $xz -47.58
-    hw m4 $xz [expr {-$s * $xt(X1P)}] -47.58
-    via 3 [expr {-$s * $xt(X1P)}] -47.58
+    stack 1 4 $xz -47.08
+    hw m4 $xz [expr {-$s * $xt(X1P)}] -47.08
+    via 3 [expr {-$s * $xt(X1P)}] -47.08
 
     # averaging: top plate (output) onto the Metal5 strap, bottom plate (CMS) to the bus
     r m6 [expr {$s * 58}] -73 [expr {$s * 49.5}] -71

@@ -15,8 +15,8 @@ XMinn X1N INN TAIL TAIL sg13_lv_pmos w=400u l=0.7u ng=40 as=69.7p ad=69.7p ps=42
 * current. VS1 carries common mode only.
 XMl1p X1P LCG VS1 VSS sg13_lv_nmos w=120u l=4u ng=12 as=21.3p ad=21.3p ps=132.4u pd=132.4u   ; 480 um2 for 1/f, Vgs below the drivers' by VS1
 XMl1n X1N LCG VS1 VSS sg13_lv_nmos w=120u l=4u ng=12 as=21.3p ad=21.3p ps=132.4u pd=132.4u
-XMx1p X1P X1N VS1 VSS sg13_lv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; cancels most of the gds at X1
-XMx1n X1N X1P VS1 VSS sg13_lv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMx1p X1P X1N VS1 VSS sg13_lv_nmos w=5.1u l=4u ng=1 as=1.73p ad=1.73p ps=10.88u pd=10.88u   ; cancels most of the gds at X1
+XMx1n X1N X1P VS1 VSS sg13_lv_nmos w=5.1u l=4u ng=1 as=1.73p ad=1.73p ps=10.88u pd=10.88u
 
 * DRIVER REPLICA
 * Five of the drivers' 9/0.5 um fingers carry the tail current with their gate
@@ -50,8 +50,8 @@ XCcp1 ZP OUTP cap_cmim w=28u l=28u   ; 2.36 pF in two plates
 XCcp2 ZP OUTP cap_cmim w=28u l=28u
 XCcn1 ZN OUTN cap_cmim w=28u l=28u
 XCcn2 ZN OUTN cap_cmim w=28u l=28u
-XRzp X1P ZP VSS rppd w=2u l=10u b=0   ; 1.3 kohm, its zero near the unity-gain frequency
-XRzn X1N ZN VSS rppd w=2u l=10u b=0
+XRzp X1P ZP VSS rppd w=2u l=9.5u b=0   ; 1.25 kohm, its zero near the unity-gain frequency
+XRzn X1N ZN VSS rppd w=2u l=9.5u b=0
 
 * OUTPUT COMMON MODE
 XRavp OUTP CMS VSS rppd w=0.5u l=194u b=0   ; 100 kohm, 10 uS against a 210 uS load
