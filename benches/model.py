@@ -48,11 +48,14 @@ WIRE_OUT_F = 45e-15       # mean of V1's and OUT's
 def run_ngspice(work, name, text):
     """Runs a deck in batch mode; returns the `name = value` lines it printed."""
     (work / f"{name}.sp").write_text(text)
-    with open(work / f"{name}.log", "w") as log:
+    # stderr goes to its own file: ngspice's gmin-stepping notes arrive
+    # unbuffered and can split a printed value line in a shared log.
+    with open(work / f"{name}.log", "w") as log, open(work / f"{name}.err", "w") as err:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log,
-                              stderr=subprocess.STDOUT, text=True)
+                              stderr=err, text=True)
     lines = (work / f"{name}.log").read_text().splitlines()
-    errors = [line.strip() for line in lines if ERROR.match(line)]
+    notes = (work / f"{name}.err").read_text().splitlines()
+    errors = [line.strip() for line in lines + notes if ERROR.match(line)]
     if done.returncode != 0 or errors:
         raise MeasError(f"ngspice {name}: exit {done.returncode}, {errors[:1]}")
     found = {}
@@ -526,22 +529,25 @@ def transistor_deck(name):
 def transistor_start(work, name):
     (work / f"{name}.sp").write_text(transistor_deck(name))
     log = open(work / f"{name}.log", "w")
+    err = open(work / f"{name}.err", "w")
     return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log,
-                            stderr=subprocess.STDOUT), log
+                            stderr=err), (log, err)
 
 
-def transistor_wait(work, name, proc, log):
+def transistor_wait(work, name, proc, logs):
     code = proc.wait()
-    log.close()
+    for log in logs:
+        log.close()
     lines = (work / f"{name}.log").read_text().splitlines()
-    errors = [line.strip() for line in lines if ERROR.match(line)]
+    notes = (work / f"{name}.err").read_text().splitlines()
+    errors = [line.strip() for line in lines + notes if ERROR.match(line)]
     if code != 0 or errors:
         raise MeasError(f"transistor deck {name}: ngspice exit {code}, {errors[:1]}")
     return lines
 
 
-def transistor_inband(work, proc, log):
-    transistor_wait(work, "iip3", proc, log)
+def transistor_inband(work, proc, logs):
+    transistor_wait(work, "iip3", proc, logs)
     data = read_wrdata(work / "iip3.txt")
     return iip3_dbv(data["time"], data["v(outp)"] - data["v(outn)"], F1, F2, PIN_DBV, T0, FBASE, PERIODS)
 
@@ -559,8 +565,8 @@ def deck_code(name):
     return codes[0]
 
 
-def transistor_oob(work, proc, log):
-    lines = transistor_wait(work, "iip3_oob", proc, log)
+def transistor_oob(work, proc, logs):
+    lines = transistor_wait(work, "iip3_oob", proc, logs)
     gains = [float(m.group(2)) for m in map(VALUE.match, lines) if m and m.group(1) == "gain_200k_db"]
     if len(gains) != 1:
         raise MeasError(f"iip3_oob printed gain_200k_db {len(gains)} times, not once")
@@ -811,20 +817,21 @@ def main():
     for old in work.glob("model_*.txt"):
         old.unlink()
     (work / f"{transistor}.txt").unlink(missing_ok=True)
-    proc, log = transistor_start(work, transistor)
+    proc, logs = transistor_start(work, transistor)
     try:
         p, ops, cbank, misfit = model_params(work)
         print_params(p, ops, misfit)
         band, oob = model_two_tone(work, p, oob_codes)
         if part == "oob":
-            spice_oob = transistor_oob(work, proc, log)
+            spice_oob = transistor_oob(work, proc, logs)
         else:
-            spice = transistor_inband(work, proc, log)
+            spice = transistor_inband(work, proc, logs)
     finally:
         if proc.poll() is None:
             proc.kill()
             proc.wait()
-        log.close()
+        for log in logs:
+            log.close()
 
     for code in oob_codes:
         print(f"detail model at code {code}: gain at 200 kHz {oob[code]['gain_db']:.4f} dB, "
