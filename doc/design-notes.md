@@ -1100,3 +1100,104 @@ That run already had a saving in stb, made before the pair's benches went in:
   an operating point at tt, 2.0 against 3.8 s at ss_cold, 1.1 against 2.7 s
   at ff_cold, and 1.45 against 0.29 s at ss_hot, where Newton alone
   converges. The margins at tt are the same to the digit.
+
+## The op-amp revision
+
+Before this change the op-amp's currents followed no reference. Its
+second-stage loads copied a replica of the driver whose gate sat at the
+first stage's output CM, and that CM is the gate voltage of the L = 4 um
+first-stage loads at half the tail current. The drivers (L = 0.5 um) carried
+7.4 x IBIAS at ss_cold and 28 x IBIAS at ff, 85 C, 1.14 V, because the short
+device's threshold moves against the long one's with process and
+temperature. The op-amp drew 753 uA at tt and 250 uA at ss_cold, and its
+loaded GBW was 42 MHz at ss_cold.
+
+The revised op-amp keeps its topology, ports and rows:
+
+- The second-stage loads take their gate from IBIAS, 52 of XMpb's 8/1 um
+  fingers against its two, so each carries 26 x IBIAS. XMpb now sits in
+  the loads' rows. The replica pair XMr2/XMpr2 and net PB2 are gone.
+- The drivers' operating point comes from a replica. The first-stage loads
+  and the cross-coupled pair stand on a node VS1, and XMr1, five of the
+  drivers' 9/0.5 um fingers with its gate on LCG, carries the whole tail
+  current from VS1 to VSS. The first-stage CM loop then sets X1 at the gate
+  voltage that gives XMr1's fingers the tail current, and the six driver
+  fingers copy that density. VS1 carries common mode only, so the
+  differential half-circuit is unchanged.
+- The CMFB devices (12/1 um) take the load's current less the driver's.
+- The first-stage loads are 120/4 um (their Vgs sits below the drivers' by
+  VS1), the cross-coupled pair 5.1/4 um, the input pair L = 0.7 um, Cc
+  2 x 28 x 28 um a side (2.36 pF) and Rz 2 x 9.5 um of rppd.
+
+XMr1 works near the edge of saturation (VS1 0.06 to 0.08 V), where it
+tracks the drivers' threshold well enough without raising X1 further. With
+VS1 above 0.1 V the driver ratio stayed within 8% of tt at every corner and
+at the ff hot crossing, but X1 rose to 0.39 to 0.45 V, which cut the input
+pair's drain-source voltage and the first stage's gain by 9 dB at tt. With
+XMr1 deep in triode (VS1 under 0.05 V) the drivers fell back to 0.64 to 0.67
+of the load's current at ss_cold against 0.95 to 1.03 at the ff hot
+crossing.
+
+### Figures
+
+From `signoff run signoff/agolf_opamp.toml` on the extracted op-amp, biased
+by agolf_bias (2026-12-23, the commit that adds this section):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| IBIAS (uA) | 10.06 | 10.32 | 6.27 | 9.58 | |
+| second-stage current over IBIAS, op_i2_ratio | 26.80 | 26.57 | 26.78 | 27.28 | 23.4 to 28.6 |
+| driver current over IBIAS | 21.41 | 21.01 | 18.95 | 21.74 | |
+| tail and error amplifier over IBIAS | 14.13 | 14.02 | 13.88 | 14.38 | |
+| supply current (uA) | 691 | 703 | 429 | 670 | 700 at tt |
+| loaded GBW, op_gbw (MHz) | 83.5 | 64.8 | 59.6 | 111.6 | 70 to 140 |
+| DC gain, op_dc_gain (dB) | 64.8 | 60.7 | 69.2 | 69.2 | >= 60 |
+| input noise at 200 kHz, op_noise (nV/rtHz) | 7.91 | 9.21 | 7.39 | 6.44 | <= 9.31 |
+| pm_loop, worst of codes 0 and 31 (deg) | 70.0 | 75.1 | 75.5 | 62.6 | >= 60 |
+| pm_cm_loop, worst (deg) | 74.1 | 75.7 | 72.4 | 72.3 | >= 55 |
+
+At the ff, 85 C, 1.14 V crossing (schematic, `signoff sim` of opamp_ratio)
+IBIAS is 14.2 uA, the second stage carries 26.7 x IBIAS and the drivers
+24.6 x, so the CMFB devices still carry 8% of it. The driver ratio is
+lowest at ss_cold, where XMr1 sits deepest in triode.
+
+### GBW, three attempts
+
+op_gbw is missed at ss_cold and ss_hot, and stays on signoff/pending.
+
+1. Loads from IBIAS and nothing else (the old first stage). The second
+   stage's current followed IBIAS, but the drivers did not: 7.4 x IBIAS at
+   ss_cold, so the GBW stayed at 42 MHz there (schematic), and at the ff
+   hot crossing the drivers wanted 28.3 x against the loads' 26.9 x, which
+   leaves the CMFB devices nothing.
+2. The driver replica under the first-stage loads, with Rz 10 um. The
+   extracted op-amp read 62.6 MHz at ss_cold, 68.6 at ss_hot and 117.7 at
+   ff_cold, with pm_loop 60.9 deg at ff_cold.
+3. Rz 9.5 um, for 2.7 deg of margin on pm_loop. ss_cold reads 59.6 MHz and
+   ff_cold 111.6.
+
+The spread is set by gm1/Cc. The input pair is in weak inversion, so gm1
+follows IBIAS, which is 6.27 uA at ss_cold and 9.58 uA at ff_cold at the
+same -40 C, a ratio of 1.53 (1.44 in gm1). The MIM corners add 1.22, so
+the ideal spread is 1.76 against the window's 2.0, and the second stage
+and Rz add 7% more. On the schematic, Rz 11 um read 74.6 MHz at ss_cold
+with blk_opamp's loop margin at 57.2 deg at ff_cold, and Cc plates of 27 um
+with Rz 10 um read 67.9 MHz with 60.4 deg, so no point of Rz and Cc holds
+70 MHz at ss_cold and 60 deg at ff_cold together. A MOS nulling resistor
+(gate on VDD) made the spread worse (86 MHz at ss_hot against 59 at
+ss_cold), because its resistance rises with temperature as well. Holding
+the GBW window needs a gm1 that spreads less than IBIAS, which a
+weak-inversion pair cannot give at this noise.
+
+### Things that did not work
+
+- Longer drivers (L = 1 um) with the old first stage tracked better (15.1 to
+  28.7 x IBIAS) but their gate capacitance held the GBW at ss_cold to 58 MHz.
+- The first-stage loads at L = 1 um matched the drivers to 5%, but the
+  op-amp's noise at 200 kHz rose to 10.6 nV/rtHz at ss_hot.
+- A wider cross-coupled pair buys DC gain at ss_hot but reaches full
+  cancellation at ss_cold first: at 5.5 um the first stage's gain was 56
+  dB at ss_cold against 43 dB at ss_hot. 5.1 um is the widest with some
+  margin (52.7 dB at ss_cold on the schematic).
+- The input pair at L = 0.7 um took its 1/f noise down enough to pay for
+  the wider loads (9.21 against 9.31 nV/rtHz at ss_hot).
