@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed (R1 to R12), read again for
 three more cases (S1 to S3), the first working filter was reviewed on its
 netlists and benches (V1 to V7), the signed-off filter on its netlists,
 benches, RTL, model and documents (V8 to V17), and the change that draws
-every leaf cell and adds the I/Q pair before it was built (D1 to D5). Each
+every leaf cell and adds the I/Q pair before it was built (D1 to D5), and
+the op-amp whose currents follow the bias (V18, V19 and E3). Each
 finding had a concrete failing case.
 The table gives that case, its severity, what we changed, and the run or test
 that covers it. A finding still open is marked pending, with its reason.
@@ -26,7 +27,9 @@ row met in the first run is met in the second. V10 to V13 and V16 quote
 ``.ci/run`` on a clean clone (2026-12-23, commit aa93201), which gave every
 figure of the second run again and added the model's new rows. D4 quotes
 ``.ci/run`` on a clean clone of commit 18d2cef, which added the I/Q pair and
-widened RQ, R2 and R3. The configurations of the
+widened RQ, R2 and R3. V18, V19 and E3 quote ``.ci/run`` on a clean clone of commit
+a9374fd, whose op-amp's currents follow the bias, and ``signoff sim`` of the
+op-amp at the crossings on the same commit. The configurations of the
 blocks alone (signoff/agolf_opamp.toml, agolf_capbank.toml, agolf_bias.toml
 and agolf_tgate.toml) ran in the same ``make test``.
 
@@ -446,3 +449,41 @@ and agolf_tgate.toml) ran in the same ``make test``.
        op-amps, four banks, the bias and eight test switches) against the
        plan's 0.14 mm2, before the biquad's resistors and wiring are drawn.
        No row bounds the area. Closed for the bank.
+   * - V18
+     - The op-amp's currents follow no reference: it draws 753 uA at tt and
+       250 uA at ss_cold, its loaded GBW is 95 MHz at tt and 42 at ss_cold,
+       and the IP draws 2.5 to 2.9 mA at fast and hot.
+     - high
+     - The second-stage loads copy XMpb 26:1 from IBIAS, and a replica of
+       five driver fingers under the first-stage loads (XMr1, net VS1) sets
+       the drivers' operating point from the tail current, so every current
+       of the op-amp is a ratio of IBIAS (doc/design-notes.md, The op-amp
+       revision).
+     - op_i2_ratio 26.57 to 27.28 at the four corners and 26.66 to 26.89 at
+       the crossings (23.4 to 28.6). Supply current 691 uA at tt and 429 uA at
+       ss_cold; the IP draws 1.403 mA at tt and 1.983 mA at the ff hot
+       crossing. op_gbw reads 59.6 MHz at ss_cold and 64.8 MHz at ss_hot
+       against 70, pending with three attempts; op_dc_gain (60.7 dB at
+       ss_hot) and op_noise (9.21 nV/rtHz at ss_hot) are met. The fault
+       opamp_load_mirror_quarter (the loads drawn at a quarter of their
+       fingers) fails op_i2_ratio. Open for op_gbw.
+   * - V19
+     - Margins near zero: the first code step 2.995% at ss_cold against 3%,
+       pm_loop 59.7 deg at ss_bcs_cold, pm_int2 63.1 deg at ss_cold.
+     - medium
+     - The revised op-amp; the bank keeps its sizing because the step stays
+       under 3%. The nulling resistor is 9.5 um for margin at ff_cold, now
+       the fastest corner.
+     - model_code_step 2.985% worst (ss_hot). pm_loop 62.6 deg at ff_cold,
+       67.2 deg at ss_bcs_cold and 64.9 deg at the ff hot crossing
+       (doc/crossings.md). pm_int2 63.9 deg at ff_cold. Closed.
+   * - E3
+     - A current set by a ratio to IBIAS follows IBIAS (0.62 to 1.41 of tt),
+       so a window on the current itself fails, the IP's budget must hold at
+       the ff hot crossing, and tuning fixes RC, not GBW x RC.
+     - medium
+     - op_i2_ratio judges I2 over IBIAS, measured with the outputs held at
+       VCM (bench opamp_ratio); op_gbw judges the loaded GBW.
+     - As V18. The budget holds at the ff hot crossing (1.983 mA against
+       2.4). The GBW spread between ss_cold and ff_cold is 1.87:1, against
+       the window's 2:1, so op_gbw is pending. Open with V18.

@@ -29,7 +29,7 @@ for the loop's sign. The cells, one a file in spice/:
 
 | cell | what it is |
 |---|---|
-| agolf_opamp | two-stage Miller op-amp (PMOS pair, NMOS second stage, RC nulling), its own CMFB with an error amp; the output CM loop splits at CMS/CMI and the first stage's CM loop at LCS/LCG; drawn |
+| agolf_opamp | two-stage Miller op-amp (PMOS pair, NMOS second stage, RC nulling), its own CMFB with an error amp; every current a ratio of IBIAS (second-stage loads 26:1, the drivers' operating point from a replica under the first-stage loads); the output CM loop splits at CMS/CMI and the first stage's CM loop at LCS/LCG; drawn |
 | agolf_bias | beta multiplier on rppd with a re-arming start-up, two 10 uA sinks; drawn |
 | agolf_capbank | one 330.5 fF cap_cmim unit: 34 fixed units and 31 in binary branches, an NMOS switch at the virtual-ground side of each branch, conducting when its bit is 1; drawn |
 | agolf_tgate | CMOS transmission gate with its own enable inverter; drawn |
@@ -86,7 +86,7 @@ corner. Its ports and parameters are in the datasheet.
 ## Results
 
 Every figure below comes from one run of `.ci/run`, and so of `make test`,
-on a clean clone (2026-12-23, commit 18d2cef), which runs `signoff run` on
+on a clean clone (2026-12-23, commit a9374fd), which runs `signoff run` on
 each configuration in signoff/. Every leaf cell is drawn (layout/, built by `make layout`): the
 op-amp, the capacitor bank, the bias and the test switch are simulated as
 their **extracted** netlists in every figure, and the parents (biquad, test
@@ -105,45 +105,49 @@ the 5 kohm input resistor a side.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| cutoff, -3 dB after tuning | 0.97..1.03 MHz | 1.0085 MHz (all corners 0.9923..1.0085) | ff_cold |
-| gain at 100 kHz, tuned | 5.5..6.5 dB | 5.910 dB | ff_cold |
-| iip3, two tones of -26 dBV | >= 0 dBV | 16.51 dBV | ss_hot |
-| noise at 200 kHz, input-referred | <= 40 nV/rtHz | 34.78 nV/rtHz | ss_hot, code 31 |
-| rejection at 10 MHz | >= 34 dB | 38.74 dB | ss_cold |
-| pm_int1 (A1's loop) | >= 60 deg | 72.2 deg | ss_cold |
-| pm_int2 (A2's loop) | >= 60 deg | 62.9 deg | ss_cold, code 31, ATB_SEL 2 |
-| pm_cmfb1 (A1's two CM loops) | >= 55 deg | 71.5 deg | ff_cold |
-| pm_cmfb2 (A2's two CM loops) | >= 55 deg | 62.8 deg | ff_cold, code 0, output on the bus |
-| startup, five cases at -40 and 85 C | <= 20 us | 1.09 us | ss_hot and ss_cold, 85 C, from the held zero-current state |
-| idd | <= 2.0 mA | 1.527 mA | tt only |
-| function_typical, the whole IP from power-up with the controller through d_cosim, released by RSTN, -26 dBV at 200 kHz beside a -20 dBV blocker at 10 MHz | 5.5..6.5 dB | 5.940 dB | tt |
-| function, the same at every corner, code from the controller's reset through d_cosim | 5.5..6.5 dB | 5.916 dB | ff_cold |
-| function_mismatch, 20 mismatch samples (own row) | 5.5..6.5 dB | 5.906 dB (5.906..5.949) | tt |
-| cutoff_mismatch, the tester's search in each of 20 samples (own row) | 0.97..1.03 MHz | 0.99055 MHz (0.99055..0.99348) | tt |
-| offset_sigma (stretch) | <= 8 mV | 1.41 mV, sigma of 20 samples | tt |
-| model_agreement, the model's in-band IIP3 less the transistors', magnitude | <= 3 dB | 2.45 dB (model 28.06, transistors 25.61 dBV) | ff_cold; tt 1.64, ss_hot 1.15 |
-| model_agreement_all, the same at every corner (own row) | <= 3 dB | 2.45 dB | ff_cold; ss_cold 0.00 (model 18.94, transistors 18.94 dBV) |
-| iip3_oob (stretch), the model, tones at 10 and 20.2 MHz, code 14 | >= 20 dBV | 16.91 dBV, missed (open item oob_linearity) | ss_cold; 25.64 to 26.57 elsewhere |
-| iip3_oob_spice (stretch, own row), the same tones on transistors at the tuned code | >= 20 dBV | 15.90 dBV, missed (open item oob_linearity) | ss_cold only, code 6 |
-| model_oob_agreement, the model's out-of-band IIP3 less the transistors', magnitude (own row) | <= 3 dB | 0.13 dB (model 15.77, transistors 15.90 dBV) | ss_cold only, code 6 |
-| model_code_step, each of the 31 steps of the model's cut-off between adjacent codes (own row) | 0..3% | 2.995% (all steps 1.479..2.995%) | ss_cold |
-| cosim_shift, codes 0 and 31 written over the serial port through d_cosim | >= 4.5 dB | 5.719 dB (5.080 less -0.639 dB) | tt only |
+| cutoff, -3 dB after tuning | 0.97..1.03 MHz | 0.99352 MHz (all corners 0.99352..1.0007) | ff_cold |
+| gain at 100 kHz, tuned | 5.5..6.5 dB | 5.915 dB | ff_cold |
+| iip3, two tones of -26 dBV | >= 0 dBV | 14.57 dBV | ss_hot |
+| noise at 200 kHz, input-referred | <= 40 nV/rtHz | 34.62 nV/rtHz | ss_hot, code 31 |
+| rejection at 10 MHz | >= 34 dB | 39.81 dB | ss_cold |
+| pm_int1 (A1's loop) | >= 60 deg | 69.3 deg | ff_cold |
+| pm_int2 (A2's loop) | >= 60 deg | 63.9 deg | ff_cold |
+| pm_cmfb1 (A1's two CM loops) | >= 55 deg | 77.7 deg | ff_cold |
+| pm_cmfb2 (A2's two CM loops) | >= 55 deg | 69.9 deg | ff_cold |
+| startup, five cases at -40 and 85 C | <= 20 us | 1.54 us | tt, 85 C |
+| idd | <= 2.0 mA | 1.403 mA | tt only |
+| function_typical, the whole IP from power-up with the controller through d_cosim, released by RSTN, -26 dBV at 200 kHz beside a -20 dBV blocker at 10 MHz | 5.5..6.5 dB | 5.942 dB | tt |
+| function, the same at every corner, code from the controller's reset through d_cosim | 5.5..6.5 dB | 5.922 dB | ff_cold |
+| function_mismatch, 20 mismatch samples (own row) | 5.5..6.5 dB | 5.910 dB (5.910..5.953) | tt |
+| cutoff_mismatch, the tester's search in each of 20 samples (own row) | 0.97..1.03 MHz | 0.99251 MHz (0.99251..0.99554) | tt |
+| offset_sigma (stretch) | <= 8 mV | 1.39 mV, sigma of 20 samples | tt |
+| model_agreement, the model's in-band IIP3 less the transistors', magnitude | <= 3 dB | 4.05 dB, missed (open, signoff/pending; model 27.61, transistors 23.56 dBV) | ff_cold; tt 2.10, ss_hot 1.35 |
+| model_agreement_all, the same at every corner (own row) | <= 3 dB | 4.05 dB, missed (open) | ff_cold; ss_cold 2.57 |
+| iip3_oob (stretch), the model, tones at 10 and 20.2 MHz, code 14 | >= 20 dBV | 22.30 dBV | ss_cold; 26.69 to 26.80 elsewhere |
+| iip3_oob_spice (stretch, own row), the same tones on transistors at the tuned code | >= 20 dBV | 20.27 dBV | ss_cold only, code 6 |
+| model_oob_agreement, the model's out-of-band IIP3 less the transistors', magnitude (own row) | <= 3 dB | 0.40 dB (model 20.67, transistors 20.27 dBV) | ss_cold only, code 6 |
+| model_code_step, each of the 31 steps of the model's cut-off between adjacent codes (own row) | 0..3% | 2.985% (all steps 1.480..2.985%) | ss_hot |
+| cosim_shift, codes 0 and 31 written over the serial port through d_cosim | >= 4.5 dB | 5.719 dB | tt only |
 | logic_bench, the controllers' testbenches (one filter, and the I/Q pair with a model on each channel) and the model's own | 0 failures | 0 of 332 checks | RTL, Icarus |
 | logic_reset, output bits unknown after reset, both controllers | 0 | 0 | RTL, Icarus |
 | flow_setup, routed controller, slow and fast, 5% derate, each variant | >= 0 ns | 39.87 ns (CHANNELS = 2: 39.88) | routed, OpenROAD |
 | flow_hold, the same | >= 0 ns | 0.174 ns (CHANNELS = 2: 0.177) | routed, OpenROAD |
 | flow_route, violations left by the router | 0 | 0 in each | routed, OpenROAD |
 | iq_gain_mismatch, largest gain difference of the I/Q pair over 100 kHz to 1 MHz, 20 samples (own row) | <= 0.1 dB | 0.050 dB | tt, code 14 |
-| iq_phase_mismatch, largest phase difference, the same (own row) | <= 1.0 deg | 0.280 deg | tt, code 14 |
-| iq_fc_mismatch, fc_Q / fc_I - 1, the same (own row) | <= 0.5% | 0.319% | tt, code 14 |
-| iq_function, the pair from power-up with its controller (CHANNELS = 2) through d_cosim, code 13 written, gain of each channel at 200 kHz (own row) | 5.5..6.5 dB | 5.938 dB (I and Q) | tt only |
+| iq_phase_mismatch, largest phase difference, the same (own row) | <= 1.0 deg | 0.300 deg | tt, code 14 |
+| iq_fc_mismatch, fc_Q / fc_I - 1, the same (own row) | <= 0.5% | 0.202% | tt, code 14 |
+| iq_function, the pair from power-up with its controller (CHANNELS = 2) through d_cosim, code 13 written, gain of each channel at 200 kHz (own row) | 5.5..6.5 dB | 5.942 dB (I and Q) | tt only |
 
 The drawn blocks alone, each in its own configuration in the same run:
 
 | configuration | row | limit | worst figure | where |
 |---|---|---|---|---|
-| agolf_opamp | pm_loop, the op-amp in a lossless integrator of the filter at codes 0 and 31, biased by agolf_bias | >= 60 deg | 63.3 deg | ss_cold (IBIAS 6.27 uA) |
-| agolf_opamp | pm_cm_loop, its output CM loop in the same integrator (own row) | >= 55 deg | 66.1 deg | ss_cold |
+| agolf_opamp | pm_loop, the op-amp in a lossless integrator of the filter at codes 0 and 31, biased by agolf_bias | >= 60 deg | 62.6 deg | ff_cold |
+| agolf_opamp | pm_cm_loop, its output CM loop in the same integrator (own row) | >= 55 deg | 72.3 deg | ff_cold |
+| agolf_opamp | op_i2_ratio, second-stage current a side over IBIAS, outputs at VCM (own row) | 23.4..28.6 | 26.57..27.28 | every corner |
+| agolf_opamp | op_gbw, loaded as A2 at code 14 (own row) | 70..140 MHz | 59.6 MHz, missed (open, signoff/pending); 111.6 at ff_cold | ss_cold; ss_hot 64.8 |
+| agolf_opamp | op_dc_gain, the same loads (own row) | >= 60 dB | 60.7 dB | ss_hot |
+| agolf_opamp | op_noise, input-referred at 200 kHz (own row) | <= 9.31 nV/rtHz | 9.21 nV/rtHz | ss_hot |
 | agolf_capbank | switch_rc, largest branch Ron x C over the nominal RC product | <= 1% | 0.554% | ss_cold |
 | agolf_capbank | code_step, each of the 31 steps | 0..3% | 1.48..2.94% | every corner |
 | agolf_capbank | range_low, C(0) over Cnom | <= 0.72 | 0.7161 | tt |
@@ -151,7 +155,7 @@ The drawn blocks alone, each in its own configuration in the same run:
 | agolf_bias | bias_startup, four cases at -40 and 85 C | <= 20 us | 0.066 us | ss, -40 C, from the held zero-current state |
 | agolf_tgate | tgate_rolloff, the output test path at 1 MHz against 100 kHz (own row) | <= 0.3% | 0.170% | ss_cold |
 
-Each drawn cell is DRC clean and LVS matched: agolf_opamp 28,961 um2,
+Each drawn cell is DRC clean and LVS matched: agolf_opamp 28,336 um2,
 agolf_capbank 20,184 um2, agolf_bias 1,805 um2 and agolf_tgate 69 um2.
 
 The iq rows judge the matched pair (spice/agolf_iq.spice), two agolf_top on
@@ -159,19 +163,23 @@ one code with their own bias cells, at the nominal code 14. Each mismatch
 sample is one AC run of the pair with the kit's mismatch on every device of
 both channels. The cut-off between the channels goes as RQ / (R2 R3), so
 these resistors are 4 um wide, which took the worst sample of
-iq_fc_mismatch from 0.746% to 0.319% (doc/design-notes.md, The I/Q pair).
-The worst sample's gain and phase differences leave 49.7 dB of image
-rejection, and the pair draws 3.055 mA at tt (doc/datasheet.md, I/Q pair).
+iq_fc_mismatch from 0.746% to 0.319% (doc/design-notes.md, The I/Q pair);
+with the revised op-amp it reads 0.202%. The worst sample's gain and phase
+differences leave 50.7 dB of image rejection, and the pair draws 2.873 mA
+at tt (doc/datasheet.md, I/Q pair).
 
 The model rows are **model** figures, with the model's parameters from block
 runs of the extracted op-amp, the extracted capacitor bank and the resistors
 at the same corner. The transistors' figures in model_agreement,
 model_agreement_all, iip3_oob_spice and model_oob_agreement are the same
 run's two-tones on the filter with every leaf extracted. Out of band the
-model and the transistors now agree, and both miss the stretch limit at
-ss_cold, because A1's input pair sees the blockers almost whole. A passive
-pole ahead of A1 read 29.1 dBV there in a trial and is recorded in
-doc/design-notes.md (Out-of-band linearity), not yet built. The logic rows
+model and the transistors agree, and since the op-amp's currents follow the
+bias both meet the stretch limit at ss_cold. In band the model reads 4.05
+dB above the transistors at ff_cold, where its op-amp misses a mechanism of
+the revised one, so model_agreement and model_agreement_all stand open on
+signoff/pending (doc/design-notes.md, The op-amp revision). The op-amp's
+loaded GBW spreads 1.87:1 between ss_cold and ff_cold against the 2:1 of
+op_gbw, which stands open too. The logic rows
 are from the RTL and the routed controller. The flow's own
 `make lvs` fails as installed on this machine and is not run.
 
@@ -192,20 +200,22 @@ The layouts of the op-amp and of the capacitor bank:
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy,
 all caught in the same run. On the filter: A1's bias pin left open (fails
-noise, whose live check finds A1's LCS at 1 mV, and startup at 1000 us in
-every case), a capacitor-bank branch one unit short in the layout
-script and the schematic (the model's steps run from -0.084 to 5.16% and
+noise, whose live check finds A1's LCS near 0 V), a capacitor-bank branch one unit short in the layout
+script and the schematic (the model's steps run from -0.084 to 5.17% and
 fail model_code_step), ATB_EN decoded without TEST_EN (fails logic_bench),
 the pair's controller ignoring CH (fails logic_bench) and two of Q's code
-lines crossed in the pair (iq_fc_mismatch 1.8 to 2.3%). On the op-amp alone: the output CM loop's lead capacitors removed
-from layout and schematic (pm_cm_loop 13.3 deg) and a missing via on LCS
-(fails LVS). On the bank alone: a unit's via missing (fails LVS) and the
+lines crossed in the pair (iq_fc_mismatch 1.9 to 2.3%). On the op-amp alone: the output CM loop's lead capacitors removed
+from layout and schematic (pm_cm_loop 21.1 deg), the LCS trunk short of its
+bus (fails LVS) and the second-stage loads drawn at a quarter of their
+fingers in layout and schematic (op_i2_ratio 6.64). On the bank alone: a unit's via missing (fails LVS) and the
 largest switch drawn at a quarter of its width (switch_rc 1.89%). On the bias
 alone: the start-up kick device removed (fails bias_startup at -40 C). The
-whole `.ci/run` took 27 min 42 s on 8 cores and 166 min of CPU, with the
-block configurations run beside the filter's, and `make example`, which it
-runs, read the figures of the tune bench at tt (gain 5.929 dB, cut-off
-0.9924 MHz, rejection 40.05 dB, 1.527 mA).
+whole `.ci/run` took 34 min 48 s on 8 cores and 205 min of CPU, over the
+30 minutes aimed at, because the two-tone runs at ff_cold take twice the
+Newton iterations on the revised op-amp's extraction (doc/design-notes.md,
+The op-amp revision). `make example`, which it runs, read the figures of the
+tune bench at tt (gain 5.933 dB, cut-off 0.9942 MHz, rejection 39.95 dB,
+1.403 mA).
 
 ## Commands
 

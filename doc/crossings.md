@@ -25,6 +25,31 @@ extracted netlist, and the parents are schematic. The ss_cold figures of the
 blocks are from `make blocks` on the same circuits (commit 4913910), and the
 filter's rows at ss_cold are judged in the signoff run itself (README).
 
+## The revised op-amp
+
+The op-amp's currents now follow IBIAS (doc/design-notes.md, The op-amp
+revision). Its own benches and the IP's supply current were run again at the
+crossings on the extracted op-amp, with `signoff sim signoff/agolf_opamp.toml
+opamp_loop opamp_ratio` at ff, 85 C, 1.14 V, the same benches of
+benches/crossings.toml at the two passive crossings, and `signoff sim
+signoff/agolf.toml idd` at ff, 85 C, 1.14 V (2026-12-23, commit a9374fd):
+
+| figure | ff, 85 C, 1.14 V | ss_bcs_cold | ff_wcs_hot | limit |
+|---|---|---|---|---|
+| IBIAS (uA) | 14.23 | 8.01 | 11.90 | |
+| pm_loop, worst of codes 0 and 31 (deg) | 64.9 | 67.2 | 66.4 | >= 60 |
+| pm_cm_loop, worst (deg) | 76.0 | 70.2 | 81.0 | >= 55 |
+| second-stage current over IBIAS | 26.66 | 26.73 | 26.89 | 23.4 to 28.6 |
+| driver current over IBIAS | 24.59 | 18.80 | 24.75 | |
+| op-amp supply current (uA) | 977 | 547 | 825 | |
+| IP supply current, bench idd (mA) | 1.983 | | | 2.4 planned |
+
+pm_loop holds at every crossing (59.7 deg at ss_bcs_cold before), and the IP
+draws 1.983 mA at the ff hot crossing (2.86 mA before). At both fast and
+hot crossings the drivers carry 0.92 of the second stage's current, the most
+of any case, so the CMFB devices keep 8% of it. The tables below are from the `make crossings` of
+commit 13c83e5, before the revision, and were not run again.
+
 ## Filter rows
 
 The tune bench (benches/tune.py with one ngspice session a search) runs the

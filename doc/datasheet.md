@@ -16,7 +16,11 @@ specification are judged by `signoff run signoff/agolf.toml` (`make test`),
 and the README gives their worst figures. The block figures come from
 `make blocks` (run of 2026-12-23, commit 4913910), which runs the op-amp's
 and the test bus's benches of signoff/agolf.toml and the benches capbank,
-bias and tgate of the blocks' own configurations at each corner:
+bias and tgate of the blocks' own configurations at each corner. That run,
+the curves and the tester deck's figures (commit ec76f21) predate the
+op-amp whose currents follow the bias; the op-amp's own table, the
+performance rows, the tuning, the pair and the model are from the clean-clone
+`make test` of commit a9374fd, which has it:
 
 | corner | process | VDD | temperature | R and C |
 |---|---|---|---|---|
@@ -149,14 +153,14 @@ Its figures against the tune bench at tt, which chose code 14 there
 
 | figure | example deck | tune at tt | idd at tt |
 |---|---|---|---|
-| gain at 100 kHz | 5.92943 dB | 5.9294 dB | |
-| -3 dB cut-off | 0.992382 MHz | 0.99232 MHz | |
-| rejection at 10 MHz | 40.049 dB | 40.050 dB | |
-| supply current | 1.5273 mA | | 1.527 mA |
+| gain at 100 kHz | 5.93329 dB | 5.9333 dB | |
+| -3 dB cut-off | 0.994174 MHz | 0.99412 MHz | |
+| rejection at 10 MHz | 39.949 dB | 39.949 dB | |
+| supply current | 1.40285 mA | | 1.403 mA |
 
 The deck's figures come from `make example`, and the tune and idd figures
 from the signoff run, both in `make test` on a clean clone (2026-12-23,
-commit 18d2cef). Bench response read the deck's figures at code 14 to the
+commit a9374fd). Bench response read the deck's figures at code 14 to the
 digit before RQ, R2 and R3 were widened (`signoff sim` at tt, 2026-12-23,
 commit ec76f21), because it measures the cut-off as the deck does. The tune
 bench interpolates its cut-off in log frequency on the same 100 points a
@@ -259,8 +263,8 @@ End cases of the search:
   with a ratio above it, has run out of range (fc stays below 1 MHz with the
   least capacitance, or above it with the most). The code is kept if its
   ratio lies within half a step of -3.01 dB, and the part fails tuning
-  otherwise. The four corners chose codes 5 to 25, and 20 mismatch samples
-  at tt code 14 (`make test`, 18d2cef), so an end code points at a
+  otherwise. The four corners chose codes 5 to 26, and 20 mismatch samples
+  at tt code 14 (`make test`, a9374fd), so an end code points at a
   part far outside them.
 - Anywhere else, a chosen ratio more than half a step from -3.01 dB, and
   above all one with no code within a step of it, cannot come from correct
@@ -269,18 +273,18 @@ End cases of the search:
   repeats.
 
 Codes chosen by the tune bench in the run of `make test` on a clean clone
-(2026-12-23, commit 18d2cef, every leaf extracted), with the main path
+(2026-12-23, commit a9374fd, every leaf extracted), with the main path
 measured at that code in normal mode:
 
 | corner | code | codes measured | fc | gain at 100 kHz | rejection at 10 MHz |
 |---|---|---|---|---|---|
-| tt | 14 | 5 | 0.99232 MHz | 5.929 dB | 40.05 dB |
-| ss_hot | 5 | 6 | 0.99899 MHz | 5.944 dB | 40.03 dB |
-| ss_cold | 6 | 5 | 0.99902 MHz | 5.937 dB | 38.74 dB |
-| ff_cold | 25 | 5 | 1.00845 MHz | 5.910 dB | 39.72 dB |
+| tt | 14 | 5 | 0.99412 MHz | 5.933 dB | 39.95 dB |
+| ss_hot | 5 | 5 | 1.00074 MHz | 5.947 dB | 39.87 dB |
+| ss_cold | 6 | 5 | 0.99878 MHz | 5.946 dB | 39.81 dB |
+| ff_cold | 26 | 5 | 0.99352 MHz | 5.915 dB | 39.97 dB |
 
 Over 20 mismatch samples at tt, each tuned by its own search, every sample
-chose code 14, and fc lay between 0.99055 and 0.99348 MHz (same run). With
+chose code 14, and fc lay between 0.99251 and 0.99554 MHz (same run). With
 RQ, R2 and R3 2 um wide (run of aa93201) 4 samples chose code 13 and fc
 reached 1.0110 MHz.
 
@@ -294,7 +298,7 @@ either way over -40 to 85 C, estimated) is not a row and is not simulated.
 
 Every row of the specification, with its worst figure over the corners it
 names, from one run of `signoff run signoff/agolf.toml` (`make test` on a
-clean clone, 2026-12-23, commit 18d2cef). "Extracted" means the filter on
+clean clone, 2026-12-23, commit a9374fd). "Extracted" means the filter on
 transistors with every leaf cell (op-amp, capacitor bank, bias, test switch)
 as its extracted netlist and the parents schematic. "Model" means
 rtl/agolf_model.sv with its parameters from block runs at that corner. The
@@ -304,22 +308,22 @@ next stage's 10 kohm and 1 pF a side, as stated at the top.
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| cutoff, -3 dB after tuning | 0.97..1.03 MHz | 1.0085 MHz | ff_cold | extracted |
-| gain at 100 kHz | 5.5..6.5 dB | 5.910 dB | ff_cold | extracted |
-| iip3, in band | >= 0 dBV | 16.51 dBV | ss_hot | extracted |
-| noise at 200 kHz, input-referred | <= 40 nV/rtHz | 34.78 nV/rtHz | ss_hot, code 31 | extracted, .noise |
-| rejection at 10 MHz | >= 34 dB | 38.74 dB | ss_cold | extracted |
-| pm_int1 | >= 60 deg | 72.2 deg | ss_cold | extracted |
-| pm_int2 | >= 60 deg | 62.9 deg | ss_cold, code 31, ATB_SEL 2 | extracted |
-| pm_cmfb1 | >= 55 deg | 71.5 deg | ff_cold | extracted |
-| pm_cmfb2 | >= 55 deg | 62.8 deg | ff_cold, code 0, ATB_SEL 1 | extracted |
-| startup, at -40 and 85 C | <= 20 us | 1.09 us | ss_hot and ss_cold, 85 C | extracted |
-| idd | <= 2.0 mA | 1.527 mA | tt | extracted |
-| function_typical | 5.5..6.5 dB | 5.940 dB | tt | extracted, controller through d_cosim |
-| function | 5.5..6.5 dB | 5.916 dB | ff_cold | extracted, controller through d_cosim |
-| iip3_oob (stretch) | >= 20 dBV | 16.91 dBV, missed | ss_cold, code 14 | model |
-| offset_sigma (stretch) | <= 8 mV | 1.41 mV | tt, 20 samples | extracted |
-| model_agreement | <= 3 dB | 2.45 dB | ff_cold | model against extracted |
+| cutoff, -3 dB after tuning | 0.97..1.03 MHz | 0.99352 MHz | ff_cold | extracted |
+| gain at 100 kHz | 5.5..6.5 dB | 5.915 dB | ff_cold | extracted |
+| iip3, in band | >= 0 dBV | 14.57 dBV | ss_hot | extracted |
+| noise at 200 kHz, input-referred | <= 40 nV/rtHz | 34.62 nV/rtHz | ss_hot, code 31 | extracted, .noise |
+| rejection at 10 MHz | >= 34 dB | 39.81 dB | ss_cold | extracted |
+| pm_int1 | >= 60 deg | 69.3 deg | ff_cold | extracted |
+| pm_int2 | >= 60 deg | 63.9 deg | ff_cold | extracted |
+| pm_cmfb1 | >= 55 deg | 77.7 deg | ff_cold | extracted |
+| pm_cmfb2 | >= 55 deg | 69.9 deg | ff_cold | extracted |
+| startup, at -40 and 85 C | <= 20 us | 1.54 us | tt, 85 C | extracted |
+| idd | <= 2.0 mA | 1.403 mA | tt | extracted |
+| function_typical | 5.5..6.5 dB | 5.942 dB | tt | extracted, controller through d_cosim |
+| function | 5.5..6.5 dB | 5.922 dB | ff_cold | extracted, controller through d_cosim |
+| iip3_oob (stretch) | >= 20 dBV | 22.30 dBV | ss_cold, code 14 | model |
+| offset_sigma (stretch) | <= 8 mV | 1.39 mV | tt, 20 samples | extracted |
+| model_agreement | <= 3 dB | 4.05 dB, missed (signoff/pending) | ff_cold | model against extracted |
 | cosim_shift | >= 4.5 dB | 5.72 dB | tt | extracted, controller through d_cosim |
 | logic_bench | 0 failures | 0 in 332 checks | | RTL |
 | logic_reset | 0 unknown bits | 0 | | RTL |
@@ -331,22 +335,22 @@ The project adds its own rows in the same run:
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| function_mismatch, 20 samples | 5.5..6.5 dB | 5.906 dB | tt | extracted, controller through d_cosim |
-| cutoff_mismatch, 20 samples, each tuned by its own search | 0.97..1.03 MHz | 0.99055 MHz | tt | extracted |
-| model_code_step, each of the model's 31 cut-off steps | 0..3% | 2.995% (all 1.479..2.995%) | ss_cold | model |
-| model_agreement_all | <= 3 dB | 2.45 dB | ff_cold, every corner | model against extracted |
-| iip3_oob_spice (stretch), tones at 10 and 20.2 MHz | >= 20 dBV | 15.90 dBV, missed | ss_cold only, code 6 | extracted |
-| model_oob_agreement | <= 3 dB | 0.13 dB | ss_cold only, code 6 | model against extracted |
+| function_mismatch, 20 samples | 5.5..6.5 dB | 5.910 dB | tt | extracted, controller through d_cosim |
+| cutoff_mismatch, 20 samples, each tuned by its own search | 0.97..1.03 MHz | 0.99251 MHz | tt | extracted |
+| model_code_step, each of the model's 31 cut-off steps | 0..3% | 2.985% (all 1.480..2.985%) | ss_hot | model |
+| model_agreement_all | <= 3 dB | 4.05 dB, missed (signoff/pending) | ff_cold, every corner | model against extracted |
+| iip3_oob_spice (stretch), tones at 10 and 20.2 MHz | >= 20 dBV | 20.27 dBV | ss_cold only, code 6 | extracted |
+| model_oob_agreement | <= 3 dB | 0.40 dB | ss_cold only, code 6 | model against extracted |
 | iq_gain_mismatch, the I/Q pair, 20 samples | <= 0.1 dB | 0.050 dB | tt, code 14 | extracted |
-| iq_phase_mismatch, the same | <= 1.0 deg | 0.280 deg | tt, code 14 | extracted |
-| iq_fc_mismatch, the same | <= 0.5% | 0.319% | tt, code 14 | extracted |
-| iq_function, the pair with its controller | 5.5..6.5 dB | 5.938 dB, both channels | tt | extracted, controller through d_cosim |
+| iq_phase_mismatch, the same | <= 1.0 deg | 0.300 deg | tt, code 14 | extracted |
+| iq_fc_mismatch, the same | <= 0.5% | 0.202% | tt, code 14 | extracted |
+| iq_function, the pair with its controller | 5.5..6.5 dB | 5.942 dB, both channels | tt | extracted, controller through d_cosim |
 
-Both out-of-band stretch rows miss +20 dBV at ss_cold, because A1's input
-pair sees the 10 and 20.2 MHz blockers almost whole, where the loop gain is
-low. They stand on signoff/pending (oob_linearity). A passive pole ahead of
-A1 read 29.1 dBV there in a trial, and is not yet built
-(doc/design-notes.md, Out-of-band linearity).
+Both out-of-band stretch rows meet +20 dBV at ss_cold since the op-amp's
+currents follow the bias (22.30 dBV on the model, 20.27 dBV on the
+transistors). In band the model reads 4.05 dB above the transistors at
+ff_cold, so model_agreement and model_agreement_all stand on
+signoff/pending (doc/design-notes.md, The op-amp revision).
 The blocks alone are judged in their own configurations in the same
 `make test`:
 
@@ -366,11 +370,11 @@ at ss_cold, is in the section on the behavioural model below. We use the
 model for records out of band and for the code sweep, and the transistors
 for every in-band row.
 
-The controller moves the filter as written (bench cosim at tt in the same run, commit 18d2cef, extracted). Over
+The controller moves the filter as written (bench cosim at tt in the same run, commit a9374fd, extracted). Over
 the serial port it writes code 0, code 31, the test mode with the output on
 the bus, and normal mode again, while a 1 MHz tone runs. The 1 MHz gain is
-5.080 dB at code 0 and -0.639 dB at code 31, and both op-amps' output common
-modes stay at 0.2989 V (VCM 0.30 V) in every state.
+5.099 dB at code 0 and -0.621 dB at code 31, and both op-amps' output common
+modes stay at 0.2999 V (VCM 0.30 V) in every state.
 
 ### Curves
 
@@ -448,12 +452,13 @@ op-amp on the bus (bench blk_atb in the same `make blocks` run, commit 4913910):
 
 ## Supply current
 
-The IP draws 1.527 mA at typical (row idd in `make test` on a clean clone,
-2026-12-23, commit 18d2cef, a transient from power-up at code 14, limit
-2.0 mA). Each op-amp draws 753 uA at tt in blk_opamp (753 uA at ss_hot,
-250 uA at ss_cold, 733 uA at ff_cold), biased by agolf_bias, and the bias
-block 31 uA at tt and -40 C and 50 uA at 85 C (bench bias). The block
-figures come from `make blocks` (2026-12-23, commit 4913910).
+The IP draws 1.403 mA at typical (row idd in `make test` on a clean clone,
+2026-12-23, commit a9374fd, a transient from power-up at code 14, limit
+2.0 mA) and 1.983 mA at ff, 85 C and 1.14 V (bench idd, `signoff sim` on the
+same commit). Each op-amp draws 691 uA at tt in blk_opamp (703 uA at ss_hot,
+429 uA at ss_cold, 670 uA at ff_cold, 977 uA at the ff hot crossing), 67 times
+the IBIAS that agolf_bias gives it, and the bias block 31 uA at tt and -40 C
+and 50 uA at 85 C (bench bias, `make blocks` of commit 4913910).
 
 ## I/Q pair (agolf_iq)
 
@@ -517,35 +522,35 @@ code:
 The mismatch rows read one AC run of the pair per mismatch sample at code
 14, at tt, with the kit's mismatch on every device (rppd, cap_cmim and the
 transistors of both channels). Every one of 20 samples must hold. Figures
-from bench iq_ac (`make test` on a clean clone, 2026-12-23, commit 18d2cef,
+from bench iq_ac (`make test` on a clean clone, 2026-12-23, commit a9374fd,
 extracted leaves):
 
 | row | limit | 20 samples |
 |---|---|---|
-| iq_gain_mismatch, largest gain difference over 100 kHz to 1 MHz | <= 0.1 dB | 0.0018 to 0.0497 dB |
-| iq_phase_mismatch, largest phase difference over 100 kHz to 1 MHz | <= 1.0 deg | 0.027 to 0.280 deg |
-| iq_fc_mismatch, fc_Q / fc_I - 1 | <= 0.5% | 0.0003 to 0.319% |
+| iq_gain_mismatch, largest gain difference over 100 kHz to 1 MHz | <= 0.1 dB | 0.0048 to 0.0502 dB |
+| iq_phase_mismatch, largest phase difference over 100 kHz to 1 MHz | <= 1.0 deg | 0.030 to 0.300 deg |
+| iq_fc_mismatch, fc_Q / fc_I - 1 | <= 0.5% | 0.0065 to 0.202% |
 
 Each sample's worst gain and worst phase difference, taken together, leave
-at least 49.7 dB of image rejection (irr_db, 49.7 to 65.3 dB over the
+at least 50.7 dB of image rejection (irr_db, 50.7 to 65.3 dB over the
 samples). The cut-off sets most of the spread. It follows RQ / (R2 R3), so
 these three resistors are 4 um wide, four times the area of the first
 sizing, which halved the spread (design notes, The I/Q pair).
 
 The pair from power-up with its controller through d_cosim (row
 iq_function, bench iq_function at tt, code 13 written over the port) gives
-5.9376 dB at 200 kHz on each channel (same run). The pair draws 3.055 mA at tt, twice
-the single filter's 1.527 mA (iq_ac's operating point, `signoff sim` at tt,
-2026-12-23, commit fc8d4cb).
+5.9421 dB at 200 kHz on each channel (same run). The pair draws 2.873 mA at tt
+(iq_ac's operating point in the same run), against the single filter's
+1.403 mA.
 
 ## Blocks
 
 Each drawn cell is DRC clean and LVS matched in its own configuration
-(`make test` on a clean clone, 2026-12-23, commit 18d2cef):
+(`make test` on a clean clone, 2026-12-23, commit a9374fd):
 
 | cell | area | wiring capacitance extracted | instances in the IP |
 |---|---|---|---|
-| agolf_opamp | 28,961 um2 | 1,231 fF | 2 |
+| agolf_opamp | 28,336 um2 | 1,308 fF | 2 |
 | agolf_capbank | 20,184 um2 (215 x 94 um) | 624 fF | 4 |
 | agolf_bias | 1,805 um2 | 108 fF | 1 |
 | agolf_tgate | 69 um2 | 7 fF | 8 |
@@ -555,36 +560,46 @@ and the wiring between the blocks are drawn.
 
 ### Op-amp (blk_opamp, blk_opamp_cm)
 
-Figures from `make blocks` (2026-12-23, commit 4913910), on the extracted
-op-amp. In blk_opamp the op-amp is an integrator with A2's loads. It has 10 kohm
+Every current of the op-amp is a ratio of IBIAS. The second-stage loads copy
+the IBIAS diode 26:1, and a replica of five driver fingers carries the tail
+current under the first-stage loads, so the first stage's output CM sits at
+the gate voltage that gives the six driver fingers that density.
+
+In blk_opamp the op-amp is an integrator with A2's loads. It has 10 kohm
 input resistors, a 16 pF integrating capacitor (11.5 and 21.5 pF for codes 0
 and 31) and a 100 kohm DC path, and it drives R3, the next stage and, in test
 mode, the tester. blk_opamp_cm breaks the output CM loop at CMS-CMI, and its
 first-stage CM loop is closed at LCS-LCG in both benches. Both take IBIAS
-from agolf_bias, as the IP does (6.27 uA at ss_cold, 10.06 to 10.32 uA at
-tt and ss_hot, 9.58 uA at ff_cold).
+from agolf_bias, as the IP does. Figures of the extracted op-amp: blk_opamp,
+opamp_ratio and opamp_loop from `make test` on a clean clone (2026-12-23,
+commit a9374fd, signoff/agolf_opamp.toml), blk_opamp_cm from `signoff sim`
+on the same commit.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | planned |
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| DC gain (dB) | 61.2 | 59.2 | 58.6 | 62.5 | >= 60 |
-| GBW, loaded (MHz) | 95 | 76 | 42 | 120 | >= 50 |
-| differential loop PM, worst case (deg) | 77.1 | 83.1 | 64.3 | 69.1 | |
-| output CM loop PM, worst case (deg) | 64.4 | 64.9 | 61.6 | 64.2 | |
-| input noise at 200 kHz, differential (nV/rtHz) | 8.00 | 9.31 | 7.40 | 6.50 | <= 10.4 at ss_hot |
-| input noise at 2 kHz (nV/rtHz) | 53.3 | 61.3 | 47.2 | 44.0 | |
-| lowest output at the swing edge (V) | 0.150 | 0.150 | 0.149 | 0.151 | |
-| gain drop at 0.15 V out (dB) | 1.35 | 2.57 | -1.25 | 0.46 | |
-| outputs with CMS at VDD (V) | 0.032 | 0.043 | 0.011 | 0.022 | pulled down |
-| tail Vsd with the input CM at 0.38 V (V) | 0.46 | 0.40 | 0.33 | 0.59 | >= 0.15 |
-| supply current (uA) | 753 | 753 | 250 | 733 | <= 800 |
+| IBIAS (uA) | 10.06 | 10.32 | 6.27 | 9.58 | |
+| second-stage current a side over IBIAS | 26.80 | 26.57 | 26.78 | 27.28 | 23.4..28.6 |
+| driver current over IBIAS | 21.41 | 21.01 | 18.95 | 21.74 | |
+| DC gain (dB) | 64.8 | 60.7 | 69.2 | 69.2 | >= 60 |
+| GBW, loaded (MHz) | 83.5 | 64.8 | 59.6 | 111.6 | 70..140, missed at ss |
+| pm_loop, worst of codes 0 and 31 (deg) | 70.0 | 75.1 | 75.5 | 62.6 | >= 60 |
+| pm_cm_loop, worst (deg) | 74.1 | 75.7 | 72.4 | 72.3 | >= 55 |
+| differential loop PM in blk_opamp, worst case (deg) | 70.1 | 76.4 | 76.6 | 61.4 | |
+| output CM loop PM in blk_opamp_cm, worst case (deg) | 70.3 | 71.2 | 68.8 | 69.5 | |
+| input noise at 200 kHz, differential (nV/rtHz) | 7.91 | 9.21 | 7.39 | 6.44 | <= 9.31 |
+| input noise at 2 kHz (nV/rtHz) | 46.1 | 52.9 | 41.0 | 38.3 | |
+| lowest output at the swing edge (V) | 0.151 | 0.152 | 0.151 | 0.151 | |
+| gain drop at 0.15 V out (dB) | 1.65 | 3.35 | -1.90 | 0.18 | |
+| outputs with CMS at VDD (V) | 0.051 | 0.070 | 0.033 | 0.035 | pulled down |
+| tail Vsd with the input CM at 0.38 V (V) | 0.45 | 0.39 | 0.33 | 0.58 | >= 0.15 |
+| supply current (uA) | 691 | 703 | 429 | 670 | <= 700 at tt |
 
-The DC gain is 59.2 dB at ss_hot and 58.6 dB at ss_cold, under the 60 dB
-planned, and the GBW at ss_cold is 42 MHz, under the 50 MHz planned, because
-the bias gives 6.27 uA there. No row reads DC gain or GBW, and the rows they
-affect at those corners (gain, cutoff, rejection, iip3 and the integrator
-margins) are met. The drivers' overdrive is 0.072 V at tt, above the 0.05 to
-0.06 V first planned, and iip3 at ss_hot is 16.51 dBV (`make test`,
-commit 18d2cef).
+The loaded GBW misses 70 MHz at ss_cold and ss_hot. It follows gm1/Cc, and
+gm1 follows IBIAS in the weak-inversion pair, so it spreads 1.87:1 between
+ss_cold and ff_cold, while pm_loop at ff_cold holds the fast end. The row
+stands on signoff/pending. The rows the GBW affects in the filter (cutoff,
+gain, rejection, iip3 and the integrator margins) are met at every corner,
+and iip3 at ss_hot is 14.57 dBV.
 
 ### Bias (bench bias)
 
@@ -716,22 +731,26 @@ capacitance, which the bench drops.
 
 The model against the transistors, in-band IIP3 from two tones of -26 dBV at
 300 and 500 kHz, code 14 (bench model in `make test` on a clean clone,
-2026-12-23, commit 18d2cef):
+2026-12-23, commit a9374fd):
 
 | corner | model | transistors, extracted | difference |
 |---|---|---|---|
-| tt | 22.39 dBV | 20.75 dBV | 1.64 dB |
-| ss_hot | 17.66 dBV | 16.51 dBV | 1.15 dB |
-| ss_cold | 18.94 dBV | 18.94 dBV | 0.00 dB |
-| ff_cold | 28.06 dBV | 25.61 dBV | 2.45 dB |
+| tt | 21.43 dBV | 19.32 dBV | 2.10 dB |
+| ss_hot | 15.92 dBV | 14.57 dBV | 1.35 dB |
+| ss_cold | 25.00 dBV | 22.43 dBV | 2.57 dB |
+| ff_cold | 27.61 dBV | 23.56 dBV | 4.05 dB, over the 3 dB of the row |
+
+At ff_cold the model misses the transistors' upper IM3 product (2f2 - f1)
+by 8 dB since the op-amp's currents follow the bias; the row stands on
+signoff/pending (design notes, The op-amp revision).
 
 Out of band, tones of -26 dBV at 10 and 20.2 MHz with the IM3 product at
-200 kHz referred to the input, the model reads 26.19, 26.57, 16.91 and
-25.64 dBV at tt, ss_hot, ss_cold and ff_cold at code 14 (same run). At
+200 kHz referred to the input, the model reads 26.80, 26.74, 22.30 and
+26.69 dBV at tt, ss_hot, ss_cold and ff_cold at code 14 (same run). At
 ss_cold and code 6, the code the tester's search picks there, the model
-reads 15.77 dBV and the transistors 15.90 dBV (bench model_oob at ss_cold,
+reads 20.67 dBV and the transistors 20.27 dBV (bench model_oob at ss_cold,
 same run). The transistors were not run out of band at the other corners
 in that run. A deck run of 2026-12-23 (commit df2b98f) read 26.2 dBV at tt,
 known to about 1 dB there because the product lies near the simulation's
 floor. The stretch rows of +20 dBV, on the model and on the transistors,
-are not met at ss_cold.
+are met at ss_cold with the revised op-amp.

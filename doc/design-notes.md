@@ -1201,3 +1201,98 @@ weak-inversion pair cannot give at this noise.
   margin (52.7 dB at ss_cold on the schematic).
 - The input pair at L = 0.7 um took its 1/f noise down enough to pay for
   the wider loads (9.21 against 9.31 nV/rtHz at ss_hot).
+
+### The filter on the revised op-amp
+
+Every row of signoff/agolf.toml was run again with the revised op-amp drawn
+and extracted. What moved, against the run of commit 18d2cef:
+
+| row | before | after | where |
+|---|---|---|---|
+| cutoff, worst | 1.0085 MHz | 0.99352 MHz | ff_cold |
+| gain | 5.910 dB | 5.915 dB | ff_cold |
+| iip3 | 16.51 dBV | 14.57 dBV | ss_hot |
+| noise | 34.78 nV/rtHz | 34.62 nV/rtHz | ss_hot |
+| rejection | 38.74 dB | 39.81 dB | ss_cold |
+| pm_int1 | 72.2 deg (ss_cold) | 69.3 deg | ff_cold |
+| pm_int2 | 62.9 deg (ss_cold) | 63.9 deg | ff_cold |
+| pm_cmfb2 | 62.8 deg | 69.9 deg | ff_cold |
+| startup | 1.09 us | 1.54 us | tt, 85 C |
+| idd | 1.527 mA | 1.403 mA | tt |
+| model_code_step | 2.995% (ss_cold) | 2.985% | ss_hot |
+| iip3_oob (model, stretch) | 16.91 dBV | 22.30 dBV | ss_cold |
+| iip3_oob_spice (stretch) | 15.90 dBV | 20.27 dBV | ss_cold |
+| model_agreement | 2.45 dB | 4.05 dB, missed | ff_cold |
+
+The integrator margins are now lowest at ff_cold, where the op-amp is
+fastest, and no longer at ss_cold. The first code step stays under 3% at
+every corner, so the bank keeps its sizing. The out-of-band two-tone at
+ss_cold rose by 4 to 5 dB on the model and on the transistors alike, so
+both stretch rows of the out-of-band IIP3 are met without the passive pole
+ahead of A1.
+
+At the crossings (`signoff sim`, extracted op-amp):
+
+| figure | ff, 85 C, 1.14 V | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|
+| pm_loop, worst (deg) | 64.9 | 67.2 | 66.4 |
+| pm_cm_loop, worst (deg) | 76.0 | 70.2 | 81.0 |
+| second-stage current over IBIAS | 26.66 | 26.73 | 26.89 |
+| op-amp supply current (uA) | 977 | 547 | 825 |
+| IP supply current, bench idd (mA) | 1.983 | | |
+
+pm_loop at ss_bcs_cold was 59.7 deg before, and the IP drew 2.86 mA at the
+ff hot crossing.
+
+### IIP3 at ss_hot
+
+The in-band IIP3 at ss_hot fell from 16.51 to 14.57 dBV, against an aim of
++18 dBV. It follows the drivers' overdrive. On the schematic op-amp at
+ss_hot (bench iip3):
+
+- six drivers on a five-finger replica: 14.69 dBV
+- seven on six: 15.74 dBV, eight on seven: 16.71 dBV, nine on eight: 17.57
+  dBV, but each takes the drivers past the loads' current at the ff hot
+  crossing (0.99 to 1.03 of it), where the CMFB devices are then off
+- Cc of 26 um plates (GBW 15% up): 14.97 dBV
+- a narrower cross-coupled pair (4 and 3 um): 14.19 and 13.68 dBV
+
+The old first stage with loads from IBIAS read 17.0 dBV, so the replica foot
+costs about 2 dB at ss_hot. The row itself (>= 0 dBV) holds with 14.6 dB to
+spare.
+
+### Model agreement at ff_cold
+
+The model's in-band IIP3 at ff_cold is 27.61 dBV and the transistors'
+23.56 dBV, 4.05 dB apart against 3. The lower product (2f1 - f2, 100 kHz)
+lies at the floor in both. The upper product (2f2 - f1, 700 kHz) reads
+-119.25 dBV on the transistors and -127.35 dBV in the model. Attempts, each
+with the model bench at ff_cold on the schematic op-amp:
+
+1. More driver fingers (eight on eight): transistors 24.70, model 28.70 dBV,
+   still 4.0 dB apart. The model follows the change.
+2. The old first stage (no replica foot) with loads from IBIAS: 3.18 dB
+   apart, and 2.93 dB with the old input pair. The old op-amp read 2.45 dB
+   extracted.
+3. On the transistors alone (bench iip3): VS1 held by 1 uF, LCG tied to LCS
+   by 1 uF, Cf of 15, 20 and 25 um, an RC between IBIAS and the loads'
+   gates, and the cross-coupled pair's sources on VSS each moved the upper
+   product by less than 1 dB.
+
+The gap grew when the loads stopped copying the drivers (attempt 2) and
+again with the replica foot. The likely cause, not yet shown, is the first stage's common mode reaching the drivers'
+current, which the replica loads used to cancel and the model's op-amp has
+no path for. The row stays on signoff/pending.
+
+### Failures and fixes
+
+- The model bench failed at tt on the revised op-amp with "opamp_ac printed
+  no y_x_im_10m_pout". Its operating point now starts with gmin stepping,
+  and ngspice's unbuffered note on stderr landed in the middle of a printed
+  value line, because stdout and stderr shared one log. Each ngspice run of
+  the model bench now writes stderr to a file of its own, and both are read
+  for errors.
+- The bench iip3 at ff_cold takes about twice the Newton iterations of the
+  old op-amp (11,028 against 4,631 over the first 6 us), on the extracted
+  netlist only; the schematic op-amp needs 3,618 whatever the
+  cross-coupled pair's width. The cause is not found yet.
