@@ -1141,7 +1141,7 @@ crossing.
 ### Figures
 
 From `signoff run signoff/agolf_opamp.toml` on the extracted op-amp, biased
-by agolf_bias (2026-12-23, the commit that adds this section):
+by agolf_bias (`make test` on a clean clone, 2026-12-23, commit a9374fd):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
@@ -1205,7 +1205,8 @@ weak-inversion pair cannot give at this noise.
 ### The filter on the revised op-amp
 
 Every row of signoff/agolf.toml was run again with the revised op-amp drawn
-and extracted. What moved, against the run of commit 18d2cef:
+and extracted (`make test` on a clean clone, 2026-12-23, commit a9374fd,
+34 min 48 s on 8 cores). What moved, against the run of commit 18d2cef:
 
 | row | before | after | where |
 |---|---|---|---|
