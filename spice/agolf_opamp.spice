@@ -15,7 +15,7 @@ XMinn X1N INN TAIL TAIL sg13_lv_pmos w=400u l=0.7u ng=40 as=69.7p ad=69.7p ps=42
 * current. VS1 carries common mode only.
 XMl1p X1P LCG VS1 VSS sg13_lv_nmos w=120u l=4u ng=12 as=21.3p ad=21.3p ps=132.4u pd=132.4u   ; 480 um2 for 1/f, Vgs below the drivers' by VS1
 XMl1n X1N LCG VS1 VSS sg13_lv_nmos w=120u l=4u ng=12 as=21.3p ad=21.3p ps=132.4u pd=132.4u
-XMx1p X1P X1N VS1 VSS sg13_lv_nmos w=5.1u l=4u ng=1 as=1.73p ad=1.73p ps=10.88u pd=10.88u   ; cancels most of the gds at X1
+XMx1p X1P X1N VS1 VSS sg13_lv_nmos w=5.1u l=4u ng=1 as=1.73p ad=1.73p ps=10.88u pd=10.88u   ; cancels most of the gds at X1, widest short of full cancellation at ss_cold
 XMx1n X1N X1P VS1 VSS sg13_lv_nmos w=5.1u l=4u ng=1 as=1.73p ad=1.73p ps=10.88u pd=10.88u
 
 * DRIVER REPLICA
