@@ -5,9 +5,9 @@ The plan was reviewed before any circuit existed (R1 to R12), read again for
 three more cases (S1 to S3), the first working filter was reviewed on its
 netlists and benches (V1 to V7), the signed-off filter on its netlists,
 benches, RTL, model and documents (V8 to V17), and the change that draws
-every leaf cell and adds the I/Q pair before it was built (D1 to D5), and
-the op-amp whose currents follow the bias (V18, V19 and E3). Each
-finding had a concrete failing case.
+every leaf cell and adds the I/Q pair before it was built (D1 to D5), the
+op-amp whose currents follow the bias (V18, V19 and E3), and then its
+documents (V20). Each finding had a concrete failing case.
 The table gives that case, its severity, what we changed, and the run or test
 that covers it. A finding still open is marked pending, with its reason.
 
@@ -487,3 +487,10 @@ and agolf_tgate.toml) ran in the same ``make test``.
      - As V18. The budget holds at the ff hot crossing (1.983 mA against
        2.4). The GBW spread between ss_cold and ff_cold is 1.87:1, against
        the window's 2:1, so op_gbw is pending. Open with V18.
+   * - V20
+     - Documents gave the previous op-amp's figures (IP 2.86 mA at fast and
+       hot) as the shipped design's, and no tune temperature.
+     - medium
+     - Withdrawn or headed as the previous op-amp's; a9374fd figures; tune
+       at 27 C.
+     - doc/crossings.md, doc/datasheet.md. Closed.

@@ -19,15 +19,21 @@ The last two have their own corners in benches/crossings.toml, which
 includes the locked limits and adds the corners, the library and the benches
 they need. It stays out of signoff/ because CI runs every configuration
 there whole. Each run is `signoff sim CONFIG BENCH --corner C` with the
-configuration above, all from one `make crossings` of 2026-12-23 on commit
-13c83e5. Every leaf cell (op-amp, capacitor bank, bias, test switch) is its
-extracted netlist, and the parents are schematic. The ss_cold figures of the
-blocks are from `make blocks` on the same circuits (commit 4913910), and the
-filter's rows at ss_cold are judged in the signoff run itself (README).
+configuration above. Every leaf cell (op-amp, capacitor bank, bias, test
+switch) is its extracted netlist, and the parents are schematic.
 
-## The revised op-amp
+The first section holds the shipped op-amp, whose currents follow the bias,
+and the IP's supply current (2026-12-23, commit a9374fd). Every later table
+is from one `make crossings` of 2026-12-23 on commit 13c83e5, before that
+revision, and was not run again. The filter's rows and the offset there are
+figures of the previous op-amp. The bias, bank and test switch benches hold
+no op-amp, and the revision changed none of those cells. The ss_cold figures
+of the blocks are from `make blocks` (commit 4913910), and the filter's rows
+at ss_cold are judged in the signoff run itself (README).
 
-The op-amp's currents now follow IBIAS (doc/design-notes.md, The op-amp
+## The shipped op-amp
+
+The op-amp's currents follow IBIAS (doc/design-notes.md, The op-amp
 revision). Its own benches and the IP's supply current were run again at the
 crossings on the extracted op-amp, with `signoff sim signoff/agolf_opamp.toml
 opamp_loop opamp_ratio` at ff, 85 C, 1.14 V, the same benches of
@@ -44,17 +50,18 @@ signoff/agolf.toml idd` at ff, 85 C, 1.14 V (2026-12-23, commit a9374fd):
 | op-amp supply current (uA) | 977 | 547 | 825 | |
 | IP supply current, bench idd (mA) | 1.983 | | | 2.4 planned |
 
-pm_loop holds at every crossing (59.7 deg at ss_bcs_cold before), and the IP
-draws 1.983 mA at the ff hot crossing (2.86 mA before). At both fast and
-hot crossings the drivers carry 0.92 of the second stage's current, the most
-of any case, so the CMFB devices keep 8% of it. The tables below are from the `make crossings` of
-commit 13c83e5, before the revision, and were not run again.
+pm_loop holds at every crossing, and the IP draws 1.983 mA at the ff hot
+crossing (code 14, the benches' source and loads), inside the 2.4 mA planned
+there. At both fast and hot crossings the drivers carry 0.92 of the second
+stage's current, the most of any case, so the CMFB devices keep 8% of it.
 
-## Filter rows
+## Filter rows with the previous op-amp
 
-The tune bench (benches/tune.py with one ngspice session a search) runs the
-tester's search through the test path and then measures the main path at the
-chosen code. stb and iip3 are the benches of the signoff run.
+From the `make crossings` of commit 13c83e5, with the op-amp before the
+revision (doc/design-notes.md, The op-amp revision). The tune bench
+(benches/tune.py with one ngspice session a search) runs the tester's search
+through the test path and then measures the main path at the chosen code.
+stb and iip3 are the benches of the signoff run.
 
 | figure | ff, 85 C, 1.14 V | ss_bcs_cold | ff_wcs_hot | row |
 |---|---|---|---|---|
@@ -68,49 +75,28 @@ chosen code. stb and iip3 are the benches of the signoff run.
 | pm_cmfb2, worst case (deg) | 65.5 | 62.8 | 67.5 | >= 55 |
 | iip3 (dBV) | 12.87 | 24.37 | 12.42 | >= 0 |
 | lowest op-amp output in the two-tone window (V) | 0.170 | 0.168 | 0.173 | |
-| supply current of the IP (mA) | 2.86 | 0.71 | 2.54 | 2.0 at tt only |
 
-Every figure holds its row. pm_int2 at ss_bcs_cold is 60.6 deg, 0.6 deg above
-its row, the least margin of any row at any crossing. With the same slow
-transistors the fastest passives need the largest code (26), so A2 carries
-the least capacitance with the weakest op-amp. Each stb figure is the worst
-over codes 0 and 31, normal mode and test mode with ATB_SEL 0 to 3, and the
-op-amps' first-stage CM loops are counted under pm_cmfb1 and pm_cmfb2. No
-operating point fell back to ngspice's transient solution.
+With the previous op-amp every figure held its row. pm_int2 at ss_bcs_cold
+was 60.6 deg, 0.6 deg above its row, the least margin of any row at any
+crossing. With the same slow transistors the fastest passives need the
+largest code (26), so A2 carries the least capacitance with the weakest
+op-amp. Each stb figure is the worst over codes 0 and 31, normal mode and
+test mode with ATB_SEL 0 to 3, and the op-amps' first-stage CM loops are
+counted under pm_cmfb1 and pm_cmfb2. No operating point fell back to
+ngspice's transient solution.
 
-The code range has five codes to spare at each end. The lowest R and C
-(ss_bcs_cold) need code 26, and the highest (ff_wcs_hot) need code 5. At
-ff, 85 C and 1.14 V the search kept code 24 (-3.001 dB) over codes 23
+In that run the code range had five codes to spare at each end. The lowest
+R and C (ss_bcs_cold) needed code 26, and the highest (ff_wcs_hot) code 5.
+At ff, 85 C and 1.14 V the search kept code 24 (-3.001 dB) over codes 23
 (-2.852 dB) and 25 (-3.157 dB).
 
-At fast and hot the IP draws 2.5 to 2.9 mA, because the second stage's
-current has no reference to the bias and each op-amp takes 1.26 to 1.42 mA
-there (below). The supply row holds only at typical, where the IP draws
-1.53 mA.
-
-## Op-amp (blk_opamp)
-
-| figure | ss_cold | ff, 85 C, 1.14 V | ss_bcs_cold | ff_wcs_hot | planned |
-|---|---|---|---|---|---|
-| IBIAS from agolf_bias (uA) | 6.27 | 14.23 | 8.01 | 11.90 | |
-| output CM (V) | 0.298 | 0.299 | 0.298 | 0.300 | |
-| DC gain (dB) | 58.6 | 58.3 | 59.8 | 58.8 | >= 60 |
-| GBW, loaded (MHz) | 42 | 149 | 62 | 141 | >= 50 |
-| differential loop PM, worst case (deg) | 64.3 | 68.5 | 59.7 | 68.2 | |
-| input noise at 200 kHz (nV/rtHz) | 7.40 | 8.39 | 6.99 | 8.70 | |
-| gain drop at 0.15 V out (dB) | -1.25 | 5.97 | -0.39 | 5.54 | |
-| supply current (uA) | 250 | 1417 | 345 | 1259 | |
-
-The op-amp keeps its output common mode at every crossing. At ss_bcs_cold
-the op-amp alone in blk_opamp has a worst differential margin of 59.7 deg,
-and in the filter pm_int2 is 60.6 deg there.
-
-## Offset with mismatch (offset)
+## Offset with mismatch with the previous op-amp (offset)
 
 The second stage's current is largest at fast and hot with a low supply,
 where the output CM device carries its smallest share of the load current.
-We run the offset bench there over 20 mismatch samples with
-`signoff sim signoff/agolf.toml offset --corner ff_cold --at temp=85 --at vdd=1.14 --samples 20 -j 2`.
+The offset bench ran there over 20 mismatch samples with
+`signoff sim signoff/agolf.toml offset --corner ff_cold --at temp=85 --at vdd=1.14 --samples 20 -j 2`,
+in the `make crossings` of commit 13c83e5.
 
 | figure | ff, 85 C, 1.14 V | row |
 |---|---|---|
@@ -118,6 +104,8 @@ We run the offset bench there over 20 mismatch samples with
 | output offset, least and greatest sample (mV) | -1.98, 3.29 | |
 
 ## Bias (bench bias)
+
+From the `make crossings` of commit 13c83e5. The bench holds no op-amp.
 
 | figure | ss_cold | ff, 85 C, 1.14 V | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|
@@ -127,6 +115,8 @@ We run the offset bench there over 20 mismatch samples with
 | settling after the ramps and the dip (us) | 0 | 0 | 0 | 0 |
 
 ## Capacitor bank (bench capbank)
+
+From the `make crossings` of commit 13c83e5. The bench holds no op-amp.
 
 | figure | ss_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|
@@ -139,6 +129,8 @@ the weakest switches.
 
 ## Test switch and bus (bench tgate)
 
+From the `make crossings` of commit 13c83e5. The bench holds no op-amp.
+
 | figure | ss_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|
 | tgate Ron at 0.30 V (ohm) | 385 | 385 | 189 |
@@ -147,19 +139,3 @@ the weakest switches.
 | roll-off at 1 MHz (%) | 0.17 | 0.14 | 0.11 |
 | ATBP / CMS, ATBN / CMC | 0.797, 0.445 | 0.827, 0.495 | 0.794, 0.441 |
 | leakage from OUTP into the open bus (nA) | 0.0001 | 0.0001 | 3.3 |
-
-## Misses
-
-None of these is a row.
-
-- The op-amp alone in blk_opamp has a differential margin of 59.7 deg at
-  ss_bcs_cold, under the 60 deg that pm_loop asks of it at the four corners.
-  In the filter at the same crossing pm_int2 holds at 60.6 deg.
-- The op-amp's DC gain is 58.3 to 59.8 dB at every crossing against 60 dB
-  planned, and its GBW at ss_cold is 42 MHz against 50 MHz planned.
-- The op-amp's gain drop at 0.15 V out is 6.0 and 5.5 dB at fast and hot,
-  against 2.6 dB at ss_hot, the worst judged corner, and iip3 is 12.87 and
-  12.42 dBV there.
-- The IP draws 2.86 mA at ff, 85 C and 1.14 V and 2.54 mA at ff_wcs_hot.
-  The supply row holds at typical only, and the second stage's current is not
-  yet set by a ratio to the bias.

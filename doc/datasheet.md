@@ -208,18 +208,20 @@ the test-bus table. The last frame must always be 0x00 + code.
 | bus load | at most 10 pF and at least 1 Mohm a side | every bench; tgate_rolloff 0.170% at worst |
 | bus level at 100 kHz, code 14 | 14.02 mV peak for 50 mV at TONE (-11.01 dB small-signal), +5.52 dB from TONE with the driving stage at high impedance | make tester; tune prints tone_atb_db |
 | RSTN | low until VDD is within 1.14 to 1.32 V, released at least 1 us later with SCLK and SEN idle | bench main (rows function and function_typical): 2 us ramp, release at 3 us |
-| first read after power-up | at least 20 us after VDD is in range | startup: 1.09 us at worst, against the specification's 20 us |
+| first read after power-up | at least 20 us after VDD is in range | startup: 1.54 us at worst (tt, 85 C, `make test` of a9374fd), against the specification's 20 us |
+| temperature of the tune | 27 C | the drift below is for a trim at 27 C; a hot or cold insertion leaves the whole drift at the other end |
 | settling after each frame | 5 us before the read window | make tester: 0.55 us to 0.1% from code 14 to 15 |
 | settling after each tone change | 5 us before the read window | make tester: 1.45 us to 0.1% after the 1 MHz tone starts |
 | read window | whole periods of both tones, rectangular, at least 1 ms | the filter's own noise, below |
 | accuracy of each read | 0.1% (0.009 dB), so 0.02 dB on the ratio | a tenth of the 0.19 dB between codes 13 and 14 at tt |
 
 The tester's figures come from `make tester` (examples/agolf_top_tester_tt.sp
-at tt, code 14, with extracted leaves, 2026-12-23, commit ec76f21), and
-the startup and tgate_rolloff figures from `make test` (2026-12-23, commit
-18d2cef). The tune figures (tone_atb_db -11.009 dB, the ratios of codes 13
-and 14) are from the tune bench at tt (`signoff sim`, 2026-12-23, commit
-ec76f21), which chose code 14 with the same figures as `make test`.
+at tt, code 14, with extracted leaves, 2026-12-23, commit ec76f21, with the
+op-amp before its revision), and the startup and tgate_rolloff figures from
+`make test` on a clean clone (2026-12-23, commit a9374fd). The tune figures
+(tone_atb_db -11.009 dB, the ratios of codes 13 and 14) are from the tune
+bench at tt (`signoff sim`, 2026-12-23, commit ec76f21, the previous
+op-amp), which chose code 14, as the tune bench of a9374fd does.
 
 In test mode TONE reaches INP through a tgate (252 ohm at 0.30 V at tt, bench
 tgate in `make blocks`) and VCM holds INN through another, while the stage that drives INP
@@ -292,6 +294,10 @@ The test path's own roll-off at 1 MHz is 0.07 to 0.17% (bench tgate, `make
 blocks`, 2026-12-23, commit 4913910), inside the 0.3% share of the cut-off
 budget. The rppd drift over temperature after a trim at 27 C (about 1.1%
 either way over -40 to 85 C, estimated) is not a row and is not simulated.
+With the half step the search can leave (1.1% at tt, about 1.5% at the low
+codes, where the bank's step is 2.94%), a trim at 27 C keeps the cut-off
+inside 3%. A trim at -40 or 85 C would leave the whole drift, about twice
+as much, at the other end, and with the half step could pass 3%.
 
 
 ## Performance
@@ -356,8 +362,8 @@ The blocks alone are judged in their own configurations in the same
 
 | block | row | limit | worst | corner |
 |---|---|---|---|---|
-| op-amp | pm_loop | >= 60 deg | 63.3 deg | ss_cold |
-| op-amp | pm_cm_loop (own row) | >= 55 deg | 66.1 deg | ss_cold |
+| op-amp | pm_loop | >= 60 deg | 62.6 deg | ff_cold |
+| op-amp | pm_cm_loop (own row) | >= 55 deg | 72.3 deg | ff_cold |
 | capacitor bank | switch_rc | <= 1% | 0.554% | ss_cold |
 | capacitor bank | code_step | 0..3% | 2.938% | ss_hot |
 | capacitor bank | range_low | <= 0.72 | 0.7161 | tt |
