@@ -105,7 +105,9 @@ in the `make crossings` of commit 13c83e5.
 
 ## Bias (bench bias)
 
-From the `make crossings` of commit 13c83e5. The bench holds no op-amp.
+From the `make crossings` of commit 13c83e5, the ss_cold column from `make
+blocks` of commit 4913910. The bench holds no op-amp, only two copies of its
+bias diode XMpb, which the revision kept at two 8/1 um fingers.
 
 | figure | ss_cold | ff, 85 C, 1.14 V | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|
@@ -116,7 +118,8 @@ From the `make crossings` of commit 13c83e5. The bench holds no op-amp.
 
 ## Capacitor bank (bench capbank)
 
-From the `make crossings` of commit 13c83e5. The bench holds no op-amp.
+From the `make crossings` of commit 13c83e5, the ss_cold column from `make
+blocks` of commit 4913910. The bench holds no op-amp.
 
 | figure | ss_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|
@@ -129,7 +132,8 @@ the weakest switches.
 
 ## Test switch and bus (bench tgate)
 
-From the `make crossings` of commit 13c83e5. The bench holds no op-amp.
+From the `make crossings` of commit 13c83e5, the ss_cold column from `make
+blocks` of commit 4913910. The bench holds no op-amp.
 
 | figure | ss_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|

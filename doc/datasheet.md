@@ -296,8 +296,9 @@ budget. The rppd drift over temperature after a trim at 27 C (about 1.1%
 either way over -40 to 85 C, estimated) is not a row and is not simulated.
 With the half step the search can leave (1.1% at tt, about 1.5% at the low
 codes, where the bank's step is 2.94%), a trim at 27 C keeps the cut-off
-inside 3%. A trim at -40 or 85 C would leave the whole drift, about twice
-as much, at the other end, and with the half step could pass 3%.
+inside 3% by this estimate. A trim at -40 or 85 C would leave the whole
+drift, about twice as much, at the other end, and with the half step could
+pass 3%.
 
 
 ## Performance
